@@ -1,0 +1,5 @@
+PYTHON ?= python3
+
+.PHONY: check
+check:
+	$(PYTHON) -m pytest -q tests

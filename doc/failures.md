@@ -1,0 +1,3 @@
+# Design failures
+
+No circuit has been simulated yet, so no design failure is recorded.
