@@ -1,5 +1,48 @@
 PYTHON ?= python3
+CORNER ?= tt
+VDD ?=
+T ?=
+RSENS ?= 1e6
+N ?= 2
 
-.PHONY: check
-check:
+# signoff's corner names
+corner_name = $(if $(filter tt,$(1)),typ,$(if $(filter ss,$(1)),slow,$(if $(filter ff,$(1)),fast,$(error CORNER must be tt, ss or ff, not $(1)))))
+at_list = $(subst $(space),$(comma),$(strip $(if $(VDD),vdd=$(VDD)) $(if $(T),temp=$(T)) $(1)))
+space := $(empty) $(empty)
+comma := ,
+
+TABLE_DECKS := $(wildcard tables/*.sp)
+BLOCKS := $(wildcard spice/benzol_*.sp)
+TABLES_DIR := build/tables/$(CORNER)
+
+.PHONY: check rtl tables sim testmode clean
+
+check: rtl
 	$(PYTHON) -m pytest -q tests
+
+rtl: build/rtl/benzol_ctrl.vvp
+
+build/rtl/benzol_ctrl.vvp: rtl/benzol_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+tables:
+	mkdir -p $(TABLES_DIR)
+	$(PYTHON) -m benzol.header $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T)) > $(TABLES_DIR)/header.spi
+	for deck in $(TABLE_DECKS); do \
+	  name=$$(basename $$deck .sp); \
+	  cat $(TABLES_DIR)/header.spi $(BLOCKS) $$deck > $(TABLES_DIR)/$$name.sp || exit 1; \
+	  (cd $(TABLES_DIR) && ngspice -b $$name.sp > $$name.log 2>&1) || { tail -20 $(TABLES_DIR)/$$name.log; exit 1; }; \
+	done
+	$(PYTHON) -m sizing --tables $(TABLES_DIR)
+
+sim: rtl
+	signoff sim signoff/benzol.toml sim --corner $(call corner_name,$(CORNER)) --at $(call at_list,rsens=$(RSENS) n_window=$(N))
+	@echo "run folder: build/signoff/benzol.sim.sim/spec/sim"
+
+testmode: rtl
+	signoff sim signoff/benzol.toml testmode --corner $(call corner_name,$(CORNER)) $(if $(VDD)$(T),--at $(call at_list,))
+	@echo "run folder: build/signoff/benzol.sim.testmode/spec/testmode"
+
+clean:
+	rm -rf build
