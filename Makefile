@@ -26,13 +26,17 @@ build/rtl/benzol_ctrl.vvp: rtl/benzol_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
+# Every corner is swept, since some blocks are sized at slow and fast; CORNER picks the sizing report
 tables:
-	mkdir -p $(TABLES_DIR)
-	$(PYTHON) -m benzol.header $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T)) > $(TABLES_DIR)/header.spi
-	for deck in $(TABLE_DECKS); do \
-	  name=$$(basename $$deck .sp); \
-	  cat $(TABLES_DIR)/header.spi $(BLOCKS) $$deck > $(TABLES_DIR)/$$name.sp || exit 1; \
-	  (cd $(TABLES_DIR) && ngspice -b $$name.sp > $$name.log 2>&1) || { tail -20 $(TABLES_DIR)/$$name.log; exit 1; }; \
+	for corner in tt ss ff; do \
+	  folder=build/tables/$$corner; mkdir -p $$folder; \
+	  $(PYTHON) -m benzol.header $$corner > $$folder/header.spi || exit 1; \
+	  $(PYTHON) -m benzol.header --spiceinit > $$folder/.spiceinit || exit 1; \
+	  for deck in $(TABLE_DECKS); do \
+	    name=$$(basename $$deck .sp); \
+	    cat $$folder/header.spi $(BLOCKS) $$deck > $$folder/$$name.sp || exit 1; \
+	    (cd $$folder && ngspice -b $$name.sp > $$name.log 2>&1) || { tail -20 $$folder/$$name.log; exit 1; }; \
+	  done; \
 	done
 	$(PYTHON) -m sizing --tables $(TABLES_DIR)
 

@@ -31,13 +31,28 @@ def header(corner, vdd=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
+def spiceinit():
+    """ngspice start-up lines that load the kit's compiled device models."""
+    folder = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
+    models = sorted(name for name in os.listdir(folder) if name.endswith(".osdi"))
+    if not models:
+        raise FileNotFoundError(f"no compiled models in {folder}")
+    return "set num_threads=1\n" + "".join(f"osdi {folder}/{name}\n" for name in models)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner")
+    parser.add_argument("corner", nargs="?")
     parser.add_argument("--vdd")
     parser.add_argument("--temp")
+    parser.add_argument("--spiceinit", action="store_true", help="print the .spiceinit instead")
     args = parser.parse_args()
-    print(header(args.corner, args.vdd, args.temp), end="")
+    if args.spiceinit:
+        print(spiceinit(), end="")
+    elif args.corner is None:
+        parser.error("give a corner, or --spiceinit")
+    else:
+        print(header(args.corner, args.vdd, args.temp), end="")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,151 @@
+* jitter: interface noise at the crossing from .noise, I and dV/dt from a transient, for python3 -m benzol.jitter
+.include $ROOT/spice/benzol_oscm.sp
+.csparam vddc={vdd}
+.options sparse
+
+* .noise needs a fixed operating point at the crossing, so the loop through the kick is
+* opened: X is rebuilt here around four slices with C2 on a quiet rail and the sensor as a
+* noiseless 1 MOhm (a VCCS). The oscillator itself gives T, I and dV/dt below.
+
+vdd vdd 0 {vdd}
+vhi hi_src 0 {vdd}
+rhi hi_src hi 1k
+vlo lo_src 0 0
+rlo lo_src lo 1k
+
+* threshold noise: X set by an ideal source, output at the common Y
+vx xa 0 dc 0.5 ac 1
+xsa0 xa ya hi hi vdd 0 benzol_slice
+xsa1 xa ya hi hi vdd 0 benzol_slice
+xsa2 xa ya hi hi vdd 0 benzol_slice
+xsa3 xa ya hi hi vdd 0 benzol_slice
+xca ya hi aa ba cka vdd 0 benzol_chain
+cwya ya 0 5f
+
+* interface current noise: X as in benzol_oscm, loads and test string included
+vfar far 0 dc 0.5
+gsens far xb far xb 1e-6
+iinj 0 xb dc 0 ac 1
+xsb0 xb yb hi hi vdd 0 benzol_slice
+xsb1 xb yb hi hi vdd 0 benzol_slice
+xsb2 xb yb hi hi vdd 0 benzol_slice
+xsb3 xb yb hi hi vdd 0 benzol_slice
+xcb yb hi ab bb ckb vdd 0 benzol_chain
+cwyb yb 0 5f
+xc1a xb 0 cap_cmim w=40.77u l=40.77u
+xc1b xb 0 cap_cmim w=40.77u l=40.77u
+xc1c xb 0 cap_cmim w=40.77u l=40.77u
+xc1d xb 0 cap_cmim w=40.77u l=40.77u
+xc2a xb 0 cap_cmim w=40.77u l=40.77u
+xc2b xb 0 cap_cmim w=40.77u l=40.77u
+xc2c xb 0 cap_cmim w=40.77u l=40.77u
+xc2d xb 0 cap_cmim w=40.77u l=40.77u
+cpin xb 0 1p
+cwxb xb 0 20f
+xru1 xb s1 0 rhigh w=3u l=182.4u
+xru2 s1 s2 0 rhigh w=3u l=182.4u
+xru3 s2 s3 0 rhigh w=3u l=182.4u
+xru4 s3 t 0 rhigh w=3u l=182.4u
+xtm lo lo t vdd 0 benzol_hvdrv
+
+* chain outputs of the replicas
+caa aa 0 1p
+cba ba 0 1p
+cab ab 0 1p
+cbb bb 0 1p
+
+* the measurement oscillator at 1 MOhm, all slices on, from EN
+ven en_src 0 pwl(0 0 100n 0 101n {vdd})
+ren en_src en 1k
+xosc sx sd lo hi hi hi en ckm vdd 0 benzol_oscm
+rsens sd sx 1e6
+csx sx 0 1p
+csd sd 0 1p
+cck ckm 0 20f
+
+.control
+set num_threads=1
+let half = $&vddc / 2
+set vth = -1
+set sv = -1
+set si = -1
+set tper = -1
+set ir = -1
+set if = -1
+set sr = -1
+set sf = -1
+
+* threshold: coarse sweep, then a fine one around it
+save v(ya)
+dc vx 0.3 0.8 1m
+let v0 = -1
+meas dc v0 when v(ya)=half
+if v0 > 0
+  let lo = v0 - 2m
+  let hi = v0 + 2m
+  dc vx $&lo $&hi 2u
+  let v1 = -1
+  meas dc v1 when v(ya)=half
+  if v1 > 0
+    set vth = "$&v1"
+  end
+end
+alter vx dc = $vth
+alter vfar dc = $vth
+
+* gain and output noise of the threshold from 1/T upwards, 1/T = 35.6 kHz
+ac lin 1 35.6k 35.6k
+let gain = mag(v(ya))
+set gainv = "$&gain"
+noise v(ya) vx dec 20 35.6k 100g
+setplot noise2
+let sig = onoise_total / $gainv
+set sv = "$&sig"
+
+* interface current noise at X, one-sided, at 1/T
+noise v(xb) iinj dec 5 35.6k 1meg
+setplot noise3
+let s = inoise_spectrum[0] * inoise_spectrum[0]
+set si = "$&s"
+
+* period, and current and slope at both crossings of one period
+save v(sx) v(sd) v(ckm)
+tran 5n 100u 0 20n
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(ckm)=half rise=2
+meas tran t2 when v(ckm)=half rise=3
+if t1 > 0 & t2 > t1
+  let p = t2 - t1
+  set tper = "$&p"
+  let tr = -1
+  let tf = -1
+  meas tran tr when v(sx)=$vth rise=2
+  meas tran tf when v(sx)=$vth fall=2
+  if tr > 0 & tf > 0
+    let x = v(sx)
+    let dx = deriv(x)
+    let isen = (v(sd) - v(sx)) / 1e6
+    meas tran srv find dx at=tr
+    meas tran sfv find dx at=tf
+    meas tran irv find isen at=tr
+    meas tran ifv find isen at=tf
+    let sfa = abs(sfv)
+    let ifa = abs(ifv)
+    set sr = "$&srv"
+    set sf = "$&sfa"
+    set ir = "$&irv"
+    set if = "$&ifa"
+  end
+end
+
+echo vth_v = $vth
+echo "s_i = $si" > jitter_in.txt
+echo "sigma_v = $sv" >> jitter_in.txt
+echo "period = $tper" >> jitter_in.txt
+echo "i_rise = $ir" >> jitter_in.txt
+echo "i_fall = $if" >> jitter_in.txt
+echo "slope_rise = $sr" >> jitter_in.txt
+echo "slope_fall = $sf" >> jitter_in.txt
+.endc
+.end
