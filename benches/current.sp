@@ -37,7 +37,7 @@ bqs 0 qs i=i(vsen)*(0.5+0.5*tanh(40*(v(sd)-{vdd/2})))
 cqs qs 0 1
 rqs qs 0 1t
 
-* conditioning for the long steps (1 pA at X)
+* long steps into a crossing end in 'timestep too small': steps of at most 5 ns
 .option rshunt=1e12
 
 .control
@@ -48,7 +48,7 @@ set iq1 = 1e3
 foreach run 1 0
   alterparam sl_on=$run
   reset
-  tran 10n 215u
+  tran 5n 215u
   let vh = $&vddc/2
   meas tran t3 when v(ckm)=vh rise=3
   meas tran t7 when v(ckm)=vh rise=7

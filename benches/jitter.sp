@@ -92,25 +92,28 @@ if v0 > 0
 end
 alter vx dc = $vth
 alter vfar dc = $vth
+delete all
 
 * gain and output noise of the threshold from 1/T upwards, 1/T = 35.6 kHz
 ac lin 1 35.6k 35.6k
 let gain = mag(v(ya))
 set gainv = "$&gain"
 noise v(ya) vx dec 20 35.6k 100g
-setplot noise2
 let sig = onoise_total / $gainv
 set sv = "$&sig"
 
-* interface current noise at X, one-sided, at 1/T
-noise v(xb) iinj dec 5 35.6k 1meg
-setplot noise3
-let s = inoise_spectrum[0] * inoise_spectrum[0]
+* interface current noise at X, one-sided, over one octave above 1/T
+noise v(xb) iinj lin 3 35.6k 71.2k
+let s = inoise_total * inoise_total / 35.6k
 set si = "$&s"
 
-* period, and current and slope at both crossings of one period
+* period, and current and slope at both crossings of one period; KLU again for speed,
+* and the replicas parked at ground so that no node sits at its trip point
+option klu
+alter vx dc = 0
+alter vfar dc = 0
 save v(sx) v(sd) v(ckm)
-tran 5n 100u 0 20n
+tran 20n 75u
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(ckm)=half rise=2
@@ -123,14 +126,20 @@ if t1 > 0 & t2 > t1
   meas tran tr when v(sx)=$vth rise=2
   meas tran tf when v(sx)=$vth fall=2
   if tr > 0 & tf > 0
-    let x = v(sx)
-    let dx = deriv(x)
+    * slopes over the last 0.4 us before each crossing, ahead of the kick edge
     let isen = (v(sd) - v(sx)) / 1e6
-    meas tran srv find dx at=tr
-    meas tran sfv find dx at=tf
-    meas tran irv find isen at=tr
-    meas tran ifv find isen at=tf
-    let sfa = abs(sfv)
+    let tr1 = tr - 0.5u
+    let tr2 = tr - 0.1u
+    let tf1 = tf - 0.5u
+    let tf2 = tf - 0.1u
+    meas tran xr1 find v(sx) at=$&tr1
+    meas tran xr2 find v(sx) at=$&tr2
+    meas tran xf1 find v(sx) at=$&tf1
+    meas tran xf2 find v(sx) at=$&tf2
+    meas tran irv find isen at=$&tr2
+    meas tran ifv find isen at=$&tf2
+    let srv = (xr2 - xr1) / 0.4u
+    let sfa = (xf1 - xf2) / 0.4u
     let ifa = abs(ifv)
     set sr = "$&srv"
     set sf = "$&sfa"

@@ -32,7 +32,7 @@ csd sd 0 1p
 xoscm sx sd tm sl0 sl1 sl2 enm ckm vdd 0 benzol_oscm
 xoscr enr ckr vdd 0 benzol_oscr
 
-* conditioning for the long steps of the 1 MOhm run (1 pA at X)
+* long steps into a crossing end in 'timestep too small': steps of at most 5 ns
 .option rshunt=1e12
 
 .control
@@ -55,8 +55,8 @@ foreach run 0 1 2
     alterparam rs=1meg
     alterparam enm_on=1
     alterparam enr_on=0
-    set tstop = 230u
-    set tstep = 10n
+    set tstop = 260u
+    set tstep = 5n
     set nf = 3
   end
   if $run = 2
@@ -64,7 +64,7 @@ foreach run 0 1 2
     alterparam enm_on=0
     alterparam enr_on=1
     set tstop = 50u
-    set tstep = 5n
+    set tstep = 2n
     set nf = 3
   end
   reset

@@ -100,7 +100,7 @@ def main(tables: Path):
     print(f"  Y to A {total * 1e9:.2f} ns from the table at {tables.name}: five inversions at fan-out 3 to 5")
 
     # B path: y2, NAND, driver
-    f_bn = gate("xbn", "xbp") / (w["xbna"] / 3 + w["xbpa"])  # series NMOS pair with a 2x static device
+    f_bn = gate("xbn", "xbp") / (1 / (1 / w["xbna"] + 1 / w["xbnb"]) + w["xbpa"])  # series NMOS pair
     print(f"  xbna  NAND(y2, h)   Wn {w['xbna']:4.1f} Wp {w['xbpa']:5.1f} um  fan-out {f_bn:4.1f}  "
           f"{delay(f_bn) * 1e12:4.0f} ps, then the kick edge")
 

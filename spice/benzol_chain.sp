@@ -13,42 +13,40 @@ xenbp enb EN VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 xyhold Y enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum: Y is only tens of fF
 
 * Y taper, shared by A, B and CK
-xi1n yb Y VSS VSS sg13_lv_nmos w=1u l=0.13u         $ Y load about 5 fF, one slice drives it
+xi1n yb Y VSS VSS sg13_lv_nmos w=1u l=0.13u         $ Y load 6.4 fF: one slice's 0.3 um gate drives Y
 xi1p yb Y VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-xi2n y2 yb VSS VSS sg13_lv_nmos w=3u l=0.13u        $ fan-out 3, then 7 into the A and B gates
+xi2n y2 yb VSS VSS sg13_lv_nmos w=3u l=0.13u        $ fan-out 3.3
 xi2p y2 yb VDD VDD sg13_lv_pmos w=7.5u l=0.13u
 
 * ga = NOR(y2, enb) = A phase
-xgan ga y2 VSS VSS sg13_lv_nmos w=5u l=0.13u        $ taper about 2.5 from y2
+xgan ga y2 VSS VSS sg13_lv_nmos w=5u l=0.13u        $ y2 fans out 3.7 into A, B and CK
 xgae ga enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u     $ holds ga low with EN low, static
 xgap ga y2 pa VDD sg13_lv_pmos w=12u l=0.13u
 xgaq pa enb VDD VDD sg13_lv_pmos w=24u l=0.13u      $ twice the data device: static gate, off the path
-xa4n a4 ga VSS VSS sg13_lv_nmos w=7u l=0.13u        $ taper about 3, then 5 into the A driver
+xa4n a4 ga VSS VSS sg13_lv_nmos w=7u l=0.13u        $ fan-out 1.9, then 4.6 into the A driver
 xa4p a4 ga VDD VDD sg13_lv_pmos w=18u l=0.13u
 
 * A driver
-xan A a4 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8    $ 720 Ohm um at slow: 30 Ohm, margin for wiring
-xap A a4 VDD VDD sg13_lv_pmos w=92u l=0.13u ng=16   $ 2670 Ohm um at slow: 29 Ohm
+xan A a4 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8    $ 770 Ohm um at slow: 32 Ohm, a fifth for wiring
+xap A a4 VDD VDD sg13_lv_pmos w=92u l=0.13u ng=16   $ 2640 Ohm um at slow: 29 Ohm
 
 * bn = NAND(y2, h): B low until released
-xbna bn y2 xb VSS sg13_lv_nmos w=9u l=0.13u         $ fan-out about 8 into the B driver
+xbna bn y2 xb VSS sg13_lv_nmos w=9u l=0.13u         $ fan-out 13 into the B driver, B is half weight
 xbnb xb h VSS VSS sg13_lv_nmos w=18u l=0.13u        $ twice the data device: static gate
 xbpa bn y2 VDD VDD sg13_lv_pmos w=11u l=0.13u
 xbpb bn h VDD VDD sg13_lv_pmos w=1u l=0.13u         $ static, only holds bn high
 
 * B driver
-xbn B bn VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8    $ 18 Ohm: saturated edge into 5 pF sets the kick
-xbp B bn VDD VDD sg13_lv_pmos w=140u l=0.13u ng=24  $ 19 Ohm, rise near the fall
+xbn B bn VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8    $ 19 Ohm: Ron x 5.2 pF <= 0.1 ns, the kick edge
+xbp B bn VDD VDD sg13_lv_pmos w=140u l=0.13u ng=24  $ 19 Ohm, rise matches the fall
 
-* CK = NAND(y2, EN) inverted = Y and EN
-xcna ckn y2 xc VSS sg13_lv_nmos w=1u l=0.13u        $ small side branch of y2
-xcnb xc EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+* CK = Y, low with EN low because Y is held low
+xcna ckn y2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u     $ small side branch of y2
 xcpa ckn y2 VDD VDD sg13_lv_pmos w=1.25u l=0.13u
-xcpb ckn EN VDD VDD sg13_lv_pmos w=1.25u l=0.13u
-xckn CK ckn VSS VSS sg13_lv_nmos w=1u l=0.13u       $ 20 fF load at fan-out 5
+xckn CK ckn VSS VSS sg13_lv_nmos w=1u l=0.13u       $ 20 fF load at fan-out 3
 xckp CK ckn VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 
-* release delay: ens rises some ns after EN, falls with it
+* release delay: ens rises tens of ns after EN, falls with it
 xd1n d1 EN VSS VSS sg13_lv_nmos w=0.15u l=4u        $ weak pull-down sets the delay
 xd1p d1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u      $ fast reset
 xd1c VSS d1 VSS VSS sg13_lv_nmos w=2u l=2u          $ load, off while EN is high

@@ -34,9 +34,9 @@ xtp y enb so vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * estimated wire loads
 cws1 s1 vss 0.2f                                   $ short: the taper sits against the input pair
-cws2 s2 vss 0.5f
-cws3 s3 vss 0.5f
-cwso so vss 0.5f
+cws2 s2 vss 1f                                     $ taper nets, conservative: sharper edges stall ngspice
+cws3 s3 vss 1f
+cwso so vss 1f
 cwph ph vss 0.2f
 cwnf nf vss 0.2f
 cwenb enb vss 0.3f                                 $ static gates of the slice
