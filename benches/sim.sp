@@ -8,7 +8,7 @@
 
 rsensor sd sx {rsens}
 
-.tran 10n {t_stop} 0 {min(t_meas_guess / 50, 20n)}
+.tran 10n {t_stop} 0 {min(t_meas_guess / 50, 10n)}
 .control
 save v(ckm) v(ckr) v(count) v(done) v(ovf)
 run

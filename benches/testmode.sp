@@ -5,7 +5,7 @@
 
 * No sensor: the pins keep their 1 pF loads
 
-.tran 10n 800u 0 10n
+.tran 10n 1000u 0 10n
 .control
 save v(ckm) v(ckr) v(count) v(done)
 run

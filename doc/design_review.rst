@@ -21,8 +21,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - The string is wired to X for good and driven at its far end by a TM-enabled driver unit of
        sg13_hv devices; no off device sits between A and X.
-     - The leak bench at fast (interface current into X against V(X)); the model_50m row is not shown
-       yet (model).
+     - The leak bench at fast: the current into X that changes with X shifts the 50 MOhm period by
+       -0.77 % (schematic). The model_50m row is not shown yet (model).
    * - DR2
      - The first window opens before the reference domain leaves reset: 10 kOhm, N = 8 loses one or two
        reference edges.
@@ -39,7 +39,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The chain delay costs about 3·td a period and does not cancel at 10 kOhm (2.8 % at slow for 2 ns).
      - serious
      - td and the A driver's Ron are budgeted at slow with 3·td per period.
-     - ratio bench: period_ratio and offset_20k_ns at each corner.
+     - ratio bench: 20 kOhm offset 8.8 ns at typical and 17.5 ns at slow, ratio 98.47 and 97.26
+       (schematic). The signoff rows are not met yet: a later run of the same deck aborts.
    * - DR5
      - START low in mid-window: the restart continues an old window and adds up to 25 %.
      - serious
@@ -80,7 +81,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The N = 6 step row had no quantisation margin at slow (first count 417).
      - serious
      - R_ref = 85 kOhm, so T_meas(1 MOhm)/T_ref >= 8 at slow.
-     - reference_period row (ratio.meas_over_ref) at each corner; model_step is not shown yet (model).
+     - ratio bench: T_meas(1 MOhm)/T_ref = 11.6 at typical, 7.98 at slow, so the N = 6 step counts
+       about 510 at slow (schematic); model_step is not shown yet (model).
    * - DR15
      - Input transmission gates pass a mid-rail level with tens of kOhm at slow, and the load on X
        changes with SL.
@@ -91,13 +93,15 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The resistors' distributed capacitance differs between the oscillators in test mode (about 0.5 %).
      - serious
      - R_ref is four Ru in 2x2 series-parallel, with the same C/3 and C/6 as the string.
-     - testmode rows; the rhigh AC run (its parasitic capacitance appears in ngspice).
+     - The rhigh AC run: one Ru unit carries 58.8 fF to substrate in ngspice, against 58.5 fF from
+       its area, lumped half at each end. The testmode rows are not shown yet.
    * - DR17
      - The test-mode driver and any lv switch on X leak tens of nA at ff, 105 °C, more than a 50 MOhm
        sensor supplies.
      - serious
      - No switch on X; the string's driver and the reference's four drivers are sg13_hv tri-state units.
-     - The leak bench at fast; the model_50m row is not shown yet.
+     - The leak bench at fast: hv driver off current 0.135 nA, period shift -0.77 % at 50 MOhm
+       (schematic); the model_50m row is not shown yet.
    * - DR18
      - After a time-out the late window end either stores a wrong count or is never acknowledged.
      - serious
@@ -112,12 +116,13 @@ says otherwise. "Not shown yet" names the part that will show it.
      - Thin-oxide gates on X tunnel: 8 µm² of NMOS gate draws 22 nA at fast.
      - serious
      - A small input pair in each slice, its current set by long header and footer devices.
-     - The leak bench at fast; model_50m not shown yet.
+     - The leak bench at fast, which includes the four slices' gate current; model_50m not shown yet.
    * - DR21
      - One current-limited slice is too slow at 20 kOhm (ratio 95.2 at slow).
      - serious
      - A second small inverter inside each slice keeps the slow node off the shared Y.
-     - ratio_one_slice row (project's own) at each corner.
+     - ratio bench: 98.39 with one slice at typical (schematic); the ratio_one_slice row (project's own)
+       is not met yet at any corner, since the bench's later runs abort.
    * - DR22
      - The reference's comparator delay does not cancel in test mode (code 126.4 at fast with one
        reference slice).
@@ -133,4 +138,5 @@ says otherwise. "Not shown yet" names the part that will show it.
      - An open sensor leaves X near 1.04 V at fast; a kick at EN puts X 0.35 V above VDD.
      - serious
      - B is held low after EN until Y has signalled X below the threshold once.
-     - settle bench, open-sensor start (x_max_open).
+     - settle bench, open-sensor start at fast: X starts at 0.79 V and is never kicked above it
+       (schematic).

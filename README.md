@@ -1,24 +1,95 @@
 # benzol-count
 
-benzol-count is a resistance-to-digital converter hard IP on IHP SG13G2. Two ratiometric relaxation oscillators, one charging its timing capacitor through a metal-oxide gas sensor of 10 kOhm to 50 MOhm and one through an on-chip rhigh resistor, turn the sensor into a count of reference cycles in a window of 2^N measurement periods. It draws about 20 uA from 1.2 V and has a test mode that reads an on-chip resistor.
+benzol-count is a resistance-to-digital converter hard IP on IHP SG13G2. It turns a metal-oxide gas sensor of 10 kOhm to 50 MOhm into a count, draws about 20 uA from 1.2 V and has a test mode that reads an on-chip resistor with no sensor on the pin.
+
+Two relaxation oscillators of the same design run side by side. The measurement oscillator charges its timing capacitor through the sensor, the reference oscillator an equal capacitor through an on-chip rhigh resistor R_ref. The conversion logic counts reference cycles during a window of 2^N measurement periods, so the code is 2^N·T_meas/T_ref, close to 2^N·R_sens/R_ref and free of the supply and of the capacitor value.
 
 ```
- sensor --> SX/SD --> measurement oscillator (4 slices) --CKM--+
-                                                               +--> benzol_ctrl --> COUNT, PREV, DIFF, DONE, OVF
- rhigh R_ref ------> reference oscillator (1 slice)    --CKR--+
+ sensor SD/SX --> benzol_oscm: C1, C2 (kick on B), 4 slices on X, chain --CKM--+
+   test string 4 x Ru <-- hv driver (TM)                                     |
+                                                                             +--> benzol_ctrl --> COUNT, PREV, DIFF, NC,
+ R_ref 2x2 Ru <-- 4 hv drivers --> benzol_oscr: same, 4 slices always on --CKR--+                  DONE, OVF, DVALID
 ```
 
 ## Status
 
-Only the foundation is in place: the locked limits, the sign-off configuration, the measurement code for periods and expected counts with its tests, and CI. No circuit, bench, logic or model exists yet, so there is no table of results. Every row of the specification stands open in `signoff/pending`.
+This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. Long transients of the whole core do not complete yet: ngspice stops with "Timestep too small" at a threshold crossing (doc/failures.md), so the converter rows are not met and stand in `signoff/pending`. Corners beyond single runs, mismatch, the model, the logic bench, the flow and the drawn core are not done.
 
-## Set-up and tests
+## Results
+
+Every figure is from the schematic: transistors with estimated wire loads, no layout. Each names the run that made it (`signoff sim signoff/benzol.toml BENCH --corner CORNER`). Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` after `.ci/run`.
+
+| Figure | Value | Run | Limit |
+|---|---|---|---|
+| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.47 | ratio, typ (a later 2 MOhm run aborted, so signoff voided it) | 97 to 103 |
+| Period ratio, one slice | 98.39 | ratio, typ (same run) | 97 to 103 (own row) |
+| Period ratio, four slices | 97.26 | ratio deck, slow, plain ngspice | 97 to 103 |
+| Period offset at 20 kOhm | 8.8 ns typ, 17.5 ns slow | ratio | |
+| T_meas(1 MOhm)/T_ref | 11.6 typ, 7.98 slow | ratio | at least 6 |
+| T_meas(1 MOhm), T_ref | 28.26 us, 2.433 us | ratio, typ | |
+| Settling from EN, measurement | 0.0030 % slow, 0.00046 % fast | settle | at most 1 % |
+| Settling from EN, reference | 0.00017 % slow, 0.0004 % typ, 0.00048 % fast | settle | at most 1 % |
+| Highest X at EN with SX open | 0.79 V fast (X started there) | settle | below VDD |
+| 50 MOhm period shift from the current into X | -0.77 % fast, -0.12 % typ | leak | 2.5 % budget |
+| hv driver Ron high / low | 4.75 / 3.68 kOhm slow | hvdrv | 6 kOhm |
+| hv driver off current | 0.135 nA fast | hvdrv | 0.3 nA |
+| Slice delay at the 10 kOhm slope, one / four slices | 2.17 / 2.11 ns | slice, typ | |
+| Chain delay Y to A / Y to B | 0.67 / 0.89 ns slow | chain | |
+| A driver Ron low / high | 31.6 / 27.3 Ohm slow | chain | 40 Ohm |
+
+Not measured yet: the whole converter (window rows, main_typical, register_holds), the test-mode code, the current and the jitter rows. Their benches are written and run in CI; see `signoff/pending` for each row's state.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| benzol_slice | spice/benzol_slice.sp | Input pair on X between header and footer, restoring taper, output gate to Y |
+| benzol_chain | spice/benzol_chain.sp | Restoring chain, A and B drivers gated by EN, B hold after EN, clock buffer |
+| benzol_hvdrv | spice/benzol_hvdrv.sp | Tri-state driver unit, sg13_hv devices on its output |
+| benzol_oscm | spice/benzol_oscm.sp | Measurement oscillator: four slices, chain, C1, C2, test string and its driver |
+| benzol_oscr | spice/benzol_oscr.sp | Reference oscillator: four slices always on, chain, C1, C2, pin dummy, R_ref and four drivers |
+| benzol_core | spice/benzol_core.sp | Both oscillators |
+| benzol_ctrl | rtl/benzol_ctrl.sv | Window control, counter and result registers (SystemVerilog) |
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| SX | analog | Sensor node X; 1 pF pin load assumed |
+| SD | analog | Sensor drive A |
+| TM | in | Test mode, static during a conversion |
+| SL[2:0] | in | Slices 1 to 3 of the measurement threshold, static during a conversion |
+| RST_N | in | Asynchronous reset, low active; clears every register |
+| START | in | High runs back-to-back conversions; low stops both oscillators and aborts the window |
+| N[3:0] | in | Window of 2^N measurement periods, taken at each window start |
+| COUNT[19:0] | out | Reference cycles in the last window, saturating at 2^20 - 1 |
+| PREV[19:0] | out | Count of the window before |
+| DIFF[20:0] | out | COUNT minus PREV, two's complement |
+| NC[3:0] | out | N with which COUNT was taken |
+| DONE | out | Toggles when COUNT, NC and DIFF are updated |
+| OVF | out | COUNT saturated or above 2^(N+10) |
+| DVALID | out | DIFF valid: same run, same N, TM and SL, neither count with OVF |
+
+The test-mode code moves by about 1.3 % per pF at SX, so SX stays uncontacted in test mode. The watchdog for a stopped measurement clock is not in the logic yet.
+
+## Set-up, tests and runs
 
     python3 -m pip install pytest numpy scipy
     make check
 
-`make check` is the test command that CI runs.
+`make check` is the test command that CI runs: it builds the logic for Icarus and runs the pytest tests (measurement code, jitter arithmetic, and the Icarus test of the logic's handshake at the clock ratios of 10 kOhm, 1 MOhm and 50 MOhm).
+
+    make sim CORNER=tt RSENS=1e6        # the converter on transistors; prints code and expected count
+    make testmode CORNER=ff             # TM high, N = 5
+    make tables                         # device and inverter tables, then every size with its reason
+
+The tools come with the machine: ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the machine. CI runs `signoff run` on each configuration in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list.
+The project needs the `signoff` command, installed on the machine. CI runs `signoff run` on each configuration in `signoff/` after `make check`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`. The sensor is an ideal resistor with 1 pF from each pin to ground, in test mode too. Static pins are driven through 1 kOhm with 1 ns edges, and the logic runs in ngspice through d_cosim with Icarus (`benches/logic.inc`). The converter benches take T_meas and T_ref from the two oscillators' clocks in the same run, over the periods around each window, so that a mismatch sample is compared with its own periods. Every run uses reltol=1e-4, Gear integration, trtol=1 and a step limit of 10 ns or less, because a longer step scattered the 10 kOhm period by several percent.

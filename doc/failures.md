@@ -26,6 +26,25 @@ The first inverter table drove the device under test with a fan-out-of-one edge,
 The chain bench's charge-counting node was a floating capacitor, so its operating point failed at typical.
 It now has 1 TOhm to ground.
 
+## First-cut slice too slow
+Header and footer of 0.15/2 um and 0.15/8 um gave 7.3 ns at typical and 10.8 ns at slow at the 10 kOhm
+slope. Both sat in triode as about 150 kOhm of degeneration, so the stage's gain was only about 20. The
+slice now has light degeneration, 0.33 um input devices (which carry several times the current of 0.13 um at
+slow in the kit's tables) and a minimum-gate taper (slice bench).
+
+## Second inverter loading the slow node
+A wider second inverter added delay, because its gate loads the first stage's output, which is weak at slow.
+A minimum gate followed by a taper of four inversions took the delay at slow from 4.24 ns to 3.69 ns.
+
+## Negative delays in the slice bench
+The slice bench first read the threshold from the open-loop 1 MOhm run, where the kick jumps X past it. The
+threshold now comes from a DC sweep.
+
+## Jitter deck
+.noise saved nothing behind an explicit save list, and the deck's transient under the sparse solver ran into
+the 30-minute limit. The deck now clears the save list before .noise, switches to KLU for the transient, and
+reads the slopes over the 0.4 us before each crossing, so the kick edge is not taken for the ramp.
+
 ## Integration error at 10 kOhm
 Measured at the clock, the 10 kOhm period of the measurement oscillator scattered between 250 ns and 288 ns
 from period to period with a 20 ns step limit, against a steady 306.0 ns with 2 ns. The truncation-error
