@@ -59,3 +59,8 @@ limits of 20, 10, 5, 2 and 1 ns; trtol 1 and 7; trap and gear of order 1; rshunt
 1e-10; vntol 1e-5; KLU; pivot tolerances; more capacitance on the enable nodes; a narrower B driver. The
 whole, whole10k and testmode benches, the current bench and the 1 MOhm runs of the ratio and settle benches
 are blocked by it; their rows stand in signoff/pending with this reason.
+
+The shortest repeat case found: benzol_core alone at the typical corner, SL = 111, TM low, 1 MOhm from SD to
+SX with 1 pF at each pin, EN through 1 kOhm at 100 ns, reltol=1e-4, Gear, trtol=1 and a 10 ns step limit.
+It stops at about 24 us. At the moment of the failure the waveforms show nothing switching: both X nodes are
+on their slow ramps near the threshold, so the fault looks numerical rather than a fast edge.
