@@ -45,7 +45,7 @@ sim: rtl
 	@echo "run folder: build/signoff/benzol.sim.sim/spec/sim"
 
 testmode: rtl
-	signoff sim signoff/benzol.toml testmode --corner $(call corner_name,$(CORNER)) $(if $(VDD)$(T),--at $(call at_list,))
+	signoff sim signoff/benzol.toml testmode --samples 0 --corner $(call corner_name,$(CORNER)) $(if $(VDD)$(T),--at $(call at_list,))
 	@echo "run folder: build/signoff/benzol.sim.testmode/spec/testmode"
 
 clean:

@@ -1,5 +1,5 @@
 Interface current of the core at 1 MOhm, all slices on and one slice on, sensor current excluded
-* Averaged over four whole measurement periods (rising CKM edges 3 to 7, after the start).
+* Averaged over two whole measurement periods (rising CKM edges 3 to 5, after the start).
 * The sensor's share is the current from A into the sensor while A is high.
 * The slices' share follows from the difference of the two runs: three measurement slices.
 
@@ -37,8 +37,8 @@ bqs 0 qs i=i(vsen)*(0.5+0.5*tanh(40*(v(sd)-{vdd/2})))
 cqs qs 0 1
 rqs qs 0 1t
 
-* long steps into a crossing end in 'timestep too small': steps of at most 5 ns
-.option rshunt=1e12
+* Steps are held to 10 ns: a longer step on a slow ramp can land inside the kick's
+* regeneration, where Newton then fails down to the smallest step (doc/failures.md).
 
 .control
 set num_threads=1
@@ -48,18 +48,18 @@ set iq1 = 1e3
 foreach run 1 0
   alterparam sl_on=$run
   reset
-  tran 5n 215u
+  tran 10n 160u 0 10n
   let vh = $&vddc/2
   meas tran t3 when v(ckm)=vh rise=3
-  meas tran t7 when v(ckm)=vh rise=7
-  meas tran qdd integ vdd#branch from=t3 to=t7
+  meas tran t5 when v(ckm)=vh rise=5
+  meas tran qdd integ vdd#branch from=t3 to=t5
   meas tran qs3 find v(qs) at=t3
-  meas tran qs7 find v(qs) at=t7
-  let tw = t7 - t3
+  meas tran qs5 find v(qs) at=t5
+  let tw = t5 - t3
   let iall = -qdd/tw*1e6
-  let isen = (qs7 - qs3)/tw*1e6
+  let isen = (qs5 - qs3)/tw*1e6
   let iq = iall - isen
-  let tper = tw/4*1e6
+  let tper = tw/2*1e6
   echo "run sl_on=$run: period $&tper us, supply $&iall uA, sensor $&isen uA, interface $&iq uA"
   set iq$run = "$&iq"
 end

@@ -113,7 +113,7 @@ option klu
 alter vx dc = 0
 alter vfar dc = 0
 save v(sx) v(sd) v(ckm)
-tran 20n 75u
+tran 10n 75u 0 10n
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(ckm)=half rise=2

@@ -4,13 +4,19 @@
 .include $ROOT/spice/benzol_oscr.sp
 .csparam vddc={vdd}
 
+* Each run holds only the oscillator that it measures: the other one, switched off, would
+* only cost device evaluations. oscm_on and oscr_on choose them (alterparam, then reset).
+* The sensor and SL change by alter, without reset, so that each operating point starts
+* from the last one: from scratch, the one-slice operating point at slow does not converge.
+.param oscm_on=1 oscr_on=0
+
 * supply
 vdd vdd 0 {vdd}
 
 * enables and static pins through 1 kOhm, 1 ns edges
 venm enm_s 0 pwl(0 0 10n 0 11n {vdd})
 renm enm_s enm 1k
-venr enr_s 0 0
+venr enr_s 0 pwl(0 0 10n 0 11n {vdd})
 renr enr_s enr 1k
 vtm tm_s 0 0
 rtm tm_s tm 1k
@@ -19,83 +25,94 @@ rsl0 sl_s sl0 1k
 rsl1 sl_s sl1 1k
 rsl2 sl_s sl2 1k
 
+.if (oscm_on == 1)
 * sensor with its pin loads
 rsens sd sx 20k
 csx sx 0 1p
 csd sd 0 1p
-
-* oscillators
 xoscm sx sd tm sl0 sl1 sl2 enm ckm vdd 0 benzol_oscm
-xoscr enr ckr vdd 0 benzol_oscr
+.endif
 
-* Each run measures from the third rising clock edge, after the start has settled.
+.if (oscr_on == 1)
+xoscr enr ckr vdd 0 benzol_oscr
+.endif
+
+* Each run measures from the third rising clock edge, after the start has settled
+* (the settle bench: within 0.01 % from the fifth period on at every corner).
 * Steps are held to 10 ns: a longer step on a slow ramp can land inside the kick's
-* regeneration, where Newton then fails down to the smallest step.
+* regeneration, where Newton then fails down to the smallest step (doc/failures.md).
+* The 1 and 2 MOhm runs stop half a period after the edge they need, from the
+* 20 kOhm period (T is nearly proportional to R).
 .control
 set num_threads=1
-save v(ckm) v(ckr)
-set t20k = -1
-set t1m = -1
-set t2m = -1
-set t20k_one = -1
-set t2m_one = -1
-set tref = -1
+let t20k = -1
+let t1m = -1
+let t2m = -1
+let t20k_one = -1
+let t2m_one = -1
+let tref = -1
+let half = vddc/2
 
 * four slices
-tran 2n 4.5u
+save v(ckm)
+tran 2n 4.5u 0 2n
 let p = -1
-meas tran p trig v(ckm) val=$&vddc/2 rise=3 targ v(ckm) val=$&vddc/2 rise=7
+meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=7
 if p > 0
-  set t20k = "$&p"
+  let t20k = p / 4
 end
-alter rsens = 1e6
-tran 10n 160u
-let p = -1
-meas tran p trig v(ckm) val=$&vddc/2 rise=3 targ v(ckm) val=$&vddc/2 rise=5
-if p > 0
-  set t1m = "$&p"
-end
-alter rsens = 2e6
-tran 10n 300u
-let p = -1
-meas tran p trig v(ckm) val=$&vddc/2 rise=3 targ v(ckm) val=$&vddc/2 rise=5
-if p > 0
-  set t2m = "$&p"
+if t20k > 0
+  alter rsens = 1meg
+  let tstop = 5.5 * 50 * t20k
+  tran 10n $&tstop 0 10n
+  let p = -1
+  meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=5
+  if p > 0
+    let t1m = p / 2
+  end
+  alter rsens = 2meg
+  let tstop = 5.5 * 100 * t20k
+  tran 10n $&tstop 0 10n
+  let p = -1
+  meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=5
+  if p > 0
+    let t2m = p / 2
+  end
 end
 
 * one slice
 alter vsl dc = 0
-tran 10n 300u
+alter rsens = 20k
+tran 2n 4.5u 0 2n
 let p = -1
-meas tran p trig v(ckm) val=$&vddc/2 rise=3 targ v(ckm) val=$&vddc/2 rise=5
+meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=7
 if p > 0
-  set t2m_one = "$&p"
+  let t20k_one = p / 4
 end
-alter rsens = 20e3
-tran 2n 4.5u
-let p = -1
-meas tran p trig v(ckm) val=$&vddc/2 rise=3 targ v(ckm) val=$&vddc/2 rise=7
-if p > 0
-  set t20k_one = "$&p"
+if t20k_one > 0
+  alter rsens = 2meg
+  let tstop = 5.5 * 100 * t20k_one
+  tran 10n $&tstop 0 10n
+  let p = -1
+  meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=5
+  if p > 0
+    let t2m_one = p / 2
+  end
 end
 
 * reference alone
-alter @venm[pwl] = [ 0 0 1 0 ]
-alter @venr[pwl] = [ 0 0 10n 0 11n $&vddc ]
-tran 10n 30u
+alterparam oscm_on=0
+alterparam oscr_on=1
+reset
+save v(ckr)
+tran 10n 20u 0 10n
 let p = -1
-meas tran p trig v(ckr) val=$&vddc/2 rise=3 targ v(ckr) val=$&vddc/2 rise=7
+meas tran p trig v(ckr) val=$&half rise=3 targ v(ckr) val=$&half rise=6
 if p > 0
-  set tref = "$&p"
+  let tref = p / 3
 end
 
 * figures, each -1 when a period it needs is missing
-let t20k = $t20k / 4
-let t1m = $t1m / 2
-let t2m = $t2m / 2
-let t20k_one = $t20k_one / 4
-let t2m_one = $t2m_one / 2
-let tref = $tref / 4
 let ratio = -1
 let ratio_one_slice = -1
 let meas_over_ref = -1

@@ -6,7 +6,7 @@ Start-up from EN: period error from the fifth period on, and X with the sensor o
 .include $ROOT/spice/benzol_oscm.sp
 .include $ROOT/spice/benzol_oscr.sp
 .csparam vddc={vdd}
-.param rs=10k enm_on=1 enr_on=0
+.param rs=10k enm_on=1 enr_on=0 oscm_on=1 oscr_on=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -23,21 +23,24 @@ rsl0 sl_s sl0 1k
 rsl1 sl_s sl1 1k
 rsl2 sl_s sl2 1k
 
+* Each run holds only the oscillator that it measures (oscm_on, oscr_on): the other one,
+* switched off, would only cost device evaluations.
+.if (oscm_on == 1)
 * sensor with its pin loads
 rsens sd sx {rs}
 csx sx 0 1p
 csd sd 0 1p
-
-* oscillators
 xoscm sx sd tm sl0 sl1 sl2 enm ckm vdd 0 benzol_oscm
+.endif
+.if (oscr_on == 1)
 xoscr enr ckr vdd 0 benzol_oscr
+.endif
 
-* long steps into a crossing end in 'timestep too small': steps of at most 5 ns
-.option rshunt=1e12
+* Steps are held to 10 ns or less: a longer step on a slow ramp can land inside the kick's
+* regeneration, where Newton then fails down to the smallest step (doc/failures.md).
 
 .control
 set num_threads=1
-save ckm ckr enm enr sx
 set err0 = 1e3
 set err1 = 1e3
 set err2 = 1e3
@@ -47,6 +50,8 @@ foreach run 0 1 2
     alterparam rs=10k
     alterparam enm_on=1
     alterparam enr_on=0
+    alterparam oscm_on=1
+    alterparam oscr_on=0
     set tstop = 6u
     set tstep = 2n
     set nf = 5
@@ -55,20 +60,29 @@ foreach run 0 1 2
     alterparam rs=1meg
     alterparam enm_on=1
     alterparam enr_on=0
+    alterparam oscm_on=1
+    alterparam oscr_on=0
     set tstop = 260u
-    set tstep = 5n
+    set tstep = 10n
     set nf = 3
   end
   if $run = 2
     alterparam rs=1meg
     alterparam enm_on=0
     alterparam enr_on=1
+    alterparam oscm_on=0
+    alterparam oscr_on=1
     set tstop = 50u
-    set tstep = 2n
+    set tstep = 10n
     set nf = 3
   end
   reset
-  tran $tstep $tstop
+  if $run = 2
+    save ckr enr
+  else
+    save ckm enm
+  end
+  tran $tstep $tstop 0 $tstep
   let vh = $&vddc/2
   if $run = 2
       meas tran ten when v(enr)=vh rise=1
@@ -121,7 +135,10 @@ end
 alterparam rs=1e13
 alterparam enm_on=1
 alterparam enr_on=0
+alterparam oscm_on=1
+alterparam oscr_on=0
 reset
+save sx
 tran 2n 2u
 meas tran x_start find v(sx) at=9n
 meas tran x_max max v(sx) from=10n to=2u

@@ -11,15 +11,21 @@ rsensor sd sx {rsens}
 .tran 10n {t_stop} 0 {min(t_meas_guess / 50, 10n)}
 .control
 save v(ckm) v(ckr) v(count) v(done) v(ovf)
-run
 let half = vddc / 2
+* stop 1.5 us after DONE rises; the .tran stop time is only a bound
+stop when v(done) > $&half
+run
+delete all
+let t_end = time[length(time) - 1] + 1.5u
+stop when time > $&t_end
+resume
 
 meas tran t_done when v(done)=half rise=1
 
 * Block periods over the measurement periods and 10 reference periods before DONE
 meas tran t_rough trig v(ckm) val=half rise=3 targ v(ckm) val=half rise=4
 let edges = min(2 ** n_taken, 8) + 1
-let t_from = t_done - (edges - 0.4) * t_rough
+let t_from = t_done - (edges + 0.5) * t_rough
 meas tran tma when v(ckm)=half rise=1 td=$&t_from
 meas tran tmb when v(ckm)=half rise=$&edges td=$&t_from
 meas tran tra when v(ckr)=half rise=1 td=$&t_from

@@ -8,8 +8,14 @@
 .tran 10n 1000u 0 10n
 .control
 save v(ckm) v(ckr) v(count) v(done)
-run
 let half = vddc / 2
+* stop 1.5 us after DONE rises; the .tran stop time is only a bound
+stop when v(done) > $&half
+run
+delete all
+let t_end = time[length(time) - 1] + 1.5u
+stop when time > $&t_end
+resume
 
 meas tran t_done when v(done)=half rise=1
 let t_read = t_done + 1u

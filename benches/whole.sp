@@ -9,8 +9,17 @@ bsens sd sx i = v(sd, sx) / (1e6 * (1 + 0.1 * u(v(done) - vdd / 2)))
 .tran 10n 950u 0 10n
 .control
 save v(ckm) v(ckr) v(count) v(prev) v(nc) v(done)
-run
 let half = vddc / 2
+* stop 1.5 us after DONE's second toggle; the .tran stop time is only a bound
+stop when v(done) > $&half
+run
+delete all
+stop when v(done) < $&half
+resume
+delete all
+let t_end = time[length(time) - 1] + 1.5u
+stop when time > $&t_end
+resume
 
 * Results after each DONE toggle
 meas tran t_done1 when v(done)=half rise=1
@@ -24,8 +33,8 @@ meas tran nc2 find v(nc) at=$&t_read2
 
 * Block periods over the four measurement periods before each DONE, and the reference over 40
 meas tran t_rough trig v(ckm) val=half rise=3 targ v(ckm) val=half rise=4
-let t_from1 = t_done1 - 4.6 * t_rough
-let t_from2 = t_done2 - 4.6 * t_rough
+let t_from1 = t_done1 - 5.5 * t_rough
+let t_from2 = t_done2 - 6.1 * t_rough
 meas tran t1a when v(ckm)=half rise=1 td=$&t_from1
 meas tran t1b when v(ckm)=half rise=5 td=$&t_from1
 meas tran t2a when v(ckm)=half rise=1 td=$&t_from2

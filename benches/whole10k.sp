@@ -5,11 +5,17 @@
 
 rsensor sd sx 10k
 
-.tran 1n 150u 0 2n
+.tran 1n 150u 0 10n
 .control
 save v(ckm) v(ckr) v(count) v(done) v(nc)
-run
 let half = vddc / 2
+* stop 1.5 us after DONE rises; the .tran stop time is only a bound
+stop when v(done) > $&half
+run
+delete all
+let t_end = time[length(time) - 1] + 1.5u
+stop when time > $&t_end
+resume
 
 meas tran t_done when v(done)=half rise=1
 let t_read = t_done + 1u
@@ -18,7 +24,7 @@ meas tran nc_taken find v(nc) at=$&t_read
 
 * Block periods over the 200 measurement periods and 20 reference periods before DONE
 meas tran t_rough trig v(ckm) val=half rise=10 targ v(ckm) val=half rise=20
-let t_from = t_done - 230 * t_rough
+let t_from = t_done - 23 * t_rough
 meas tran tma when v(ckm)=half rise=1 td=$&t_from
 meas tran tmb when v(ckm)=half rise=201 td=$&t_from
 meas tran tra when v(ckr)=half rise=1 td=$&t_from

@@ -39,8 +39,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The chain delay costs about 3·td a period and does not cancel at 10 kOhm (2.8 % at slow for 2 ns).
      - serious
      - td and the A driver's Ron are budgeted at slow with 3·td per period.
-     - ratio bench: 20 kOhm offset 8.8 ns at typical and 17.5 ns at slow, ratio 98.47 and 97.26
-       (schematic). The signoff rows are not met yet: a later run of the same deck aborts.
+     - ratio bench: 20 kOhm offset 9.2 ns at typical and 18.8 ns at slow; period_ratio 98.40 at
+       typical, 98.73 at fast and 97.06 at slow (schematic).
    * - DR5
      - START low in mid-window: the restart continues an old window and adds up to 25 %.
      - serious
@@ -81,14 +81,15 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The N = 6 step row had no quantisation margin at slow (first count 417).
      - serious
      - R_ref = 85 kOhm, so T_meas(1 MOhm)/T_ref >= 8 at slow.
-     - ratio bench: T_meas(1 MOhm)/T_ref = 11.6 at typical, 7.98 at slow, so the N = 6 step counts
-       about 510 at slow (schematic); model_step is not shown yet (model).
+     - ratio bench: T_meas(1 MOhm)/T_ref = 11.6 at typical, 7.96 at slow and 18.5 at fast, so the
+       N = 6 step counts about 510 at slow (schematic); model_step is not shown yet (model).
    * - DR15
      - Input transmission gates pass a mid-rail level with tens of kOhm at slow, and the load on X
        changes with SL.
      - serious
      - Slice inputs are always on X; a slice is powered by header and footer and joined at its output.
-     - period_ratio and ratio_one_slice rows at each corner.
+     - ratio bench: period_ratio 98.40, 98.73 and 97.06 and ratio_one_slice 98.32, 98.67 and 96.94
+       at typical, fast and slow (schematic); one slice at slow is open.
    * - DR16
      - The resistors' distributed capacitance differs between the oscillators in test mode (about 0.5 %).
      - serious
@@ -121,8 +122,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - One current-limited slice is too slow at 20 kOhm (ratio 95.2 at slow).
      - serious
      - A second small inverter inside each slice keeps the slow node off the shared Y.
-     - ratio bench: 98.39 with one slice at typical (schematic); the ratio_one_slice row (project's own)
-       is not met yet at any corner, since the bench's later runs abort.
+     - ratio bench, ratio_one_slice (the project's own row): 98.32 at typical and 98.67 at fast, met;
+       96.94 at slow, below 97 (schematic). The slow corner is open.
    * - DR22
      - The reference's comparator delay does not cancel in test mode (code 126.4 at fast with one
        reference slice).

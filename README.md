@@ -13,23 +13,27 @@ Two relaxation oscillators of the same design run side by side. The measurement 
 
 ## Status
 
-This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. Long transients of the whole core do not complete yet: ngspice stops with "Timestep too small" at a threshold crossing (doc/failures.md), so the converter rows are not met and stand in `signoff/pending`. Corners beyond single runs, mismatch, the model, the logic bench, the flow and the drawn core are not done.
+This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. Long transients of the core now complete: the sign-off options set ngspice's charge tolerance to 1e-17 C (doc/failures.md, "Timestep too small at the crossing"). The ratio, settle, jitter and current rows are met at the typical corner. The whole-converter rows (window, register, test mode) have no figure yet, and `signoff/pending` lists every row that is not met with its state. Mismatch, the model, the logic bench, the flow and the drawn core are not done.
 
 ## Results
 
-Every figure is from the schematic: transistors with estimated wire loads, no layout. Each names the run that made it (`signoff sim signoff/benzol.toml BENCH --corner CORNER`). Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` after `.ci/run`.
+Every figure is from the schematic: transistors with estimated wire loads, no layout. Each names the run that made it: `signoff sim signoff/benzol.toml BENCH --corner CORNER` with the sign-off options of the time (charge tolerance 1e-16), or the same deck run in plain ngspice with a charge tolerance of 1e-17 where the row says "deck". Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` after `.ci/run`.
 
 | Figure | Value | Run | Limit |
 |---|---|---|---|
-| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.47 | ratio, typ (a later 2 MOhm run aborted, so signoff voided it) | 97 to 103 |
-| Period ratio, one slice | 98.39 | ratio, typ (same run) | 97 to 103 (own row) |
-| Period ratio, four slices | 97.26 | ratio deck, slow, plain ngspice | 97 to 103 |
-| Period offset at 20 kOhm | 8.8 ns typ, 17.5 ns slow | ratio | |
-| T_meas(1 MOhm)/T_ref | 11.6 typ, 7.98 slow | ratio | at least 6 |
-| T_meas(1 MOhm), T_ref | 28.26 us, 2.433 us | ratio, typ | |
-| Settling from EN, measurement | 0.0030 % slow, 0.00046 % fast | settle | at most 1 % |
-| Settling from EN, reference | 0.00017 % slow, 0.0004 % typ, 0.00048 % fast | settle | at most 1 % |
-| Highest X at EN with SX open | 0.79 V fast (X started there) | settle | below VDD |
+| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.40 typ, 98.73 fast | ratio | 97 to 103 |
+| Period ratio, four slices | 97.06 slow | ratio deck, slow | 97 to 103 |
+| Period ratio, one slice | 98.32 typ, 98.67 fast | ratio | 97 to 103 (own row) |
+| Period ratio, one slice | 96.94 slow (not met) | ratio deck, slow | 97 to 103 (own row) |
+| Period offset at 20 kOhm | 9.2 ns typ, 18.8 ns slow | ratio; ratio deck, slow | |
+| T_meas(1 MOhm)/T_ref | 11.60 typ, 18.49 fast, 7.96 slow | ratio; ratio deck, slow | at least 6 |
+| T_meas(1 MOhm), T_ref | 28.28 us, 2.439 us | ratio, typ | |
+| Settling from EN, measurement | 0.00028 % typ, 0.00032 % slow, 0.00031 % fast | settle | at most 1 % |
+| Settling from EN, reference | 0.00027 % typ, 0.00017 % slow, 0.00048 % fast | settle | at most 1 % |
+| Highest X at EN with SX open | 0.83 V fast (X started there) | settle | below VDD |
+| Jitter estimate at 1 MOhm | 0.0112 % typ, 0.0097 % slow | jitter | at most 0.1 % (stretch 0.05 %) |
+| Interface current at 1 MOhm, all slices | 19.23 uA | current, typ | at most 20 uA |
+| Interface current at 1 MOhm, one slice | 16.19 uA (stretch row, not met) | current, typ | at most 8 uA |
 | 50 MOhm period shift from the current into X | -0.77 % fast, -0.12 % typ | leak | 2.5 % budget |
 | hv driver Ron high / low | 4.75 / 3.68 kOhm slow | hvdrv | 6 kOhm |
 | hv driver off current | 0.135 nA fast | hvdrv | 0.3 nA |
@@ -37,7 +41,9 @@ Every figure is from the schematic: transistors with estimated wire loads, no la
 | Chain delay Y to A / Y to B | 0.67 / 0.89 ns slow | chain | |
 | A driver Ron low / high | 31.6 / 27.3 Ohm slow | chain | 40 Ohm |
 
-Not measured yet: the whole converter (window rows, main_typical, register_holds), the test-mode code, the current and the jitter rows. Their benches are written and run in CI; see `signoff/pending` for each row's state.
+The whole10k bench at typ converted on transistors: COUNT = 30 at 10 kOhm with N = 8 and NC = 8. Its signoff figure (-2.73) is void: the deck meant to take T_meas and T_ref from the periods before DONE, but a scale error took them from the start of the run, where the first reference periods differ. From the same run's 200 measurement periods (289.2 ns) and the ratio bench's steady T_ref (2.439 us), 256·T_meas/T_ref is 30.4. The deck is corrected and not yet rerun.
+
+The current bench gives each slice about 1.0 uA (all slices against one). The rest of the one-slice figure was not split between the two oscillators.
 
 ## Blocks
 

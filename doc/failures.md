@@ -48,19 +48,43 @@ reads the slopes over the 0.4 us before each crossing, so the kick edge is not t
 ## Integration error at 10 kOhm
 Measured at the clock, the 10 kOhm period of the measurement oscillator scattered between 250 ns and 288 ns
 from period to period with a 20 ns step limit, against a steady 306.0 ns with 2 ns. The truncation-error
-control let a long step hide the start of the slice's transition. Every bench now runs with trtol=1 in the
-sign-off options and a step limit of at most 10 ns, which gave a steady 305.9 ns (ngspice, typ, oscm alone).
+control let a long step hide the start of the slice's transition. The cause is the one of the next entry:
+the charge tolerance. trtol=1 only hid it.
 
-## Timestep too small at the crossing (open)
-Long transients of the core stop with "Timestep too small" where X crosses the threshold, at the typical
-corner too. ngspice names a quiet, static node (the slice's enable inverse, EN, or a chain node), and the
-time of the failure moves with any small change of the circuit or the options. Tried without a cure: step
-limits of 20, 10, 5, 2 and 1 ns; trtol 1 and 7; trap and gear of order 1; rshunt 1e10 and 1e12; abstol
-1e-10; vntol 1e-5; KLU; pivot tolerances; more capacitance on the enable nodes; a narrower B driver. The
-whole, whole10k and testmode benches, the current bench and the 1 MOhm runs of the ratio and settle benches
-are blocked by it; their rows stand in signoff/pending with this reason.
+## Timestep too small at the crossing
+Long transients of the core stopped with "Timestep too small" where X crosses the threshold, at every
+corner. ngspice named a quiet node (EN, the slice's enable inverse, a chain node), and the time of the
+failure moved with any small change of the circuit or the options.
 
-The shortest repeat case found: benzol_core alone at the typical corner, SL = 111, TM low, 1 MOhm from SD to
-SX with 1 pF at each pin, EN through 1 kOhm at 100 ns, reltol=1e-4, Gear, trtol=1 and a 10 ns step limit.
-It stops at about 24 us. At the moment of the failure the waveforms show nothing switching: both X nodes are
-on their slow ramps near the threshold, so the fault looks numerical rather than a fast edge.
+What was found (build/work runs of the core at 1 MOhm and 10 kOhm, typ; not committed):
+- The named node means little: ngspice's convergence test stops at the first node, in netlist order, that
+  has not converged, so a quiet node near the top of the list is named whatever failed.
+- The failure stays with the kit's MOS devices alone: with rhigh, the hv driver and cap_cmim replaced by
+  ideal parts the core still stopped, at 2.5 us. Every failure sat where a slice's first stage was
+  switching and the kick was about to regenerate, after an accepted 10 ns step.
+- ngspice's charge tolerance (chgtol) defaults to 10 fC. A minimum device's gate holds about 0.4 fC
+  over the whole swing, so the truncation-error control did not see the slices' edges at all: it took
+  full-length steps up to the regeneration, where Newton then had to find the whole edge in one step,
+  failed, and failed again at every shorter step down to 1e-20 s. The same blindness made the 10 kOhm
+  periods scatter (previous entry).
+
+Fix: a charge tolerance of 1e-17 C in the sign-off options, which leaves the current tolerance
+(abstol plus reltol of the device current) in charge of every small device, with the step still held to
+10 ns. The way there, each step a run of the project's decks or of the core alone:
+- chgtol=1e-15 with trtol=1: the core ran 200 us at 1 MOhm at typ, slow and fast, and 200 us at
+  50 MOhm at fast, with no failure.
+- chgtol=1e-16 with the default trtol: the ratio bench at typ and fast, the settle bench at every
+  corner and the current bench at typ completed; the 10 kOhm period came out 290.34 ns with a spread
+  of 0.013 ns, against 290.48 ns with trtol=1 and 2 ns steps. trtol=1 was dropped, as it cost 1.6
+  times the run time. The ratio bench at slow still stopped once, at 125 us into the one-slice 2 MOhm
+  run.
+- That slow run completed with chgtol=1e-17 (ratio 97.06, one slice 96.94), with chgtol=1e-16 and
+  trtol=1 (97.08, 96.96) and with 5 ns steps (97.08, 96.96). chgtol=1e-17 was the cheapest of the
+  three, at 1.25 times the failing run's time.
+- With a 50 ns step limit one 1 MOhm run at typ failed again, and a 200 ns limit put 13 % on the
+  reference period, so every bench keeps the 10 ns limit.
+
+## Operating point of the one-slice run at slow
+With each ratio run started after a reset, the operating point of the one-slice 2 MOhm run at slow did
+not converge: gmin and source stepping both failed, and the cause was not isolated. The ratio deck now changes the sensor and SL with alter, so that each
+operating point starts from the one before; only the switch to the reference oscillator resets.
