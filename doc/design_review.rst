@@ -28,7 +28,8 @@ says otherwise. "Not shown yet" names the part that will show it.
        reference edges.
      - serious
      - The reference domain raises READY after 8 of its periods; the first window waits for it.
-     - whole10k row (main_typical); Icarus case 10k_n8.
+     - Icarus case 10k_n8. The whole10k bench at typical converted on transistors (COUNT 30 with N = 8,
+       against 30.4 from the steady periods); its main_typical figure awaits the corrected deck.
    * - DR3
      - A window shorter than one reference period (N = 0 at 10 kOhm) falls between reference edges and
        locks a level handshake.
@@ -76,7 +77,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - hv driver units matched between the string and R_ref, four always-on slice inputs on both X
        nodes, the pin load kept in the bench.
-     - testmode_code row at each corner; testmode_mismatch over 20 samples.
+     - testmode deck at typical: code 127 with T_meas/T_ref = 3.986 (schematic). Slow has no figure
+       (its operating point does not converge), fast and testmode_mismatch are not shown yet.
    * - DR11
      - The N = 6 step row had no quantisation margin at slow (first count 417).
      - serious
@@ -129,7 +131,7 @@ says otherwise. "Not shown yet" names the part that will show it.
        reference slice).
      - serious
      - The reference has four slices, always on.
-     - testmode_code row at each corner.
+     - testmode deck at typical: code 127 (schematic); the other corners are not shown yet.
    * - DR23
      - A sensor open for 1 s in mid-window stores a large count with OVF low.
      - serious

@@ -13,7 +13,7 @@ Two relaxation oscillators of the same design run side by side. The measurement 
 
 ## Status
 
-This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. Long transients of the core now complete: the sign-off options set ngspice's charge tolerance to 1e-17 C (doc/failures.md, "Timestep too small at the crossing"). The ratio, settle, jitter and current rows are met at the typical corner. The whole-converter rows (window, register, test mode) have no figure yet, and `signoff/pending` lists every row that is not met with its state. Mismatch, the model, the logic bench, the flow and the drawn core are not done.
+This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. Long transients of the core now complete: the sign-off options set ngspice's charge tolerance to 1e-17 C (doc/failures.md, "Timestep too small at the crossing"). The ratio, settle, jitter and current rows are met at the typical corner. The test-mode code at the typical corner is 127. The window and register rows have no figure yet, and `signoff/pending` lists every row that is not met with its state. Mismatch, the model, the logic bench, the flow and the drawn core are not done.
 
 ## Results
 
@@ -32,6 +32,7 @@ Every figure is from the schematic: transistors with estimated wire loads, no la
 | Settling from EN, reference | 0.00027 % typ, 0.00017 % slow, 0.00048 % fast | settle | at most 1 % |
 | Highest X at EN with SX open | 0.83 V fast (X started there) | settle | below VDD |
 | Jitter estimate at 1 MOhm | 0.0112 % typ, 0.0097 % slow | jitter | at most 0.1 % (stretch 0.05 %) |
+| Test-mode code, N = 5 | 127 (T_meas/T_ref = 3.986) | testmode deck, typ | 125.44 to 130.56 |
 | Interface current at 1 MOhm, all slices | 19.23 uA | current, typ | at most 20 uA |
 | Interface current at 1 MOhm, one slice | 16.19 uA (stretch row, not met) | current, typ | at most 8 uA |
 | 50 MOhm period shift from the current into X | -0.77 % fast, -0.12 % typ | leak | 2.5 % budget |
