@@ -10,6 +10,9 @@ rsensor sd sx {rsens}
 
 .tran 10n {t_stop} 0 {min(t_meas_guess / 50, 10n)}
 .control
+* ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its default and was
+* checked on the core alone against trtol=1 (doc/failures.md)
+set xtrtol=7
 save v(ckm) v(ckr) v(count) v(done) v(ovf)
 let half = vddc / 2
 * stop 1.5 us after DONE rises; the .tran stop time is only a bound

@@ -7,6 +7,9 @@
 
 .tran 10n 1000u 0 10n
 .control
+* ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its default and was
+* checked on the core alone against trtol=1 (doc/failures.md)
+set xtrtol=7
 save v(ckm) v(ckr) v(count) v(done)
 let half = vddc / 2
 * stop 1.5 us after DONE rises; the .tran stop time is only a bound

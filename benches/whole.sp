@@ -8,6 +8,9 @@ bsens sd sx i = v(sd, sx) / (1e6 * (1 + 0.1 * u(v(done) - vdd / 2)))
 
 .tran 10n 950u 0 10n
 .control
+* ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its default and was
+* checked on the core alone against trtol=1 (doc/failures.md)
+set xtrtol=7
 save v(ckm) v(ckr) v(count) v(prev) v(nc) v(done)
 let half = vddc / 2
 * stop 1.5 us after DONE's second toggle; the .tran stop time is only a bound
@@ -49,7 +52,10 @@ let expected1 = 4 * t_meas1 / t_ref
 let expected2 = 4 * t_meas2 / t_ref
 let err1 = floor(count1 + 0.5) - expected1
 let err2 = floor(count2 + 0.5) - expected2
-let held = abs(floor(prev2 + 0.5) - floor(count1 + 0.5)) < 0.5
+let held = 0
+if abs(floor(prev2 + 0.5) - floor(count1 + 0.5)) < 0.5
+  let held = 1
+end
 let t_meas_us = t_meas1 * 1e6
 let t_ref_us = t_ref * 1e6
 echo "t_meas_us = $&t_meas_us"

@@ -13,7 +13,7 @@ Two relaxation oscillators of the same design run side by side. The measurement 
 
 ## Status
 
-This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. Long transients of the core now complete: the sign-off options set ngspice's charge tolerance to 1e-17 C (doc/failures.md, "Timestep too small at the crossing"). The ratio, settle, jitter and current rows are met at the typical corner. The test-mode code at the typical corner is 127. The window and register rows have no figure yet, and `signoff/pending` lists every row that is not met with its state. Mismatch, the model, the logic bench, the flow and the drawn core are not done.
+This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. Long transients of the core now complete: the sign-off options set ngspice's charge tolerance to 1e-17 C (doc/failures.md, "Timestep too small at the crossing"). The ratio, settle, jitter and current rows are met at the typical corner. The window rows and the test-mode code are met at the typical corner, and the window rows at every corner. `signoff/pending` lists every row that is not met, with its state. Mismatch, the model, the logic bench, the flow and the drawn core are not done.
 
 ## Results
 
@@ -32,7 +32,10 @@ Every figure is from the schematic: transistors with estimated wire loads, no la
 | Settling from EN, reference | 0.00027 % typ, 0.00017 % slow, 0.00048 % fast | settle | at most 1 % |
 | Highest X at EN with SX open | 0.83 V fast (X started there) | settle | below VDD |
 | Jitter estimate at 1 MOhm | 0.0112 % typ, 0.0097 % slow | jitter | at most 0.1 % (stretch 0.05 %) |
-| Test-mode code, N = 5 | 127 (T_meas/T_ref = 3.986) | testmode deck, typ | 125.44 to 130.56 |
+| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref) | -0.39 typ, -0.84 slow, +0.05 fast | whole, in the signoff run of commit 3f8be9b | -1 to 1 |
+| Window error, N = 2 at 1.1 MOhm | -0.03 typ, -0.02 slow, -0.34 fast | whole, same run | -1 to 1 |
+| COUNT at 10 kOhm, N = 8, and 256·T_meas/T_ref | 30 and 30.49 (error -0.49) | whole10k, same run, typ | error -1 to 1 |
+| Test-mode code, N = 5 | 127 typ (T_meas/T_ref = 3.986), 128 fast; no figure at slow | testmode deck, typ; testmode, same run, fast | 125.44 to 130.56 |
 | Interface current at 1 MOhm, all slices | 19.23 uA | current, typ | at most 20 uA |
 | Interface current at 1 MOhm, one slice | 16.19 uA (stretch row, not met) | current, typ | at most 8 uA |
 | 50 MOhm period shift from the current into X | -0.77 % fast, -0.12 % typ | leak | 2.5 % budget |
@@ -42,7 +45,7 @@ Every figure is from the schematic: transistors with estimated wire loads, no la
 | Chain delay Y to A / Y to B | 0.67 / 0.89 ns slow | chain | |
 | A driver Ron low / high | 31.6 / 27.3 Ohm slow | chain | 40 Ohm |
 
-The whole10k bench at typ converted on transistors: COUNT = 30 at 10 kOhm with N = 8 and NC = 8. Its signoff figure (-2.73) is void: the deck meant to take T_meas and T_ref from the periods before DONE, but a scale error took them from the start of the run, where the first reference periods differ. From the same run's 200 measurement periods (289.2 ns) and the ratio bench's steady T_ref (2.439 us), 256·T_meas/T_ref is 30.4. The deck is corrected and not yet rerun.
+The register row (PREV holds the first COUNT) had no figure in that run because of a deck error, although PREV equalled the first COUNT at every corner; the deck is corrected.
 
 The current bench gives each slice about 1.0 uA (all slices against one). The rest of the one-slice figure was not split between the two oscillators.
 
