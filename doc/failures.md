@@ -88,3 +88,21 @@ Fix: a charge tolerance of 1e-17 C in the sign-off options, which leaves the cur
 With each ratio run started after a reset, the operating point of the one-slice 2 MOhm run at slow did
 not converge: gmin and source stepping both failed, and the cause was not isolated. The ratio deck now changes the sensor and SL with alter, so that each
 operating point starts from the one before; only the switch to the reference oscillator resets.
+
+## Converter decks read the wrong periods
+Three measure errors in the converter decks voided figures of runs that had converted correctly. The
+second window's periods were read from 4.6 periods before DONE, where five clock edges do not always
+fit before the run's stop; whole10k took 230 times a ten-period time as its start, so T_meas and T_ref
+came from the first periods after EN; and the register flag was a comparison inside let, which ngspice
+leaves undefined. The decks now read 5.5 (6.1 at 1.1 MOhm) periods before DONE, scale the ten-period
+time, and set the flag with if.
+
+## Converter decks at a third of the speed
+With any XSPICE device in the deck (the logic's bridges), ngspice cuts trtol to 1, which more than
+doubled the time points at each oscillator edge: about 500 against 285 on the core at 1 MOhm. The
+converter decks set xtrtol=7, the default for the rest of the circuit.
+
+## Test mode at slow: no operating point
+The testmode deck at slow stops before its first time point: gmin stepping, source stepping and the
+transient operating point all fail. whole at slow, with TM low, finds its operating point. Not fixed;
+a supply ramp from 0 V at the start of the converter decks is the next thing to try.
