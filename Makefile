@@ -7,9 +7,8 @@ N ?= 2
 
 # signoff's corner names
 corner_name = $(if $(filter tt,$(1)),typ,$(if $(filter ss,$(1)),slow,$(if $(filter ff,$(1)),fast,$(error CORNER must be tt, ss or ff, not $(1)))))
-at_list = $(subst $(space),$(comma),$(strip $(if $(VDD),vdd=$(VDD)) $(if $(T),temp=$(T)) $(1)))
-space := $(empty) $(empty)
-comma := ,
+# one --at for each setting: commas inside one --at would make a sweep
+at_args = $(foreach setting,$(strip $(if $(VDD),vdd=$(VDD)) $(if $(T),temp=$(T)) $(1)),--at $(setting))
 
 TABLE_DECKS := $(wildcard tables/*.sp)
 BLOCKS := $(wildcard spice/benzol_*.sp)
@@ -41,12 +40,12 @@ tables:
 	$(PYTHON) -m sizing --tables $(TABLES_DIR)
 
 sim: rtl
-	signoff sim signoff/benzol.toml sim --corner $(call corner_name,$(CORNER)) --at $(call at_list,rsens=$(RSENS) n_window=$(N))
-	@echo "run folder: build/signoff/benzol.sim.sim/spec/sim"
+	signoff sim signoff/benzol.toml sim --corner $(call corner_name,$(CORNER)) $(call at_args,rsens=$(RSENS) n_window=$(N))
+	@echo "run folder: $$(ls -d build/signoff/benzol.sim.sim/spec/sim/*/)"
 
 testmode: rtl
-	signoff sim signoff/benzol.toml testmode --samples 0 --corner $(call corner_name,$(CORNER)) $(if $(VDD)$(T),--at $(call at_list,))
-	@echo "run folder: build/signoff/benzol.sim.testmode/spec/testmode"
+	signoff sim signoff/benzol.toml testmode --samples 0 --corner $(call corner_name,$(CORNER)) $(call at_args,)
+	@echo "run folder: $$(ls -d build/signoff/benzol.sim.testmode/spec/testmode/*/)"
 
 clean:
 	rm -rf build

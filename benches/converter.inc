@@ -1,11 +1,14 @@
 * Whole converter: core, logic, pin drivers and the sensor pins' loads
 * The deck sets n_window, tm_level and sl_level (0 or 1), and t_start, and connects a sensor from sd to sx
+* The supply and the static pins ramp up from 0 V over t_up, and every pulse comes t_up later: the operating
+* point is then the trivial one at 0 V (at slow, -40 C, the one at full supply did not converge, doc/failures.md)
+.param t_up=1u
 .include $ROOT/spice/benzol_oscm.sp
 .include $ROOT/spice/benzol_oscr.sp
 .include $ROOT/spice/benzol_core.sp
 .include $ROOT/benches/logic.inc
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 {t_up} {vdd})
 xcore vdd 0 sx sd tm sl0 sl1 sl2 en ckm ckr benzol_core
 xlogic ckm ckr rst_n start n3 n2 n1 n0 tm sl2 sl1 sl0 en count prev nc done ovf dvalid vdd benzol_logic
 
@@ -20,21 +23,21 @@ cen en 0 5f
 
 * Static pins through 1 kOhm with 1 ns edges
 * RST_N and START pulse once at the start so that the logic sees both edges of its reset
-vrst rst_src 0 pwl(0 0 1n 0 2n {vdd} 5n {vdd} 6n 0 100n 0 101n {vdd})
+vrst rst_src 0 pwl(0 0 {t_up + 1n} 0 {t_up + 2n} {vdd} {t_up + 5n} {vdd} {t_up + 6n} 0 {t_up + 100n} 0 {t_up + 101n} {vdd})
 rrst rst_src rst_n 1k
-vstart start_src 0 pwl(0 0 1n 0 2n {vdd} 5n {vdd} 6n 0 {t_start} 0 {t_start + 1n} {vdd})
+vstart start_src 0 pwl(0 0 {t_up + 1n} 0 {t_up + 2n} {vdd} {t_up + 5n} {vdd} {t_up + 6n} 0 {t_up + t_start} 0 {t_up + t_start + 1n} {vdd})
 rstart start_src start 1k
-vn3 n3_src 0 {vdd * (floor(n_window / 8) - 2 * floor(n_window / 16))}
+vn3 n3_src 0 pwl(0 0 {t_up} {vdd * (floor(n_window / 8) - 2 * floor(n_window / 16))})
 rn3 n3_src n3 1k
-vn2 n2_src 0 {vdd * (floor(n_window / 4) - 2 * floor(n_window / 8))}
+vn2 n2_src 0 pwl(0 0 {t_up} {vdd * (floor(n_window / 4) - 2 * floor(n_window / 8))})
 rn2 n2_src n2 1k
-vn1 n1_src 0 {vdd * (floor(n_window / 2) - 2 * floor(n_window / 4))}
+vn1 n1_src 0 pwl(0 0 {t_up} {vdd * (floor(n_window / 2) - 2 * floor(n_window / 4))})
 rn1 n1_src n1 1k
-vn0 n0_src 0 {vdd * (n_window - 2 * floor(n_window / 2))}
+vn0 n0_src 0 pwl(0 0 {t_up} {vdd * (n_window - 2 * floor(n_window / 2))})
 rn0 n0_src n0 1k
-vtm tm_src 0 {vdd * tm_level}
+vtm tm_src 0 pwl(0 0 {t_up} {vdd * tm_level})
 rtm tm_src tm 1k
-vsl sl_src 0 {vdd * sl_level}
+vsl sl_src 0 pwl(0 0 {t_up} {vdd * sl_level})
 rsl0 sl_src sl0 1k
 rsl1 sl_src sl1 1k
 rsl2 sl_src sl2 1k

@@ -103,6 +103,39 @@ doubled the time points at each oscillator edge: about 500 against 285 on the co
 converter decks set xtrtol=7, the default for the rest of the circuit.
 
 ## Test mode at slow: no operating point
-The testmode deck at slow stops before its first time point: gmin stepping, source stepping and the
-transient operating point all fail. whole at slow, with TM low, finds its operating point. Not fixed;
-a supply ramp from 0 V at the start of the converter decks is the next thing to try.
+The testmode deck at slow stopped before its first time point: gmin stepping, source stepping and the
+transient operating point all failed (on the CI machine the same run went on until its 60-minute
+time-out). whole at slow, with TM low, found its operating point. Fix: the converter decks ramp the
+supply and the static pins from 0 V over 1 us and start every pulse 1 us later, so the operating point
+is the one at 0 V. The testmode deck, run in plain ngspice with the sign-off options, then gave code
+127 at slow (T_meas/T_ref = 3.974) and, at typ, the same code and T_meas/T_ref (3.986) as without the
+ramp.
+
+## Converter decks too slow for CI: looser tolerances fail
+A whole sign-off run of commit c885e68 on 8 cores had not ended after 1 h 40 min. The runs that had
+ended by then added up to 37,400 CPU seconds, three quarters of them in the test-mode mismatch
+samples: each is a full N = 5 conversion of about 410 us and took 25 to 30 minutes under full load. A 12 us stretch of the test-mode deck at typ shows where the time
+goes: each oscillator edge takes about 290 time points, 165 of them in the half nanosecond around the
+kick, with steps down to 0.6 ps; the slow ramps between edges take the 10 ns steps. Cheaper settings
+were tried on that deck, a 40 us start each, then whole runs:
+- reltol=1e-3: 2.7 times faster over 40 us, with the reference period 0.24 % shorter; the whole
+  run then stopped with 'timestep too small' at 72 us at typ and at 28 us at slow.
+- reltol=1e-3 with a 20 ns or a 50 ns step limit: stopped at 29 us and at 10 us.
+- chgtol=1e-15: stopped at 26 us. chgtol=1e-16 was 1.16 times faster and completed at typ, but it
+  had already failed once in the ratio bench at slow (entry above).
+- KLU in place of SPARSE: the whole run was cut short by 'Too many iterations without convergence'.
+- itl4=40: no change at all in the failing runs.
+Kept: reltol=1e-4, chgtol=1e-17 and 10 ns steps everywhere. The CI time stays in the pending list.
+
+## Planted fault that stalls its bench
+The first planted fault returned the measurement oscillator's kick capacitor to VSS. Without the
+kick, X no longer steps away from the threshold after a switch, so the oscillator rings at the loop
+delay; the first 4.5 us run of the ratio bench under that patch had not ended after 5 minutes
+(the whole bench, unpatched, takes 3), so every fault run would have lasted until its bench's
+time-out. It is replaced by a slip that leaves the oscillator running at its normal rate: the NMOS
+of the A driver left at a default width.
+
+## make sim swept instead of setting
+`make sim` passed its settings to `signoff sim` as one `--at rsens=1e6,n_window=2`, which signoff
+reads as a sweep of rsens over two values, so it started two runs, one of them with a nonsense
+sensor. The Makefile now passes one `--at` for each setting.
