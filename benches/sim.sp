@@ -27,7 +27,11 @@ meas tran t_done when v(done)=half rise=1
 
 * Block periods over the measurement periods and 10 reference periods before DONE
 meas tran t_rough trig v(ckm) val=half rise=3 targ v(ckm) val=half rise=4
-let edges = min(2 ** n_taken, 8) + 1
+* nutmeg has no min() and writes the power as ^
+let edges = 2 ^ n_taken + 1
+if edges > 9
+  let edges = 9
+end
 let t_from = t_done - (edges + 0.5) * t_rough
 meas tran tma when v(ckm)=half rise=1 td=$&t_from
 meas tran tmb when v(ckm)=half rise=$&edges td=$&t_from
@@ -39,7 +43,7 @@ let t_read = t_done + 1u
 meas tran code find v(count) at=$&t_read
 meas tran overflow find v(ovf) at=$&t_read
 
-let expected = 2 ** n_taken * t_meas / t_ref
+let expected = 2 ^ n_taken * t_meas / t_ref
 let t_meas_us = t_meas * 1e6
 let t_ref_us = t_ref * 1e6
 echo "t_meas_us = $&t_meas_us"

@@ -90,7 +90,7 @@ The test-mode code moves by about 1.3 % per pF at SX, so SX stays uncontacted in
 
 `make check` is the test command that CI runs: it builds the logic for Icarus and runs the pytest tests (measurement code, jitter arithmetic, and the Icarus test of the logic's handshake at the clock ratios of 10 kOhm, 1 MOhm and 50 MOhm).
 
-    make sim CORNER=tt RSENS=1e6        # the converter on transistors; prints code and expected count
+    make sim CORNER=tt RSENS=1e6        # the converter on transistors; prints code, expected count and run folder
     make testmode CORNER=ff             # TM high, N = 5
     make tables                         # device and inverter tables, then every size with its reason
 
@@ -100,6 +100,8 @@ The tools come with the machine: ngspice 45, Icarus Verilog, Yosys and the IHP S
 
 The project needs the `signoff` command, installed on the machine. CI runs `signoff run` on each configuration in `signoff/` after `make check`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints.
 
+One circuit fault is planted: `tests/faults/a_driver_unsized.patch`, a deliberate test bug that leaves the A driver's NMOS at a default width. signoff applies it to a copy and expects the period_ratio row to fail.
+
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. The sensor is an ideal resistor with 1 pF from each pin to ground, in test mode too. Static pins are driven through 1 kOhm with 1 ns edges, and the logic runs in ngspice through d_cosim with Icarus (`benches/logic.inc`). The converter benches take T_meas and T_ref from the two oscillators' clocks in the same run, over the periods around each window, so that a mismatch sample is compared with its own periods. Every run uses reltol=1e-4, Gear integration, trtol=1 and a step limit of 10 ns or less, because a longer step scattered the 10 kOhm period by several percent.
+The benches are plain ngspice decks in `benches/`. The sensor is an ideal resistor with 1 pF from each pin to ground, in test mode too. Static pins are driven through 1 kOhm with 1 ns edges, and the logic runs in ngspice through d_cosim with Icarus (`benches/logic.inc`). The converter benches take T_meas and T_ref from the two oscillators' clocks in the same run, over the periods around each window, so that a mismatch sample is compared with its own periods; they ramp the supply and the static pins from 0 V over 1 us, so that the operating point is the one at 0 V, and keep ngspice's trtol at its default of 7, which ngspice otherwise cuts to 1 for the logic's XSPICE devices. Every run uses the sign-off options (reltol=1e-4, Gear integration, a charge tolerance of 1e-17 C) and a step limit of 10 ns or less: with the default charge tolerance, a looser reltol or a longer step, runs stop with 'timestep too small' (doc/failures.md, "Timestep too small at the crossing" and "Converter decks too slow for CI").

@@ -139,3 +139,8 @@ of the A driver left at a default width.
 `make sim` passed its settings to `signoff sim` as one `--at rsens=1e6,n_window=2`, which signoff
 reads as a sweep of rsens over two values, so it started two runs, one of them with a nonsense
 sensor. The Makefile now passes one `--at` for each setting.
+
+## make sim printed no expected count
+The sim deck wrote its power of two as `2 ** n_taken` and its edge count with `min()` inside the
+control section, where nutmeg has neither, so the code came out (46 at 1 MOhm, typ) but the periods
+and the expected count did not. It now writes `2 ^ n_taken` and caps the edge count with if.
