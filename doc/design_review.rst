@@ -28,8 +28,8 @@ says otherwise. "Not shown yet" names the part that will show it.
        reference edges.
      - serious
      - The reference domain raises READY after 8 of its periods; the first window waits for it.
-     - Icarus case 10k_n8. The whole10k bench at typical converted on transistors (COUNT 30 with N = 8,
-       against 30.4 from the steady periods); its main_typical figure awaits the corrected deck.
+     - Icarus case 10k_n8. whole10k bench at typical, sign-off run of commit 1326afd: COUNT 30 with
+       N = 8 against 256·T_meas/T_ref = 30.48, main_typical -0.48 (schematic).
    * - DR3
      - A window shorter than one reference period (N = 0 at 10 kOhm) falls between reference edges and
        locks a level handshake.
@@ -77,8 +77,9 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - hv driver units matched between the string and R_ref, four always-on slice inputs on both X
        nodes, the pin load kept in the bench.
-     - testmode deck at typical: code 127 with T_meas/T_ref = 3.986 (schematic). Slow has no figure
-       (its operating point does not converge), fast and testmode_mismatch are not shown yet.
+     - testmode bench, sign-off run of commit 1326afd: code 127 at typical and slow, 128 at fast
+       (T_meas/T_ref = 3.986, 3.974, 3.991); over 20 mismatch samples at typical, 127 or 128, with
+       32·T_meas/T_ref from 127.13 to 128.16 (schematic).
    * - DR11
      - The N = 6 step row had no quantisation margin at slow (first count 417).
      - serious
@@ -97,7 +98,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - R_ref is four Ru in 2x2 series-parallel, with the same C/3 and C/6 as the string.
      - The rhigh AC run: one Ru unit carries 58.8 fF to substrate in ngspice, against 58.5 fF from
-       its area, lumped half at each end. The testmode rows are not shown yet.
+       its area, lumped half at each end. testmode bench: T_meas/T_ref = 3.974 to 3.991 over the
+       three corners, against 4 (schematic, sign-off run of commit 1326afd).
    * - DR17
      - The test-mode driver and any lv switch on X leak tens of nA at ff, 105 °C, more than a 50 MOhm
        sensor supplies.
@@ -131,7 +133,8 @@ says otherwise. "Not shown yet" names the part that will show it.
        reference slice).
      - serious
      - The reference has four slices, always on.
-     - testmode deck at typical: code 127 (schematic); the other corners are not shown yet.
+     - testmode bench, sign-off run of commit 1326afd: code 127 at typical and slow and 128 at fast
+       (schematic).
    * - DR23
      - A sensor open for 1 s in mid-window stores a large count with OVF low.
      - serious

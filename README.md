@@ -13,39 +13,38 @@ Two relaxation oscillators of the same design run side by side. The measurement 
 
 ## Status
 
-This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. Long transients of the core now complete: the sign-off options set ngspice's charge tolerance to 1e-17 C (doc/failures.md, "Timestep too small at the crossing"). The ratio, settle, jitter and current rows are met at the typical corner. The window rows and the test-mode code are met at the typical corner, and the window rows at every corner. `signoff/pending` lists every row that is not met, with its state. Mismatch, the model, the logic bench, the flow and the drawn core are not done.
+This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. In the sign-off run of commit 1326afd every transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, except the project's own one-slice ratio at slow (96.94 against 97) and the stretch row of the one-slice current. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog and the drawn core. A whole sign-off run takes about 86 minutes on 8 cores, far over the 30 minutes set for CI (doc/failures.md, "Converter decks too slow for CI").
 
 ## Results
 
-Every figure is from the schematic: transistors with estimated wire loads, no layout. Each names the run that made it: `signoff sim signoff/benzol.toml BENCH --corner CORNER` with the sign-off options of the time (charge tolerance 1e-16), or the same deck run in plain ngspice with a charge tolerance of 1e-17 where the row says "deck". Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` after `.ci/run`.
+Every figure is from the schematic: transistors with estimated wire loads, no layout. Unless a row says otherwise, each comes from the sign-off run of commit 1326afd made by `.ci/run` on a clean clone (8 cores, 86 minutes for the rows, no lock compared outside the project's machine); other rows name their run: `signoff sim signoff/benzol.toml BENCH --corner CORNER`, or `make sim`. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
 
 | Figure | Value | Run | Limit |
 |---|---|---|---|
-| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.40 typ, 98.73 fast | ratio | 97 to 103 |
-| Period ratio, four slices | 97.06 slow | ratio deck, slow | 97 to 103 |
-| Period ratio, one slice | 98.32 typ, 98.67 fast | ratio | 97 to 103 (own row) |
-| Period ratio, one slice | 96.94 slow (not met) | ratio deck, slow | 97 to 103 (own row) |
-| Period offset at 20 kOhm | 9.2 ns typ, 18.8 ns slow | ratio; ratio deck, slow | |
-| T_meas(1 MOhm)/T_ref | 11.60 typ, 18.49 fast, 7.96 slow | ratio; ratio deck, slow | at least 6 |
-| T_meas(1 MOhm), T_ref | 28.28 us, 2.439 us | ratio, typ | |
-| Settling from EN, measurement | 0.00028 % typ, 0.00032 % slow, 0.00031 % fast | settle | at most 1 % |
-| Settling from EN, reference | 0.00027 % typ, 0.00017 % slow, 0.00048 % fast | settle | at most 1 % |
-| Highest X at EN with SX open | 0.83 V fast (X started there) | settle | below VDD |
+| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.40 typ, 97.06 slow, 98.72 fast | ratio | 97 to 103 |
+| Period ratio, one slice | 98.32 typ, 96.94 slow (not met), 98.67 fast | ratio | 97 to 103 (own row) |
+| Period offset at 20 kOhm | 9.2 ns typ, 18.8 ns slow, 6.6 ns fast | ratio | |
+| T_meas(1 MOhm)/T_ref | 11.60 typ, 7.96 slow, 18.49 fast | ratio | at least 6 |
+| T_meas(1 MOhm), T_ref | 28.28 us, 2.439 us typ | ratio | |
+| Settling from EN, measurement | 0.00028 % typ, 0.00104 % slow, 0.00026 % fast | settle | at most 1 % |
+| Settling from EN, reference | 0.00041 % typ, 0.00017 % slow, 0.00048 % fast | settle | at most 1 % |
+| Highest X at EN with SX open | 0.83 V fast (X started there) | settle, signoff sim of an earlier commit, charge tolerance 1e-16 | below VDD |
 | Jitter estimate at 1 MOhm | 0.0112 % typ, 0.0097 % slow | jitter | at most 0.1 % (stretch 0.05 %) |
-| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref) | -0.39 typ, -0.84 slow, +0.05 fast | whole, in the signoff run of commit 3f8be9b | -1 to 1 |
-| Window error, N = 2 at 1.1 MOhm | -0.03 typ, -0.02 slow, -0.34 fast | whole, same run | -1 to 1 |
-| COUNT at 10 kOhm, N = 8, and 256·T_meas/T_ref | 30 and 30.49 (error -0.49) | whole10k, same run, typ | error -1 to 1 |
-| Test-mode code, N = 5 | 127 typ (T_meas/T_ref = 3.986), 128 fast; no figure at slow | testmode deck, typ; testmode, same run, fast | 125.44 to 130.56 |
+| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref) | -0.39 typ (46 against 46.39), -0.83 slow, +0.05 fast | whole | -1 to 1 |
+| Window error, N = 2 at 1.1 MOhm | -0.03 typ, -0.01 slow, -0.34 fast | whole | -1 to 1 |
+| PREV holds the first COUNT after the second window | yes at every corner | whole | yes |
+| COUNT at 10 kOhm, N = 8, and 256·T_meas/T_ref | 30 and 30.48 (error -0.48) | whole10k, typ | error -1 to 1 |
+| Test-mode code, N = 5 | 127 typ, 127 slow, 128 fast (T_meas/T_ref = 3.986, 3.974, 3.991) | testmode | 125.44 to 130.56 |
+| Test-mode code, 20 mismatch samples at typ | 127 in 18 samples, 128 in 2; 32·T_meas/T_ref from 127.13 to 128.16, standard deviation 0.24 | testmode | 125.44 to 130.56 |
 | Interface current at 1 MOhm, all slices | 19.23 uA | current, typ | at most 20 uA |
 | Interface current at 1 MOhm, one slice | 16.19 uA (stretch row, not met) | current, typ | at most 8 uA |
-| 50 MOhm period shift from the current into X | -0.77 % fast, -0.12 % typ | leak | 2.5 % budget |
-| hv driver Ron high / low | 4.75 / 3.68 kOhm slow | hvdrv | 6 kOhm |
-| hv driver off current | 0.135 nA fast | hvdrv | 0.3 nA |
-| Slice delay at the 10 kOhm slope, one / four slices | 2.17 / 2.11 ns | slice, typ | |
-| Chain delay Y to A / Y to B | 0.67 / 0.89 ns slow | chain | |
-| A driver Ron low / high | 31.6 / 27.3 Ohm slow | chain | 40 Ohm |
-
-The register row (PREV holds the first COUNT) had no figure in that run because of a deck error, although PREV equalled the first COUNT at every corner; the deck is corrected.
+| Code at 1 MOhm, N = 2, and 4·T_meas/T_ref | 46 and 46.39 | `make sim CORNER=tt RSENS=1e6`, commit 11850d0 | |
+| 50 MOhm period shift from the current into X | -0.77 % fast, -0.12 % typ | leak, signoff sim of an earlier commit, charge tolerance 1e-16 | 2.5 % budget |
+| hv driver Ron high / low | 4.75 / 3.68 kOhm slow | hvdrv, signoff sim of an earlier commit, charge tolerance 1e-16 | 6 kOhm |
+| hv driver off current | 0.135 nA fast | hvdrv, signoff sim of an earlier commit, charge tolerance 1e-16 | 0.3 nA |
+| Slice delay at the 10 kOhm slope, one / four slices | 2.17 / 2.11 ns | slice, typ, signoff sim of an earlier commit, charge tolerance 1e-16 | |
+| Chain delay Y to A / Y to B | 0.67 / 0.89 ns slow | chain, signoff sim of an earlier commit, charge tolerance 1e-16 | |
+| A driver Ron low / high | 31.6 / 27.3 Ohm slow | chain, signoff sim of an earlier commit, charge tolerance 1e-16 | 40 Ohm |
 
 The current bench gives each slice about 1.0 uA (all slices against one). The rest of the one-slice figure was not split between the two oscillators.
 
