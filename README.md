@@ -17,7 +17,7 @@ This is a first cut on transistors. Every block exists as a hand-written SPICE s
 
 ## Results
 
-Every figure is from the schematic: transistors with estimated wire loads, no layout. Unless a row says otherwise, each comes from the sign-off run of commit 1326afd made by `.ci/run` on a clean clone (8 cores, 86 minutes for the rows, no lock compared outside the project's machine); other rows name their run: `signoff sim signoff/benzol.toml BENCH --corner CORNER`, or `make sim`. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
+Every figure is from the schematic: transistors with estimated wire loads, no layout. Unless a row says otherwise, each comes from the sign-off run of commit 1326afd made by `.ci/run` on a clean clone (8 cores, 86 minutes for the rows; the clone sat outside the project's folder, so the lock was not compared); other rows name their run: `signoff sim signoff/benzol.toml BENCH --corner CORNER`, or `make sim`. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
 
 | Figure | Value | Run | Limit |
 |---|---|---|---|

@@ -123,8 +123,9 @@ were tried on that deck, a 40 us start each, then whole runs:
 - reltol=1e-3 with a 20 ns or a 50 ns step limit: stopped at 29 us and at 10 us.
 - chgtol=1e-15: stopped at 26 us. chgtol=1e-16 was 1.16 times faster and completed at typ, but it
   had already failed once in the ratio bench at slow (entry above).
-- KLU in place of SPARSE: the whole run was cut short by 'Too many iterations without convergence'.
-- itl4=40: no change at all in the failing runs.
+- KLU in place of SPARSE, with reltol=1e-3: the whole run was cut short at 210 us by 'Too many
+  iterations without convergence'; with reltol=1e-4 it was stopped early and gave no figure.
+- itl4=40, with reltol=1e-3 and a 20 ns or 50 ns step limit: the same failures at the same times.
 Kept: reltol=1e-4, chgtol=1e-17 and 10 ns steps everywhere. The CI time stays in the pending list.
 
 ## Planted fault that stalls its bench
