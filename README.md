@@ -99,7 +99,7 @@ The tools come with the machine: ngspice 45, Icarus Verilog, Yosys and the IHP S
 
 The project needs the `signoff` command, installed on the machine. CI runs `signoff run` on each configuration in `signoff/` after `make check`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints.
 
-One circuit fault is planted: `tests/faults/a_driver_unsized.patch`, a deliberate test bug that leaves the A driver's NMOS at a default width. signoff applies it to a copy and expects the period_ratio row to fail.
+One circuit fault is planted: `tests/faults/a_driver_unsized.patch`, a deliberate test bug that leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um. signoff applies it to a copy and expects the period_ratio row to fail.
 
 ## Benches
 

@@ -134,7 +134,7 @@ kick, X no longer steps away from the threshold after a switch, so the oscillato
 delay; the first 4.5 us run of the ratio bench under that patch had not ended after 5 minutes
 (the whole bench, unpatched, takes 3), so every fault run would have lasted until its bench's
 time-out. It is replaced by a slip that leaves the oscillator running at its normal rate: the NMOS
-of the A driver left at a default width.
+of the A driver left unsized, 0.3 um wide instead of 24 um.
 
 ## make sim swept instead of setting
 `make sim` passed its settings to `signoff sim` as one `--at rsens=1e6,n_window=2`, which signoff
