@@ -13,7 +13,7 @@ Two relaxation oscillators of the same design run side by side. The measurement 
 
 ## Status
 
-This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. In the sign-off run of commit 1326afd every transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, except the project's own one-slice ratio at slow (96.94 against 97) and the stretch row of the one-slice current. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog and the drawn core. A whole sign-off run takes about 86 minutes on 8 cores, far over the 30 minutes set for CI (doc/failures.md, "Converter decks too slow for CI").
+This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. In the sign-off run of commit 1326afd every transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, except the project's own one-slice ratio at slow (96.94 against 97) and the stretch row of the one-slice current. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog and the drawn core. A whole sign-off run takes about 86 minutes on 8 cores, far over the 30 minutes set for CI: the 20 test-mode mismatch samples alone, each a full conversion of about 410 us, take about 28,000 CPU seconds at the tolerances that hold the periods at every corner (doc/failures.md, "Converter decks too slow for CI").
 
 ## Results
 

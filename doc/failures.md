@@ -128,6 +128,36 @@ were tried on that deck, a 40 us start each, then whole runs:
 - itl4=40, with reltol=1e-3 and a 20 ns or 50 ns step limit: the same failures at the same times.
 Kept: reltol=1e-4, chgtol=1e-17 and 10 ns steps everywhere. The CI time stays in the pending list.
 
+A second round, on the test-mode deck of commit aec360a (with the supply ramp), 40 us from the start in
+plain ngspice, one thread each: at typ with the mismatch models of sample seed 8, and at slow without
+mismatch. The reference for accuracy is the same deck with trtol=1. Every figure below is from these
+runs (not committed); times are for 40 us of circuit.
+- perf on a 10 us typ run of the deck before the ramp: about 80 % of the time is in the PSP model's
+  evaluation and the maths library under it, about 5 % in factoring and solving. Cost goes with time
+  points and the number of MOS devices; the solver hardly matters, so KLU at reltol=1e-4 took the same
+  time as SPARSE on that deck (134 s against 136 s for 40 us).
+- trtol=7 (kept): 147 s and 24,081 points at typ; 79 s at slow. The trtol=1 reference: T_ref 2.445576 us
+  at typ and 3.898218 us at slow; trtol=7 is within 9 ppm of it, and within 1 ppm on the test-mode period.
+- trtol=20: 1.3 times faster; at slow one reference period came out about 3 ns off (spread of the last
+  eight 922 ps, against 4 ps) and the test-mode period 0.10 % short.
+- trtol=40: 1.6 times faster; at typ one reference period off (spread 1.15 ns); at slow 'timestep too
+  small' at 20.6 us. With trtol=70 (on the deck before the ramp) the oscillators stopped at typ.
+- method=trap with trtol=7: 1.5 times faster at both corners and within 4 ppm of the reference at typ,
+  but at slow the test-mode period came out 0.04 % short and the reference periods spread 13 ps against
+  4 ps. A whole sign-off run with trap (not committed) then stopped with 'timestep too small' in the
+  testmode deck at slow at 55.8 us and in the whole deck at slow at 20.7 us; it was stopped there. With
+  trtol=14 or more (deck before the ramp) a reference period broke at typ.
+- maxord=3 or 4 and newtrunc, 10 us of the deck before the ramp: the same points and time as the default.
+- The kit's cap_cmim puts 55 mOhm in series with each 2.5 pF plate (a 0.14 ps pole); with ideal plates
+  10 us of the deck before the ramp took 6 % fewer points, so that pole is not what holds the step down.
+- The mismatch models cost 1.56 times the run time of the nominal deck (94 s, 17,446 points): 1.38 times
+  the points and 1.13 times the time a point; the cause was not isolated.
+The floor that follows: a mismatch sample is a full N = 5 conversion (8 skipped test-mode periods, as
+the architecture sets, then a 32-period window: about 410 us of circuit), about 1,400 CPU seconds at
+trtol=7 under full load; the fastest setting that held its figures at typ (trap) would still take about
+940, and it fails at slow. The 20 samples of the locked mismatch row
+alone are then at least 18,800 CPU seconds, 39 minutes on 8 cores, before any other bench.
+
 ## Planted fault that stalls its bench
 The first planted fault returned the measurement oscillator's kick capacitor to VSS. Without the
 kick, X no longer steps away from the threshold after a switch, so the oscillator rings at the loop
