@@ -154,9 +154,10 @@ runs (not committed); times are for 40 us of circuit.
   the points and 1.13 times the time a point; the cause was not isolated.
 The floor that follows: a mismatch sample is a full N = 5 conversion (8 skipped test-mode periods, as
 the architecture sets, then a 32-period window: about 410 us of circuit), about 1,400 CPU seconds at
-trtol=7 under full load; the fastest setting that held its figures at typ (trap) would still take about
-940, and it fails at slow. The 20 samples of the locked mismatch row
-alone are then at least 18,800 CPU seconds, 39 minutes on 8 cores, before any other bench.
+trtol=7 under full load, so the 20 samples of the locked mismatch row alone take about 28,000 CPU
+seconds, an hour on 8 cores, before any other bench. The fastest setting that held its figures at typ
+(trap) would still take about 940 a sample, 18,800 CPU seconds or 39 minutes for the 20, and it fails
+at slow. Kept, as before: reltol=1e-4, gear, chgtol=1e-17, trtol=7 and 10 ns steps.
 
 ## Planted fault that stalls its bench
 The first planted fault returned the measurement oscillator's kick capacitor to VSS. Without the
