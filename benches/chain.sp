@@ -1,5 +1,5 @@
 benzol_chain alone: delays, drive resistances, B hold after EN, supply charge per cycle
-* Y from one slice's restoring inverter and output gate, three idle gates and wire.
+* Z from the joined slices, a current-limited source; Y is the chain's node after its taper.
 * A into the 1 pF pin and 10 kOhm to an X node of C1 10 pF, pin 1 pF and C2 10 pF to B.
 * 0-20 ns EN low; EN rises at 20 ns with Y high (X above the threshold, open sensor):
 * B must stay low; Y low at 120 ns releases it; Y toggles every 20 ns from 160 ns;
@@ -11,21 +11,14 @@ vdd vdd 0 {vdd}
 * EN through 1 kOhm, 1 ns edge
 ven enr 0 pwl(0 0 20n 0 21n {vdd})
 ren enr en 1k
-ben enb 0 v={vdd}-v(en)
 
-* slice output stage: s1 is antiphase to Y
+* slices: s1 and Z are antiphase to Y
 vs1 s1 0 pwl(0 0 120n 0 120.02n {vdd} 160n {vdd} 160.02n 0 180n 0 180.02n {vdd}
 + 200n {vdd} 200.02n 0 220n 0 220.02n {vdd} 240n {vdd} 240.02n 0 260n 0 260.02n {vdd}
 + 280n {vdd} 280.02n 0 300n 0 300.02n {vdd} 320n {vdd} 320.02n 0 380n 0 380.02n {vdd})
-xn2 s2 s1 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xp2 s2 s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xtn y en s2 0 sg13_lv_nmos w=0.3u l=0.13u
-xtp y enb s2 vdd sg13_lv_pmos w=0.6u l=0.13u
-xtn3 y 0 0 0 sg13_lv_nmos w=0.9u l=0.13u
-xtp3 y vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-cwy y 0 5f
-
-xdut y en a b ck vdd 0 benzol_chain
+rz s1 z 50k                                        $ Z from the joined slices: current-limited
+cz z 0 2f                                           $ four slices' drains and wire
+xdut z en a b ck vdd 0 benzol_chain
 
 * loads, through 0 V sources that count the charge each output delivers
 vma a al 0
@@ -50,7 +43,7 @@ rqb qb 0 1t
 
 .control
 set num_threads=1
-save y a b ck en x vdd#branch qa qb
+save xdut.y z a b ck en x vdd#branch qa qb
 tran 10p 440n
 let vh = $&vddc/2
 let bad = 1e3
@@ -58,10 +51,10 @@ let bad = 1e3
 meas tran a_en_low find v(a) at=15n
 meas tran b_en_low find v(b) at=15n
 meas tran ck_en_low find v(ck) at=15n
-meas tran y_en_low find v(y) at=15n
+meas tran y_en_low find v(xdut.y) at=15n
 * hold: B low while Y is high after EN, then released by Y low
 meas tran b_held_max max v(b) from=21n to=119n
-meas tran y_held find v(y) at=100n
+meas tran y_held find v(xdut.y) at=100n
 meas tran b_released find v(b) at=175n
 * delays, third cycle
 let ar = bad
@@ -69,11 +62,11 @@ let af = bad
 let br = bad
 let bf = bad
 let ckr = bad
-meas tran ar trig v(y) val=vh rise=3 targ v(a) val=vh fall=3
-meas tran af trig v(y) val=vh fall=3 targ v(a) val=vh rise=4
-meas tran br trig v(y) val=vh rise=3 targ v(b) val=vh rise=2
-meas tran bf trig v(y) val=vh fall=3 targ v(b) val=vh fall=2
-meas tran ckr trig v(y) val=vh rise=3 targ v(ck) val=vh rise=3
+meas tran ar trig v(xdut.y) val=vh rise=3 targ v(a) val=vh fall=2
+meas tran af trig v(xdut.y) val=vh fall=3 targ v(a) val=vh rise=3
+meas tran br trig v(xdut.y) val=vh rise=3 targ v(b) val=vh rise=2
+meas tran bf trig v(xdut.y) val=vh fall=3 targ v(b) val=vh fall=2
+meas tran ckr trig v(xdut.y) val=vh rise=3 targ v(ck) val=vh rise=3
 meas tran tb10 when v(b)=$&vddc*0.1 rise=2
 meas tran tb90 when v(b)=$&vddc*0.9 rise=2
 * drive resistances

@@ -2,6 +2,7 @@ Interface current of the core at 1 MOhm, all slices on and one slice on, sensor 
 * Averaged over two whole measurement periods (rising CKM edges 3 to 5, after the start).
 * The sensor's share is the current from A into the sensor while A is high.
 * The slices' share follows from the difference of the two runs: three measurement slices.
+* The logic is not in this deck: its share comes from the flow's power figure.
 
 .include $ROOT/spice/benzol_oscm.sp
 .include $ROOT/spice/benzol_oscr.sp
@@ -37,8 +38,8 @@ bqs 0 qs i=i(vsen)*(0.5+0.5*tanh(40*(v(sd)-{vdd/2})))
 cqs qs 0 1
 rqs qs 0 1t
 
-* Steps are held to 10 ns: a longer step on a slow ramp can land inside the kick's
-* regeneration, where Newton then fails down to the smallest step (doc/failures.md).
+* Steps are held to 5 ns: a longer step on a slow ramp can land where Z crosses the
+* taper's threshold, where Newton then fails down to the smallest step (doc/failures.md).
 
 .control
 set num_threads=1
@@ -48,7 +49,7 @@ set iq1 = 1e3
 foreach run 1 0
   alterparam sl_on=$run
   reset
-  tran 10n 160u 0 10n
+  tran 10n 160u 0 5n
   let vh = $&vddc/2
   meas tran t3 when v(ckm)=vh rise=3
   meas tran t5 when v(ckm)=vh rise=5

@@ -19,27 +19,27 @@ vx sx 0 0.6
 csd sd 0 1p
 xoscm sx sd tm sl0 sl1 sl2 en ck vdd 0 benzol_oscm
 
-* State held by forcing the slices' common node, and the chain then sets A and B.
-* Y low is the rising half (A high, B low), Y high the falling half (A low, B high).
-vy yf 0 0
-ry yf xoscm.y 1
+* State held by forcing the slices' joined output Z, and the chain then sets A and B.
+* Z high is the rising half (A high, B low), Z low the falling half (A low, B high).
+vz zf 0 {vdd}
+rz zf xoscm.z 1
 
 .control
 set num_threads=1
-save v(sx) i(vx) v(xoscm.y)
+save v(sx) i(vx) v(xoscm.z)
 
 * current out of the interface into X, in both states
 dc vx 0.05 1.27 0.01
 set low = $curplot
-alter vy dc = $&vddc
+alter vz dc = 0
 dc vx 0.05 1.27 0.01
 set high = $curplot
 
 * threshold, Y left to the slices
-alter ry = 1e12
+alter rz = 1e12
 dc vx 0.05 1.27 0.001
 let vt = -1
-meas dc vt when v(xoscm.y)=$&vddc/2 cross=1
+meas dc vt when v(xoscm.z)=$&vddc/2 cross=1
 set threshold = "$&vt"
 
 * Half periods at 50 MOhm with and without the interface current I(V), from

@@ -65,6 +65,13 @@ xsrc xr yr hi lo vdd 0 benzol_slice
 xsrd xr yr hi lo vdd 0 benzol_slice
 xcr yr hi ar br ckr vdd 0 benzol_chain
 
+* joined slice outputs, as in the oscillators
+cwz1 y1 0 0.5f
+cwz4 y4 0 0.5f
+cwz20 y20 0 0.5f
+cwzm ym 0 0.5f
+cwzr yr 0 0.5f
+
 * chain outputs lightly loaded, only their input matters here
 ca1 a1 0 0.2p
 ca4 a4 0 0.2p
@@ -85,17 +92,17 @@ set td1 = -1
 set td4 = -1
 set td20 = -1
 
-* threshold: X where Y crosses mid supply
-save v(yr)
+* threshold: X where the chain's Y crosses mid supply
+save v(xcr.y)
 dc vr 0 $&vddc 1m
 let vth = -1
-meas dc vth when v(yr)=half
+meas dc vth when v(xcr.y)=half
 if vth > 0
   set vthv = "$&vth"
 end
 
-* delays from X at the threshold to Y at mid supply, mean of both edges
-save v(x1) v(y1) v(x4) v(y4) v(x20) v(y20)
+* delays from X at the threshold to the chain's Y at mid supply, mean of both edges
+save v(x1) v(xc1.y) v(x4) v(xc4.y) v(x20) v(xc20.y)
 tran 0.05n 5.3u 0 0.25n
 let d1r = -1
 let d1f = -1
@@ -103,12 +110,12 @@ let d4r = -1
 let d4f = -1
 let d20r = -1
 let d20f = -1
-meas tran d1r trig v(x1) val=$vthv rise=1 targ v(y1) val=half rise=1
-meas tran d1f trig v(x1) val=$vthv fall=1 targ v(y1) val=half fall=1
-meas tran d4r trig v(x4) val=$vthv rise=1 targ v(y4) val=half rise=1
-meas tran d4f trig v(x4) val=$vthv fall=1 targ v(y4) val=half fall=1
-meas tran d20r trig v(x20) val=$vthv rise=1 targ v(y20) val=half rise=1
-meas tran d20f trig v(x20) val=$vthv fall=1 targ v(y20) val=half fall=1
+meas tran d1r trig v(x1) val=$vthv rise=1 targ v(xc1.y) val=half rise=1
+meas tran d1f trig v(x1) val=$vthv fall=1 targ v(xc1.y) val=half fall=1
+meas tran d4r trig v(x4) val=$vthv rise=1 targ v(xc4.y) val=half rise=1
+meas tran d4f trig v(x4) val=$vthv fall=1 targ v(xc4.y) val=half fall=1
+meas tran d20r trig v(x20) val=$vthv rise=1 targ v(xc20.y) val=half rise=1
+meas tran d20f trig v(x20) val=$vthv fall=1 targ v(xc20.y) val=half fall=1
 if d1r > 0 & d1f > 0
   let td = (d1r + d1f) / 2 * 1e9
   set td1 = "$&td"

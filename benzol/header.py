@@ -24,7 +24,7 @@ def header(corner, vdd=None, temp=None):
         f".lib {models}/cornerCAP.lib {c['cap']}",
         f".lib {models}/cornerHBT.lib {c['hbt']}",
         f".lib {models}/cornerDIO.lib {c['dio']}",
-        ".option seed=1 reltol=1e-4 method=gear chgtol=1e-17",
+        ".option seed=1 reltol=1e-4 method=gear chgtol=1e-16",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]

@@ -1,19 +1,27 @@
-* benzol_chain: restoring chain from Y to the drive A, the kick B and the clock CK
-* Y  slices' common node, in phase with X
+* benzol_chain: restoring chain from Z to the drive A, the kick B and the clock CK
+* Z  slices' joined output, antiphase to X, current-limited and slow
 * A  sensor drive, antiphase, Ron <= 40 Ohm at slow
 * B  kick node on C2, in phase, Ron <= 100 Ohm at slow
 * CK clock for the logic, in phase, about 20 fF
-.subckt benzol_chain Y EN A B CK VDD VSS
+.subckt benzol_chain Z EN A B CK VDD VSS
 
 * enable inverse
 xenbn enb EN VSS VSS sg13_lv_nmos w=1u l=0.13u       $ drives the wide gating PMOS
 xenbp enb EN VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 
-* Y held low while EN is low
-xyhold Y enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum: Y is only tens of fF
+* Z held high (Y low) while EN is low
+xzhold Z EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u    $ minimum: its drain loads the slow Z
+
+* restoring taper after the join, Y in phase with X
+xq1n q1 Z VSS VSS sg13_lv_nmos w=0.15u l=0.13u      $ minimum gate: Z load sets the one-slice delay
+xq1p q1 Z VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xq2n q2 q1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ fan-out 2
+xq2p q2 q1 VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+xq3n Y q2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u       $ fan-out 2.3, then 1.4 into the Y inverter
+xq3p Y q2 VDD VDD sg13_lv_pmos w=1.8u l=0.13u
 
 * Y taper, shared by A, B and CK
-xi1n yb Y VSS VSS sg13_lv_nmos w=1u l=0.13u         $ Y load 6.4 fF: one slice's 0.3 um gate drives Y
+xi1n yb Y VSS VSS sg13_lv_nmos w=1u l=0.13u         $ sized before the taper moved here; cheap to keep
 xi1p yb Y VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 xi2n y2 yb VSS VSS sg13_lv_nmos w=3u l=0.13u        $ fan-out 3.3
 xi2p y2 yb VDD VDD sg13_lv_pmos w=7.5u l=0.13u
@@ -73,4 +81,7 @@ xgna hn h xg VSS sg13_lv_nmos w=0.3u l=0.13u
 xgnb xg EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xgpa hn h VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xgpb hn EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* estimated wire loads
+cwq1 q1 VSS 0.5f
+cwq2 q2 VSS 0.5f
 .ends benzol_chain

@@ -2,13 +2,13 @@
 .subckt benzol_oscr en ckr vdd vss
 
 * threshold, four slices always on
-xs0 x y en vdd vdd vss benzol_slice
-xs1 x y en vdd vdd vss benzol_slice
-xs2 x y en vdd vdd vss benzol_slice
-xs3 x y en vdd vdd vss benzol_slice
+xs0 x z en vdd vdd vss benzol_slice
+xs1 x z en vdd vdd vss benzol_slice
+xs2 x z en vdd vdd vss benzol_slice
+xs3 x z en vdd vdd vss benzol_slice
 
 * restoring chain
-xchain y en a b ckr vdd vss benzol_chain
+xchain z en a b ckr vdd vss benzol_chain
 
 * C1, x to ground, top plate on x
 xc1a x vss cap_cmim w=40.77u l=40.77u mm_ok=1        $ 2.5 pF unit, as the measurement
@@ -26,7 +26,7 @@ xc2d x b cap_cmim w=40.77u l=40.77u mm_ok=1
 xcpin x vss cap_cmim w=25.765u l=25.765u mm_ok=1     $ 1 pF, the SX pin load
 
 * R_ref, 2x2 Ru: the test string's C/3 load and C/6 edge injection
-xrr1 x m1 vss rhigh w=3u l=182.4u                    $ Ru = 85 kOhm typ, R_ref = Ru
+xrr1 x m1 vss rhigh w=3u l=182.4u                    $ Ru = 83.9 kOhm typ, R_ref = Ru
 xrr2 m1 f vss rhigh w=3u l=182.4u
 xrr3 x m2 vss rhigh w=3u l=182.4u
 xrr4 m2 f vss rhigh w=3u l=182.4u
@@ -39,7 +39,7 @@ xdr4 a vdd f vdd vss benzol_hvdrv
 
 * estimated wire loads, as the measurement
 cwx x vss 20f
-cwy y vss 5f
+cwz z vss 0.5f
 cwa a vss 10f
 cwb b vss 10f
 cwck ckr vss 20f
