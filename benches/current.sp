@@ -72,5 +72,6 @@ echo "iq_all_ua = $&iq_all"
 echo "iq_one_ua = $&iq_one"
 echo "slice_each_ua = $&slice_each"
 echo "slices8_ua = $&slices8"
+echo "cpu_seconds = `ps h -o times -p $$`"
 .endc
 .end

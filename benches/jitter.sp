@@ -20,7 +20,7 @@ xsa1 xa ya hi hi vdd 0 benzol_slice
 xsa2 xa ya hi hi vdd 0 benzol_slice
 xsa3 xa ya hi hi vdd 0 benzol_slice
 xca ya hi aa ba cka vdd 0 benzol_chain
-cwya ya 0 5f
+cwya ya 0 0.5f
 
 * interface current noise: X as in benzol_oscm, loads and test string included
 vfar far 0 dc 0.5
@@ -31,7 +31,7 @@ xsb1 xb yb hi hi vdd 0 benzol_slice
 xsb2 xb yb hi hi vdd 0 benzol_slice
 xsb3 xb yb hi hi vdd 0 benzol_slice
 xcb yb hi ab bb ckb vdd 0 benzol_chain
-cwyb yb 0 5f
+cwyb yb 0 0.5f
 xc1a xb 0 cap_cmim w=40.77u l=40.77u
 xc1b xb 0 cap_cmim w=40.77u l=40.77u
 xc1c xb 0 cap_cmim w=40.77u l=40.77u
@@ -74,6 +74,7 @@ set ir = -1
 set if = -1
 set sr = -1
 set sf = -1
+set fk = -1
 
 * threshold: coarse sweep, then a fine one around it
 save v(ya)
@@ -90,30 +91,15 @@ if v0 > 0
     set vth = "$&v1"
   end
 end
-alter vx dc = $vth
-alter vfar dc = $vth
 delete all
 
-* gain and output noise of the threshold from 1/T upwards, 1/T = 35.6 kHz
-ac lin 1 35.6k 35.6k
-let gain = mag(v(ya))
-set gainv = "$&gain"
-noise v(ya) vx dec 20 35.6k 100g
-let sig = onoise_total / $gainv
-set sv = "$&sig"
-
-* interface current noise at X, one-sided, over one octave above 1/T
-noise v(xb) iinj lin 3 35.6k 71.2k
-let s = inoise_total * inoise_total / 35.6k
-set si = "$&s"
-
-* period, and current and slope at both crossings of one period; KLU again for speed,
+* period, and current and slope at both crossings of one period; KLU for speed,
 * and the replicas parked at ground so that no node sits at its trip point
 option klu
 alter vx dc = 0
 alter vfar dc = 0
 save v(sx) v(sd) v(ckm)
-tran 10n 75u 0 10n
+tran 10n 75u 0 5n
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(ckm)=half rise=2
@@ -148,6 +134,34 @@ if t1 > 0 & t2 > t1
   end
 end
 
+* noise from this corner's own 1/T upwards, under the sparse solver again (KLU breaks .noise)
+* and with the save list cleared (.noise saves nothing behind one)
+if t1 > 0 & t2 > t1
+  let fa = 1 / p
+  let fb = 2 / p
+  let fk = fa / 1k
+  set f1 = "$&fa"
+  set f2 = "$&fb"
+  set fk = "$&fk"
+  option sparse
+  delete all
+  alter vx dc = $vth
+  alter vfar dc = $vth
+
+  * gain and output noise of the threshold
+  ac lin 1 $f1 $f1
+  let gain = mag(v(ya))
+  set gainv = "$&gain"
+  noise v(ya) vx dec 20 $f1 100g
+  let sig = onoise_total / $gainv
+  set sv = "$&sig"
+
+  * interface current noise at X, one-sided, over one octave above 1/T
+  noise v(xb) iinj lin 3 $f1 $f2
+  let s = inoise_total * inoise_total / $f1
+  set si = "$&s"
+end
+
 echo vth_v = $vth
 echo "s_i = $si" > jitter_in.txt
 echo "sigma_v = $sv" >> jitter_in.txt
@@ -156,5 +170,7 @@ echo "i_rise = $ir" >> jitter_in.txt
 echo "i_fall = $if" >> jitter_in.txt
 echo "slope_rise = $sr" >> jitter_in.txt
 echo "slope_fall = $sf" >> jitter_in.txt
+echo f_noise_khz = $fk
+echo "cpu_seconds = `ps h -o times -p $$`"
 .endc
 .end

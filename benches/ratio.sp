@@ -5,22 +5,26 @@
 .csparam vddc={vdd}
 
 * Each run holds only the oscillator that it measures: the other one, switched off, would
-* only cost device evaluations. oscm_on and oscr_on choose them (alterparam, then reset).
-* The sensor and SL change by alter, without reset, so that each operating point starts
-* from the last one: from scratch, the one-slice operating point at slow does not converge.
-.param oscm_on=1 oscr_on=0
+* only cost device evaluations. oscm_on and oscr_on choose them, sl_on the slices (alterparam,
+* then reset); the sensor changes by alter.
+* The supply and SL ramp up from 0 V over t_up and the enables come 10 ns later, so that every
+* run's operating point is the one at 0 V: at full supply, the operating point of the 2 MOhm run
+* at slow converged only through the transient fallback (doc/failures.md). With a 1 us ramp
+* the one-slice 2 MOhm run at slow stopped with 'timestep too small' at its first crossing.
+.param oscm_on=1 oscr_on=0 sl_on=1 t_up=2u
+.csparam t_upc={t_up}
 
 * supply
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 {t_up} {vdd})
 
 * enables and static pins through 1 kOhm, 1 ns edges
-venm enm_s 0 pwl(0 0 10n 0 11n {vdd})
+venm enm_s 0 pwl(0 0 {t_up + 10n} 0 {t_up + 11n} {vdd})
 renm enm_s enm 1k
-venr enr_s 0 pwl(0 0 10n 0 11n {vdd})
+venr enr_s 0 pwl(0 0 {t_up + 10n} 0 {t_up + 11n} {vdd})
 renr enr_s enr 1k
 vtm tm_s 0 0
 rtm tm_s tm 1k
-vsl sl_s 0 {vdd}
+vsl sl_s 0 pwl(0 0 {t_up} {vdd * sl_on})
 rsl0 sl_s sl0 1k
 rsl1 sl_s sl1 1k
 rsl2 sl_s sl2 1k
@@ -39,8 +43,8 @@ xoscr enr ckr vdd 0 benzol_oscr
 
 * Each run measures from the third rising clock edge, after the start has settled
 * (the settle bench: within 0.01 % from the fifth period on at every corner).
-* Steps are held to 10 ns: a longer step on a slow ramp can land inside the kick's
-* regeneration, where Newton then fails down to the smallest step (doc/failures.md).
+* Steps are held to 5 ns: a longer step on a slow ramp can land where Z crosses the
+* taper's threshold, where Newton then fails down to the smallest step (doc/failures.md).
 * The 1 and 2 MOhm runs stop half a period after the edge they need, from the
 * 20 kOhm period (T is nearly proportional to R).
 .control
@@ -55,7 +59,8 @@ let half = vddc/2
 
 * four slices
 save v(ckm)
-tran 2n 4.5u 0 2n
+let tstop = t_upc + 4.5u
+tran 2n $&tstop 0 2n
 let p = -1
 meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=7
 if p > 0
@@ -63,16 +68,16 @@ if p > 0
 end
 if t20k > 0
   alter rsens = 1meg
-  let tstop = 5.5 * 50 * t20k
-  tran 10n $&tstop 0 10n
+  let tstop = t_upc + 5.5 * 50 * t20k
+  tran 10n $&tstop 0 5n
   let p = -1
   meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=5
   if p > 0
     let t1m = p / 2
   end
   alter rsens = 2meg
-  let tstop = 5.5 * 100 * t20k
-  tran 10n $&tstop 0 10n
+  let tstop = t_upc + 5.5 * 100 * t20k
+  tran 10n $&tstop 0 5n
   let p = -1
   meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=5
   if p > 0
@@ -81,9 +86,11 @@ if t20k > 0
 end
 
 * one slice
-alter vsl dc = 0
-alter rsens = 20k
-tran 2n 4.5u 0 2n
+alterparam sl_on=0
+reset
+save v(ckm)
+let tstop = t_upc + 4.5u
+tran 2n $&tstop 0 2n
 let p = -1
 meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=7
 if p > 0
@@ -91,8 +98,8 @@ if p > 0
 end
 if t20k_one > 0
   alter rsens = 2meg
-  let tstop = 5.5 * 100 * t20k_one
-  tran 10n $&tstop 0 10n
+  let tstop = t_upc + 5.5 * 100 * t20k_one
+  tran 10n $&tstop 0 5n
   let p = -1
   meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=5
   if p > 0
@@ -105,7 +112,8 @@ alterparam oscm_on=0
 alterparam oscr_on=1
 reset
 save v(ckr)
-tran 10n 20u 0 10n
+let tstop = t_upc + 20u
+tran 10n $&tstop 0 5n
 let p = -1
 meas tran p trig v(ckr) val=$&half rise=3 targ v(ckr) val=$&half rise=6
 if p > 0
@@ -135,5 +143,6 @@ echo "meas_over_ref = $&meas_over_ref"
 echo "offset_20k_ns = $&offset_20k_ns"
 echo "t_meas_1m_us = $&t_meas_1m_us"
 echo "t_ref_us = $&t_ref_us"
+echo "cpu_seconds = `ps h -o times -p $$`"
 .endc
 .end

@@ -12,8 +12,8 @@ W_MIN = 0.15
 CTOT = 21e-12
 K = 10 / 21
 
-# s1: drains of the pair, one clamp, the minimum taper gate and its wire
-C_S1 = 1.3e-15
+# Z, the joined output: drains of four input pairs, the minimum taper gate, the hold device and wire
+C_Z = 3.0e-15
 
 # candidate degeneration of header and footer, Ohm
 R_STEPS = [0, 10e3, 25e3, 50e3, 100e3]
@@ -66,9 +66,10 @@ def trip(tn, tp, wn, wp, vdd, r_deg):
     return v, float(current(tn, wn, v, r_deg)[0]), gm
 
 
-def delay(gm, vdd, r_sensor):
+def delay(gm, vdd, r_sensor, slices=1):
+    """Crossing delay of Z, charged by the slices that are on."""
     slope = (vdd / 2) / (r_sensor * CTOT)
-    return np.sqrt(2 * C_S1 * (vdd / 4) / (gm * slope))
+    return np.sqrt(2 * C_Z * (vdd / 4) / (slices * gm * slope))
 
 
 def main(tables: Path):
@@ -97,8 +98,8 @@ def main(tables: Path):
         iq = average_crossbar(tn, tp, wn, wp, vdd, r_deg)
         rows.append((r_deg, v, i_trip, gm, iq))
         print(f"     R = {r_deg / 1e3:5.0f} kOhm: trip {v:.3f} V, peak {i_trip * 1e6:5.2f} uA, gm {gm * 1e6:5.1f} uS, "
-              f"crossbar at 1 MOhm {iq * 1e6:5.2f} uA, td {delay(gm, vdd, 10e3) * 1e9:4.2f} ns at 10 kOhm, "
-              f"{delay(gm, vdd, 20e3) * 1e9:4.2f} ns at 20 kOhm")
+              f"crossbar at 1 MOhm {iq * 1e6:5.2f} uA, td at 10 kOhm {delay(gm, vdd, 10e3) * 1e9:4.2f} ns "
+              f"one slice, {delay(gm, vdd, 10e3, 4) * 1e9:4.2f} ns four")
     fits = [row for row in rows if row[4] <= IQ_TARGET]
     r_deg = fits[0][0] if fits else R_STEPS[-1]
     tph = table(tables, "pmos", 0.33)
@@ -107,11 +108,10 @@ def main(tables: Path):
     r_footer = (vdd / 2) / (0.2e-6 * np.interp(vdd, tnf["vgs"], tnf["id_w"]))
     print(f"xph  W = 0.3 um  L = 0.3 um: about {r_header / 1e3:.0f} kOhm on, "
           f"near the {r_deg / 1e3:.0f} kOhm that holds the input stage to {IQ_TARGET * 1e6:.1f} uA; "
-          "the taper adds about as much again in the bench")
+          "in triode")
     print(f"xnf  W = 0.2 um  L = 0.5 um: about {r_footer / 1e3:.0f} kOhm on, the same order on the NMOS side")
 
-    # taper and gate
-    print("xn2/xp2 0.15/0.3 um, L = 0.13 um: the only gate on s1, whose charge sets the delay")
-    print("xn3/xp3 0.15/0.3 um, xn4/xp4 0.3/0.6 um: taper to Y, about 0.1 ns each")
-    print("xtn/xtp 0.3/0.6 um: output gate; four drains load the shared Y")
-    print("enable gates and clamps: minimum, static")
+    # join
+    print(f"Z joins the four slices' outputs, about {C_Z * 1e15:.1f} fF: one slice charges all of it, four share it,")
+    print("so the one-slice delay is about twice the four-slice delay; the restoring taper is in the chain")
+    print("xjn 0.15 um: joins ph and nf of an unpowered slice, so they follow Z; enable gates minimum, static")

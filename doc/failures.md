@@ -176,3 +176,45 @@ sensor. The Makefile now passes one `--at` for each setting.
 The sim deck wrote its power of two as `2 ** n_taken` and its edge count with `min()` inside the
 control section, where nutmeg has neither, so the code came out (46 at 1 MOhm, typ) but the periods
 and the expected count did not. It now writes `2 ^ n_taken` and caps the edge count with if.
+
+## Ratio bench operating point at slow
+At full supply the operating point of the ratio bench's four-slice 2 MOhm run at slow failed gmin and
+source stepping and came only from ngspice's transient fallback; from scratch, the one-slice one failed
+that too. The measurement oscillator's operating point at slow with EN low (build/work runs, not
+committed) converges with 1 TOhm from every node to ground and fails again with 100 TOhm, and the nodes
+that move between 1 and 10 TOhm are the middle nodes of stacks whose two devices are off: the slices'
+enable NAND with SL low (one slice is worse than four), the chain's NANDs of the release latch (h and
+EN low) and of B (y2 and h low), the gating PMOS pair of A, and both stacks of the hv driver with TM
+low. At -40 C only femtoamperes define them. Fix: the ratio deck ramps the supply and SL from 0 V, as
+the converter decks do, so every run starts from the operating point at 0 V; SL changes by alterparam
+and reset. At typ every period is the one of the old deck to seven digits; at fast the rhigh vmax
+warnings are gone (next entry). With a 1 us ramp the one-slice 2 MOhm run at slow stopped with
+'timestep too small' at its first crossing, at 32.3 us; with 2 us it ran through. That only moved the
+time points: a 560 us run of the four-slice 2 MOhm oscillator at slow with the 1 us ramp stopped the
+same way at 404 us, so the failure of "Timestep too small at the crossing" is still there at slow.
+The same run gave successive 2 MOhm periods of 61.9951, 61.9990, 62.0049, 61.9951 and 61.9891 us:
+a scatter of about 0.01 % from the integration alone. The bench averages two of them, so the slow
+ratio moved from 97.0573 to 97.0726 with the start, against its limit of 97.
+
+## rhigh vmax warnings at fast
+The kit's rhigh model warned "V(i1,c) voltage is greater than specified by vmax" 23 times in the ratio
+bench at fast. ngspice names the instances: the four test-string units on the measurement X, at both
+ends, and only while it solved the operating points of the 2 MOhm runs at full supply, before their
+first time point. The kit's model card sets no vmax, so r3_cmc's default of 9.9e9 V holds (showmod at
+fast): a Newton iterate of that operating point crossed it, not a bias of the circuit. The converged
+operating point has X and the string at 0.3 mV, and a 20 kOhm transient at fast takes X from -12 mV
+to 1.236 V (84 mV below VDD), at most 0.59 V across one unit. rhigh has no junction current in the
+kit (isa = isp = 0), only fixed capacitance to the substrate terminal, so the figures do not depend on
+the excursion. With the operating point from 0 V the ratio bench at fast gives no warning and the
+same periods.
+
+## Runt clock pulse at EN
+With the slice and chain of commit 6a1f026, CKM crossed VDD/2 within 0.6 ns after EN rose, at every
+corner: a pulse of about 0.3 ns that reached 1.24 V at typ, so the settle bench counted a first
+"period" of under 1 ns (period 1 error -99.8 % at typ). Y rose to 1.23 V as EN released its hold,
+before the slices' outputs had taken X's level (X near ground), and CK follows Y; B stayed held
+(below 1 mV), so X was not kicked. The logic takes such a pulse as a clock edge; it falls within the
+two edges of the CKM reset synchroniser, so no window includes it. Fix: the slices joined at their
+current-limited node (revision 4). With that slice, a plain run of the measurement oscillator at
+10 kOhm (build/work, not committed) keeps CKM below 40 uV for the first 20 ns after EN at typ,
+slow and fast, and its first rising edge ends the half period from X near ground.
