@@ -20,7 +20,7 @@ C1, C2 = 10e-12, 10e-12
 C_EFF_B = C2 * (C1 + C_PIN) / (C1 + C2 + C_PIN)  # B sees C2 in series with X's other capacitance
 C_A = C_PIN + 10e-15  # pin and wire; the sensor and the hv driver inputs add little
 C_CK = 20e-15
-Y_LOAD_MAX = 7e-15  # the chain's share of Y, driven by one slice's 0.3 um output gate
+Y_LOAD_MAX = 7e-15  # Y load, driven by the taper's last stage xq3 at a fan-out under 3
 
 # taper to A: stage, NMOS device, PMOS device that sets its drive, devices it drives besides the next stage
 TAPER_A = [
@@ -78,6 +78,15 @@ def main(tables: Path):
           f"alone {rn / RON_B_MAX:.1f} um")
     print(f"  xbp  W = {w['xbp']:.0f} um  B high {rp / w['xbp']:.1f} Ohm (needs {rp / rb:.0f} um; "
           f"budget alone {rp / RON_B_MAX:.1f} um)")
+
+    # restoring taper from the joined slices' Z to Y
+    taper = [("xq1", "Z to q1"), ("xq2", "q1 to q2"), ("xq3", "q2 to Y")]
+    loads = [gate("xq2n", "xq2p"), gate("xq3n", "xq3p"), gate("xi1n", "xi1p")]
+    for (name, what), load_w in zip(taper, loads):
+        f = load_w / (w[name + "n"] + w[name + "p"])
+        print(f"  {name}   {what:13s} Wn {w[name + 'n']:4.2f} Wp {w[name + 'p']:4.2f} um  fan-out {f:4.1f}  "
+              f"{delay(f) * 1e12:4.0f} ps")
+    print("  xq1 is minimum: its gate is the only one on Z, whose charge sets the crossing delay")
 
     # the chain's load on Y
     c_y = gate("xi1n", "xi1p") * cg

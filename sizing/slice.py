@@ -108,7 +108,7 @@ def main(tables: Path):
     r_footer = (vdd / 2) / (0.2e-6 * np.interp(vdd, tnf["vgs"], tnf["id_w"]))
     print(f"xph  W = 0.3 um  L = 0.3 um: about {r_header / 1e3:.0f} kOhm on, "
           f"near the {r_deg / 1e3:.0f} kOhm that holds the input stage to {IQ_TARGET * 1e6:.1f} uA; "
-          "in triode")
+          "at VDD/2 across it, about half that in triode")
     print(f"xnf  W = 0.2 um  L = 0.5 um: about {r_footer / 1e3:.0f} kOhm on, the same order on the NMOS side")
 
     # join

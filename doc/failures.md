@@ -218,3 +218,63 @@ two edges of the CKM reset synchroniser, so no window includes it. Fix: the slic
 current-limited node (revision 4). With that slice, a plain run of the measurement oscillator at
 10 kOhm (build/work, not committed) keeps CKM below 40 uV for the first 20 ns after EN at typ,
 slow and fast, and its first rising edge ends the half period from X near ground.
+
+## Slices fought on Y under mismatch
+Each slice of the first cut was a whole comparator: a tiny input pair, a restoring taper and a strong
+output gate onto the shared Y. Under mismatch the four slices trip at different levels of X, and
+while X crosses that spread they drive Y both ways. A DC sweep of X with four slices on and the
+chain on their output (crossbar bench, plain ngspice at typ, build/work, not committed) drew a slice
+supply peak of 30.6 uA nominal and 126 to 133 uA in each of eight mismatch samples (seeds 1 to 8).
+Fix (revision 4): the slices are joined at their current-limited output Z, so they average their
+thresholds, and the restoring taper moves into the chain, after the join. The same sweep now peaks at
+14.90 uA nominal and 14.98 to 15.16 uA over the eight samples. An unpowered slice leaves its inner
+nodes to the input pair, since a clamp to a rail there would pull Z through it; a minimum device joins
+ph and nf while the slice is off, so both follow Z.
+
+## One slice slower on the joined node
+With the slices joined, one slice alone charges the whole of Z (the drains of four input pairs, the
+taper gate, the hold device and wire, about 3 fF), so its crossing delay at the 10 kOhm slope grew at
+slow from 5.17 ns to 7.72 ns, while four slices went from 5.00 ns to 3.78 ns (delay deck from X at
+the threshold to the chain's clock, plain ngspice, build/work, not committed). In the ratio deck at
+slow the four-slice ratio rose from 97.06 to 97.77 and the one-slice ratio fell from 96.94 to 95.49.
+Three attempts at the one-slice delay, each at slow:
+- header and footer twice as wide (0.6/0.3 um and 0.4/0.5 um): 7.67 ns against 7.72 ns, since at
+  -40 C the input pair, not its degeneration, sets the current;
+- transmission gates between each slice and Z, so that an unpowered slice adds only a gate's
+  diffusion: one slice 7.99 ns, four slices 5.27 ns, worse on both counts;
+- input PMOS narrowed to 0.45 um: 7.69 ns.
+The input pair is at its gate-area budget on X, so gm cannot grow without more tunnelling at fast.
+The joined node without gates is kept for the four-slice ratio and the current; ratio_one_slice at
+slow stays in the pending list.
+
+## Timestep too small where Z crosses the taper
+With the joined slices, the reference oscillator alone at slow stopped at 4.93 us with 'timestep too
+small' under the sign-off options (chgtol 1e-17, 10 ns step limit; plain ngspice, build/work, not
+committed). The last accepted point came after a 10 ns step in which Z rose by 80 mV to 0.485 V,
+where the taper's first inverter starts to switch. What was tried on that deck:
+- trtol=1000 still stops (at 12.7 us), so truncation-error control is not what shrinks the step;
+- itl4 of 3, 10 or 100 stop at the same point with the same iteration count, and so does gmin=1e-10;
+- abstol=1e-10 or 1e-11 runs through, but the reference period comes out 0.6 % and 0.13 % short;
+- the kit's cap_cmim and rhigh replaced by ideal parts: still stops, with 10 ns and with 20 ns steps;
+- trap integration stops later (32 us); gear of order 1 runs through at 15 times the cost;
+- a 5 ns step limit runs through, at chgtol 1e-17, 1e-16 and 1e-15.
+So the failure sits in the MOS devices of the chain's front when a long step ends inside the taper's
+switching; no circuit node without a solution was found, and the cause was not isolated further.
+Fix: every bench holds steps to 5 ns.
+
+## Converter decks too slow for CI: the second round
+The joined slices take the per-slice taper and output gate away (11 devices a slice instead of 21),
+and the step limit and charge tolerance were chosen again on the repaired circuit. Each figure below
+is from plain ngspice at typ and slow (build/work, not committed), against the same deck with trtol=1,
+chgtol 1e-17 and 2 ns steps:
+- reference alone, 40 us: chgtol 1e-16 with 5 ns steps within 5 ppm at slow and 0 ppm at typ;
+  chgtol 1e-15 within 31 and 8 ppm; the default chgtol (1e-14) 0.45 % short at slow and 0.30 % at typ.
+- measurement oscillator alone: at 20 kOhm within 24 ppm (slow) and 38 ppm (typ), at 1 MOhm within
+  4 ppm, with chgtol 1e-16 and 5 ns steps.
+- test-mode deck with the logic, 41 us at typ: chgtol 1e-16 gives the trtol=1 periods to the last
+  digit printed; chgtol 1e-15 put 360 ppm on the test-mode period.
+- cost of that 41 us test-mode stretch at typ: 119.5 s for the first cut at its settings (chgtol
+  1e-17, 10 ns), 86 s for the joined slices at chgtol 1e-16 and 5 ns.
+Kept: reltol=1e-4, gear, chgtol 1e-16, trtol 7 and 5 ns steps. Half of the time points now lie on the
+ramps between edges, where only the step limit holds the step, and about 200 lie within a nanosecond
+of each oscillator edge, where the chain's stages switch one after another.
