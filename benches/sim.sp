@@ -8,48 +8,38 @@
 
 rsensor sd sx {rsens}
 
-.tran 10n {t_stop} 0 {min(t_meas_guess / 50, 10n)}
+.tran 10n {t_stop} 0 {min(t_meas_guess / 50, 5n)}
 .control
-* ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its default and was
-* checked on the core alone against trtol=1 (doc/failures.md)
-set xtrtol=7
 save v(ckm) v(ckr) v(count) v(done) v(ovf)
-let half = vddc / 2
-* stop 1.5 us after DONE rises; the .tran stop time is only a bound
-stop when v(done) > $&half
-run
-delete all
-let t_end = time[length(time) - 1] + 1.5u
-stop when time > $&t_end
-resume
+set toggles = 1
+.include $ROOT/benches/converter_run.inc
 
 meas tran t_done when v(done)=half rise=1
-
-* Block periods over the measurement periods and 10 reference periods before DONE
-meas tran t_rough trig v(ckm) val=half rise=3 targ v(ckm) val=half rise=4
-* nutmeg has no min() and writes the power as ^
-let edges = 2 ^ n_taken + 1
-if edges > 9
-  let edges = 9
-end
-let t_from = t_done - (edges + 0.5) * t_rough
-meas tran tma when v(ckm)=half rise=1 td=$&t_from
-meas tran tmb when v(ckm)=half rise=$&edges td=$&t_from
-meas tran tra when v(ckr)=half rise=1 td=$&t_from
-meas tran trb when v(ckr)=half rise=11 td=$&t_from
-let t_meas = (tmb - tma) / (edges - 1)
-let t_ref = (trb - tra) / 10
 let t_read = t_done + 1u
 meas tran code find v(count) at=$&t_read
 meas tran overflow find v(ovf) at=$&t_read
 
-let expected = 2 ^ n_taken * t_meas / t_ref
-let t_meas_us = t_meas * 1e6
-let t_ref_us = t_ref * 1e6
+* Same-run periods over the window's measurement periods (at most 8) and 5 reference periods
+* before DONE (at 10 kOhm and small N the reference has run only about 12 periods by then);
+* nutmeg has no min() and writes the power as ^
+meas tran t_rough trig v(ckm) val=half rise=3 targ v(ckm) val=half rise=4
+let nm = 2 ^ n_taken
+if nm > 8
+  let nm = 8
+end
+set nm = "$&nm"
+set nr = 5
+let t_from = t_done - ($nm + 1.5) * t_rough
+.include $ROOT/benches/run_periods.inc
+
+let expected = 2 ^ n_taken * t_meas_run / t_ref_run
+let t_meas_us = t_meas_run * 1e6
+let t_ref_us = t_ref_run * 1e6
 echo "t_meas_us = $&t_meas_us"
 echo "t_ref_us = $&t_ref_us"
 echo "code = $&code"
 echo "expected = $&expected"
 echo "ovf = $&overflow"
+echo "cpu_seconds = `ps h -o times -p $$`"
 .endc
 .end

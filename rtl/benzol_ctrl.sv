@@ -24,7 +24,6 @@ module benzol_ctrl (
 );
 
   localparam logic [19:0] COUNT_MAX = 20'hfffff;
-  localparam int SKIP_PERIODS = 8;
   localparam int WARM_PERIODS = 8;
 
   assign EN = START & RST_N;
@@ -72,6 +71,17 @@ module benzol_ctrl (
     WAIT_ACK
   } window_state_t;
 
+  // Measurement periods skipped after the reset synchroniser, before the first window may open.
+  // Settle bench at typ, slow and fast (schematic, slices joined at Z): period 1 after EN, the half
+  // period from X near ground, is 50 % to 54 % short; from period 2 on every period is within
+  // 0.016 % of the final one at 10 kOhm, 1 MOhm and the reference. Settled here means under 0.05 %,
+  // where one period moves an N = 2 window at 1 MOhm (T_meas/T_ref up to 18.5) by a hundredth of a
+  // count; the test-mode row's 2 % is far looser. The synchroniser's two edges already keep period 1
+  // out, and READY's two flops keep the first window off edges 1 to 4: it opens at edge 5 at the
+  // earliest (6 with nonzero settings), so nothing more is skipped.
+  localparam int SKIP_PERIODS = 0;
+  localparam window_state_t FIRST_STATE = (SKIP_PERIODS == 0) ? IDLE : SKIP;
+
   window_state_t state;
   logic [3:0] skip_count;
   logic [15:0] period_count;
@@ -103,7 +113,7 @@ module benzol_ctrl (
 
   always_ff @(posedge CKM or negedge m_run)
     if (!m_run) begin
-      state <= SKIP;
+      state <= FIRST_STATE;
       skip_count <= '0;
       period_count <= '0;
       window_settings <= '0;
@@ -131,7 +141,7 @@ module benzol_ctrl (
           end
         end
         WAIT_ACK: if (ack_seen) state <= IDLE;
-        default: state <= SKIP;
+        default: state <= FIRST_STATE;
       endcase
     end
 

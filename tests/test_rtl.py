@@ -15,6 +15,7 @@ CASES = [
     "start_low_mid_window",
     "n_change_after_done",
     "ckm_stopped_10ms",
+    "first_window_after_en",
     "reset_clears",
 ]
 

@@ -14,17 +14,34 @@ module tb_benzol_ctrl;
 
   benzol_ctrl dut (.*);
 
-  // Oscillators: both run only while EN is high
+  // Oscillators: both run only while EN is high. CKM's period k after EN ends at its k-th rising
+  // edge (period 1 is a half period, as X starts near ground); periods 1 to long_periods are
+  // long_factor long, as an oscillator that has not settled.
   real t_meas = 28000.0, t_ref = 2400.7;
   logic ckm_stopped = 1'b0;
+  int long_periods = 0;
+  real long_factor = 1.1;
+  int ckm_half = 0;
+
+  function automatic real ckm_half_period(input int half);
+    return (half / 2 + 1 <= long_periods) ? long_factor * t_meas / 2.0 : t_meas / 2.0;
+  endfunction
 
   always begin
-    if (EN && !ckm_stopped) #(t_meas / 2.0) CKM = EN && !ckm_stopped ? ~CKM : 1'b0;
-    else begin
+    if (EN && !ckm_stopped) begin
+      ckm_half++;
+      #(ckm_half_period(ckm_half)) CKM = EN && !ckm_stopped ? ~CKM : 1'b0;
+    end else begin
       CKM = 1'b0;
+      if (!EN) ckm_half = 0;
       @(EN or ckm_stopped);
     end
   end
+
+  // Rising CKM edges since EN rose
+  int ckm_edges = 0;
+  always @(posedge EN) ckm_edges = 0;
+  always @(posedge CKM) ckm_edges++;
 
   always begin
     if (EN) #(t_ref / 2.0) CKR = EN ? ~CKR : 1'b0;
@@ -214,6 +231,23 @@ module tb_benzol_ctrl;
       check_count(2);
       if (DVALID !== 1'b1) fail("DVALID low after recovery");
     end
+    end_case();
+
+    // First window after EN at the skip of benzol_ctrl: periods 1 to 6 are 10 % long and the
+    // window must leave them all out; it takes periods 7 to 10, so DONE comes before edge 11
+    begin_case("first_window_after_en");
+    START = 1'b0;
+    #30000;  // CKM's last half period ends with EN low, so its periods count from the next EN
+    long_periods = 6;
+    restart(56000.3, 2400.7, 2);
+    next_result(2.0e6, seen);
+    if (seen) begin
+      check_count(2);
+      if (ckm_edges != 10)
+        fail($sformatf("first result after CKM edge %0d, expected after edge 10", ckm_edges));
+    end
+    START = 1'b0;
+    long_periods = 0;
     end_case();
 
     // RST_N clears the results
