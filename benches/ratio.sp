@@ -112,7 +112,7 @@ alterparam oscm_on=0
 alterparam oscr_on=1
 reset
 save v(ckr)
-let tstop = t_upc + 20u
+let tstop = t_upc + 32u
 tran 10n $&tstop 0 5n
 let p = -1
 meas tran p trig v(ckr) val=$&half rise=3 targ v(ckr) val=$&half rise=6

@@ -278,3 +278,22 @@ chgtol 1e-17 and 2 ns steps:
 Kept: reltol=1e-4, gear, chgtol 1e-16, trtol 7 and 5 ns steps. Half of the time points now lie on the
 ramps between edges, where only the step limit holds the step, and about 200 lie within a nanosecond
 of each oscillator edge, where the chain's stages switch one after another.
+
+## Settle bench operating points at slow
+With the slices joined at Z, every operating point of the settle bench at slow (full supply, EN low)
+failed: gmin stepping, source stepping and the transient fallback, for the 1 MOhm, reference and
+open-sensor runs (the 10 kOhm run got its point from the fallback). The open X is the worst case: in
+plain ngspice with the sensor at 1e13 Ohm (build/work, not committed) its operating point puts X at
+1.1917 V at typ (8 mV below VDD) and 1.3158 V at fast (4 mV below), but at slow it converges only with
+a shunt from every node to ground, and X then moves from 0.18 V to 0.64 V as the shunt goes from 1e12
+to 1e14 Ohm, so only femtoamperes set it. Fix: the settle bench ramps the supply and SL from 0 V over
+2 us, as the ratio and converter decks do, and starts the open-sensor run from X pulled to VDD
+through a bench resistor that opens 1 us before EN: the highest that an open X floats to, so that
+start bounds the one from the operating point. At typ and fast the period errors are those of the
+runs from full supply to within 0.01 % for period 1 and 0.0002 % from period 2 on.
+
+## Converter deck at slow with 10 ns steps
+The whole deck with the joined slices, the logic and chgtol 1e-17 stopped at slow with 'timestep too
+small' at 24.5 us, before the first window (typ went through). This is the failure of "Timestep too
+small where Z crosses the taper"; with 5 ns steps and chgtol 1e-16 the same deck ran through at typ,
+slow and fast.
