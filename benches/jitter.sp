@@ -7,14 +7,23 @@
 * opened: X is rebuilt here around four slices with C2 on a quiet rail and the sensor as a
 * noiseless 1 MOhm (a VCCS). The oscillator itself gives T, I and dV/dt below.
 
-vdd vdd 0 {vdd}
-vhi hi_src 0 {vdd}
+* The DC, AC and noise analyses take the dc values; the transient ramps the supply and the static
+* pins from 0 V over 2 us, so that its operating point is the one at 0 V (at slow, -40 C, the one at
+* full supply with EN low does not converge, failure notes)
+vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
+vhi hi_src 0 dc {vdd} pwl(0 0 2u {vdd})
 rhi hi_src hi 1k
 vlo lo_src 0 0
 rlo lo_src lo 1k
 
-* threshold noise: X set by an ideal source, output at the common Y
-vx xa 0 dc 0.5 ac 1
+* threshold noise: X set by an ideal source, output at the joined node Z (ya). For the noise
+* analysis a noiseless low-pass from Z back to X (gain efb = 1) self-biases the slices at their trip
+* point, since Z's gain is too high for an operating point set from outside; it is open above
+* a microhertz, and switched off (gain 0) for the sweep and the transient.
+vx xs 0 dc 0.5 ac 1
+efb xa xs f 0 0
+rfb ya f 1g noisy=0
+cfb f 0 1
 xsa0 xa ya hi hi vdd 0 benzol_slice
 xsa1 xa ya hi hi vdd 0 benzol_slice
 xsa2 xa ya hi hi vdd 0 benzol_slice
@@ -55,7 +64,7 @@ cab ab 0 1p
 cbb bb 0 1p
 
 * the measurement oscillator at 1 MOhm, all slices on, from EN
-ven en_src 0 pwl(0 0 100n 0 101n {vdd})
+ven en_src 0 pwl(0 0 2.1u 0 2.101u {vdd})
 ren en_src en 1k
 xosc sx sd lo hi hi hi en ckm vdd 0 benzol_oscm
 rsens sd sx 1e6
@@ -99,7 +108,7 @@ option klu
 alter vx dc = 0
 alter vfar dc = 0
 save v(sx) v(sd) v(ckm)
-tran 10n 75u 0 5n
+tran 10n 90u 0 5n
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(ckm)=half rise=2
@@ -145,7 +154,8 @@ if t1 > 0 & t2 > t1
   set fk = "$&fk"
   option sparse
   delete all
-  alter vx dc = $vth
+  alter vx dc = 0
+  alter @efb[gain] = 1
   alter vfar dc = $vth
 
   * gain and output noise of the threshold
