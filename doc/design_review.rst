@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of benzol-count went through two review rounds before any circuit was drawn. The table keeps
-every serious finding with its failing case, the fix now in the design, and the bench, row or recorded
-run that shows it. Figures are from the schematic (transistors with estimated wire loads) unless a row
+The plan of benzol-count went through two review rounds before any circuit was drawn, and the first
+cut on transistors went through a third (RV1 to RV7). The table keeps every serious finding with its
+failing case, the fix now in the design, and the bench, row or recorded run that shows it. Figures are from the schematic (transistors with estimated wire loads) unless a row
 says otherwise. "Not shown yet" names the part that will show it.
 
 .. list-table::
@@ -22,14 +22,14 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The string is wired to X for good and driven at its far end by a TM-enabled driver unit of
        sg13_hv devices; no off device sits between A and X.
      - The leak bench at fast: the current into X that changes with X shifts the 50 MOhm period by
-       -0.77 % (schematic). The model_50m row is not shown yet (model).
+       -0.84 % (schematic, joined slices). The model_50m row is not shown yet (model).
    * - DR2
      - The first window opens before the reference domain leaves reset: 10 kOhm, N = 8 loses one or two
        reference edges.
      - serious
      - The reference domain raises READY after 8 of its periods; the first window waits for it.
-     - Icarus case 10k_n8. whole10k bench at typical, sign-off run of commit 1326afd: COUNT 30 with
-       N = 8 against 256·T_meas/T_ref = 30.48, main_typical -0.48 (schematic).
+     - Icarus case 10k_n8. whole10k bench at typical, sign-off run of commit bbb93fe: COUNT 30 against 30.30 (error -0.30) against
+       256·T_meas/T_ref of the block runs (schematic).
    * - DR3
      - A window shorter than one reference period (N = 0 at 10 kOhm) falls between reference edges and
        locks a level handshake.
@@ -40,8 +40,7 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The chain delay costs about 3·td a period and does not cancel at 10 kOhm (2.8 % at slow for 2 ns).
      - serious
      - td and the A driver's Ron are budgeted at slow with 3·td per period.
-     - ratio bench: 20 kOhm offset 9.2 ns at typical and 18.8 ns at slow; period_ratio 98.40 at
-       typical, 98.73 at fast and 97.06 at slow (schematic).
+     - ratio bench, sign-off run of commit bbb93fe: 20 kOhm offset 6.2 ns typ, 14.1 ns slow, 4.4 ns fast; period_ratio 98.91 typ, 97.77 slow, 99.15 fast (schematic).
    * - DR5
      - START low in mid-window: the restart continues an old window and adds up to 25 %.
      - serious
@@ -77,36 +76,35 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - hv driver units matched between the string and R_ref, four always-on slice inputs on both X
        nodes, the pin load kept in the bench.
-     - testmode bench, sign-off run of commit 1326afd: code 127 at typical and slow, 128 at fast
-       (T_meas/T_ref = 3.986, 3.974, 3.991); over 20 mismatch samples at typical, 127 or 128, with
-       32·T_meas/T_ref from 127.13 to 128.16 (schematic).
+     - testmode bench, sign-off run of commit bbb93fe: code 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89); over the mismatch samples at typical,
+       code 127 in 7, 128 in 13 of 20 samples; 32·T_meas/T_ref from 127.19 to 128.16, standard deviation 0.25 (schematic).
    * - DR11
      - The N = 6 step row had no quantisation margin at slow (first count 417).
      - serious
      - R_ref = 85 kOhm, so T_meas(1 MOhm)/T_ref >= 8 at slow.
-     - ratio bench: T_meas(1 MOhm)/T_ref = 11.6 at typical, 7.96 at slow and 18.5 at fast, so the
-       N = 6 step counts about 510 at slow (schematic); model_step is not shown yet (model).
+     - ratio bench, sign-off run of commit bbb93fe: T_meas(1 MOhm)/T_ref = 11.62 typ, 7.97 slow, 18.52 fast, so the N = 6 step
+       counts about 510 at slow (schematic); model_step is not shown yet (model).
    * - DR15
      - Input transmission gates pass a mid-rail level with tens of kOhm at slow, and the load on X
        changes with SL.
      - serious
      - Slice inputs are always on X; a slice is powered by header and footer and joined at its output.
-     - ratio bench: period_ratio 98.40, 98.73 and 97.06 and ratio_one_slice 98.32, 98.67 and 96.94
-       at typical, fast and slow (schematic); one slice at slow is open.
+     - ratio bench, sign-off run of commit bbb93fe: period_ratio 98.91 typ, 97.77 slow, 99.15 fast; ratio_one_slice 97.60 typ, 95.49 slow, 98.00 fast
+       (schematic); one slice at slow is open (RV4).
    * - DR16
      - The resistors' distributed capacitance differs between the oscillators in test mode (about 0.5 %).
      - serious
      - R_ref is four Ru in 2x2 series-parallel, with the same C/3 and C/6 as the string.
      - The rhigh AC run: one Ru unit carries 58.8 fF to substrate in ngspice, against 58.5 fF from
-       its area, lumped half at each end. testmode bench: T_meas/T_ref = 3.974 to 3.991 over the
-       three corners, against 4 (schematic, sign-off run of commit 1326afd).
+       its area, lumped half at each end. testmode bench, sign-off run of commit bbb93fe: 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89),
+       against 4 x 32 (schematic).
    * - DR17
      - The test-mode driver and any lv switch on X leak tens of nA at ff, 105 °C, more than a 50 MOhm
        sensor supplies.
      - serious
      - No switch on X; the string's driver and the reference's four drivers are sg13_hv tri-state units.
-     - The leak bench at fast: hv driver off current 0.135 nA, period shift -0.77 % at 50 MOhm
-       (schematic); the model_50m row is not shown yet.
+     - The leak bench at fast: hv driver off current 0.135 nA, period shift -0.84 % at 50 MOhm
+       (schematic, joined slices); the model_50m row is not shown yet.
    * - DR18
      - After a time-out the late window end either stores a wrong count or is never acknowledged.
      - serious
@@ -125,16 +123,16 @@ says otherwise. "Not shown yet" names the part that will show it.
    * - DR21
      - One current-limited slice is too slow at 20 kOhm (ratio 95.2 at slow).
      - serious
-     - A second small inverter inside each slice keeps the slow node off the shared Y.
-     - ratio bench, ratio_one_slice (the project's own row): 98.32 at typical and 98.67 at fast, met;
-       96.94 at slow, below 97 (schematic). The slow corner is open.
+     - A second small inverter inside each slice kept the slow node off the shared Y; revision 4
+       joins the slices at that node instead (RV1), so one slice charges all of it.
+     - ratio bench, ratio_one_slice (the project's own row), sign-off run of commit bbb93fe: 97.60 typ, 95.49 slow, 98.00 fast
+       (schematic). The slow corner is open (RV4).
    * - DR22
      - The reference's comparator delay does not cancel in test mode (code 126.4 at fast with one
        reference slice).
      - serious
      - The reference has four slices, always on.
-     - testmode bench, sign-off run of commit 1326afd: code 127 at typical and slow and 128 at fast
-       (schematic).
+     - testmode bench, sign-off run of commit bbb93fe: code 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89) (schematic).
    * - DR23
      - A sensor open for 1 s in mid-window stores a large count with OVF low.
      - serious
@@ -144,5 +142,59 @@ says otherwise. "Not shown yet" names the part that will show it.
      - An open sensor leaves X near 1.04 V at fast; a kick at EN puts X 0.35 V above VDD.
      - serious
      - B is held low after EN until Y has signalled X below the threshold once.
-     - settle bench, open-sensor start at fast: X starts at 0.79 V and is never kicked above it
-       (schematic).
+     - settle bench, row open_start (X above VDD when EN rises with the sensor open, from X at
+       VDD and after a run), sign-off run of commit bbb93fe: -0.000 V typ, 0.000 V slow, -0.000 V fast (schematic).
+   * - RV1
+     - The slices fought on Y under mismatch: four whole comparators with strong outputs trip 12 to
+       40 mV apart and drive Y both ways, so the current row fails on real chips.
+     - serious
+     - Revision 4: the slices are joined at their current-limited output Z and the restoring taper
+       sits in the chain, after the join.
+     - crossbar bench, DC sweep of X with four slices on, plain ngspice at typ with the kit's
+       mismatch models, seeds 1 to 8: slice supply peak 14.90 uA nominal and 14.98 to 15.16 uA
+       over the eight samples, against 30.6 uA and 126 to 133 uA for the first cut. current bench,
+       same seeds: 18.71 to 19.13 uA, 18.97 uA nominal (schematic). README, Results.
+   * - RV2
+     - The window rows took their expected count from the clocks of the run they checked, so they
+       could not fail.
+     - serious
+     - whole and whole10k also run each oscillator alone in the same deck, at the same corner and
+       mismatch draw, and take 4·T_meas/T_ref (256·T_meas/T_ref) from those block periods; the
+       same-run figure stays printed.
+     - window_first, window_second, main_typical in the sign-off run of commit bbb93fe.
+   * - RV3
+     - Each oscillator edge cost about 300 time points and a 50 ns step stopped with 'timestep too
+       small'; the 20 mismatch samples took about 28,000 CPU seconds.
+     - serious for CI
+     - The joined slices halve the slice's devices; steps held to 5 ns, where a 10 ns step had
+       stopped at Z's crossing of the taper; chgtol 1e-16 within 40 ppm of trtol=1 at typ and slow;
+       no skipped periods after the reset synchroniser (period 3 on within 0.017 %). The cause of the
+       Newton failure was not isolated (failure notes, "Timestep too small where Z crosses the taper").
+     - CPU table in the README, sign-off run of commit bbb93fe; pending row ci-time holds what stays over the
+       target.
+   * - RV4
+     - ratio_one_slice at slow below 97 (96.94).
+     - minor
+     - Not met: with the slices joined one slice charges all of Z, so its delay at slow grew from
+       5.2 to 7.6 ns. Three attempts are in the failure notes ("One slice slower on the joined node").
+     - ratio bench, sign-off run of commit bbb93fe; pending row ratio_one_slice.
+   * - RV5
+     - 25 mA supply peaks from the A and B drivers' sub-nanosecond edges, with no decoupling stated.
+     - minor
+     - The peak current, the charge per edge and the decoupling the IP needs are stated; the kick
+       edge stays as fast as it is, since the slow corner's period offset has no room.
+     - peak bench at typ, slow and fast (README, Supply and decoupling).
+   * - RV6
+     - rhigh warns 'V(i1,c) greater than vmax' at fast.
+     - minor
+     - Only Newton iterates of the 2 MOhm operating points crossed r3_cmc's default vmax; the ratio
+       bench now starts from a supply ramp and gives no warning.
+     - ratio bench at fast; failure notes, "rhigh vmax warnings at fast".
+   * - RV7
+     - Sizing comments off the kit, the open-sensor start judged by no row, a fixed noise band, an
+       unused measurement module, the ratio bench's operating point from the transient fallback.
+     - minor
+     - Comments from runs (Ru 83.9 kOhm, header 12.7 and footer 8.6 kOhm in triode at tt, input
+       NMOS 6.9 times L = 0.13 um at slow); row open_start; the jitter bench integrates from each
+       corner's own 1/T; the module removed; the ratio bench ramps its supply.
+     - open_start and jitter rows, sign-off run of commit bbb93fe.

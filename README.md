@@ -5,55 +5,86 @@ benzol-count is a resistance-to-digital converter hard IP on IHP SG13G2. It turn
 Two relaxation oscillators of the same design run side by side. The measurement oscillator charges its timing capacitor through the sensor, the reference oscillator an equal capacitor through an on-chip rhigh resistor R_ref. The conversion logic counts reference cycles during a window of 2^N measurement periods, so the code is 2^N·T_meas/T_ref, close to 2^N·R_sens/R_ref and free of the supply and of the capacitor value.
 
 ```
- sensor SD/SX --> benzol_oscm: C1, C2 (kick on B), 4 slices on X, chain --CKM--+
-   test string 4 x Ru <-- hv driver (TM)                                     |
-                                                                             +--> benzol_ctrl --> COUNT, PREV, DIFF, NC,
- R_ref 2x2 Ru <-- 4 hv drivers --> benzol_oscr: same, 4 slices always on --CKR--+                  DONE, OVF, DVALID
+ sensor SD/SX --> benzol_oscm: C1, C2 (kick on B), 4 slices on X joined at Z, chain --CKM--+
+   test string 4 x Ru <-- hv driver (TM)                                                 |
+                                                                                         +--> benzol_ctrl --> COUNT, PREV, DIFF, NC,
+ R_ref 2x2 Ru <-- 4 hv drivers --> benzol_oscr: same, 4 slices always on --------CKR--+                  DONE, OVF, DVALID
 ```
+
+The threshold of each oscillator is four unit slices. A slice is a small inverter on X between a long header and footer that limit its current; the four outputs are joined at the node Z, where every slice's current is already limited, so the slices trip at the average of their thresholds instead of driving each other. The restoring taper that turns Z into clean edges sits in the chain, after the join. SL[2:0] power slices 1 to 3 of the measurement oscillator; the reference has all four on.
 
 ## Status
 
-This is a first cut on transistors. Every block exists as a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. In the sign-off run of commit 1326afd every transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, except the project's own one-slice ratio at slow (96.94 against 97) and the stretch row of the one-slice current. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog and the drawn core. A whole sign-off run takes about 86 minutes on 8 cores, far over the 30 minutes set for CI: the 20 test-mode mismatch samples alone, each a full conversion of about 410 us, take about 28,000 CPU seconds at the tolerances that hold the periods at every corner (doc/failures.md, "Converter decks too slow for CI").
+This is the first cut on transistors after its review. Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. In the sign-off run of commit bbb93fe every locked transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, except the jitter estimate at slow, where the jitter deck finds no operating point since the slices were joined; the project's own one-slice ratio misses at slow, and the stretch row of the one-slice current is not reached. That run ended SIGNOFF FAIL only because the jitter row at slow was not yet on the pending list; it is now. After that run only the jitter deck (its threshold replica self-biased for .noise, its transient started from a supply ramp), the pending list and the documents changed, and no whole sign-off run was made of them. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog and the drawn core.
 
 ## Results
 
-Every figure is from the schematic: transistors with estimated wire loads, no layout. Unless a row says otherwise, each comes from the sign-off run of commit 1326afd made by `.ci/run` on a clean clone (8 cores, 86 minutes for the rows; the clone sat outside the project's folder, so the lock was not compared); other rows name their run: `signoff sim signoff/benzol.toml BENCH --corner CORNER`, or `make sim`. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
+Every figure is from the schematic: transistors with estimated wire loads, no layout. Unless a row says otherwise, each comes from the sign-off run of commit bbb93fe made by `.ci/run` on a clean clone with an empty HOME (8 cores, 57 minutes in all). Other rows name their run: `signoff sim signoff/benzol.toml BENCH --corner CORNER` of this commit's circuit, or a plain ngspice run of a bench with the kit's mismatch models. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
 
 | Figure | Value | Run | Limit |
 |---|---|---|---|
-| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.40 typ, 97.06 slow, 98.72 fast | ratio | 97 to 103 |
-| Period ratio, one slice | 98.32 typ, 96.94 slow (not met), 98.67 fast | ratio | 97 to 103 (own row) |
-| Period offset at 20 kOhm | 9.2 ns typ, 18.8 ns slow, 6.6 ns fast | ratio | |
-| T_meas(1 MOhm)/T_ref | 11.60 typ, 7.96 slow, 18.49 fast | ratio | at least 6 |
-| T_meas(1 MOhm), T_ref | 28.28 us, 2.439 us typ | ratio | |
-| Settling from EN, measurement | 0.00028 % typ, 0.00104 % slow, 0.00026 % fast | settle | at most 1 % |
-| Settling from EN, reference | 0.00041 % typ, 0.00017 % slow, 0.00048 % fast | settle | at most 1 % |
-| Highest X at EN with SX open | 0.83 V fast (X started there) | settle, signoff sim of an earlier commit, charge tolerance 1e-16 | below VDD |
-| Jitter estimate at 1 MOhm | 0.0112 % typ, 0.0097 % slow | jitter | at most 0.1 % (stretch 0.05 %) |
-| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref) | -0.39 typ (46 against 46.39), -0.83 slow, +0.05 fast | whole | -1 to 1 |
-| Window error, N = 2 at 1.1 MOhm | -0.03 typ, -0.01 slow, -0.34 fast | whole | -1 to 1 |
-| PREV holds the first COUNT after the second window | yes at every corner | whole | yes |
-| COUNT at 10 kOhm, N = 8, and 256·T_meas/T_ref | 30 and 30.48 (error -0.48) | whole10k, typ | error -1 to 1 |
-| Test-mode code, N = 5 | 127 typ, 127 slow, 128 fast (T_meas/T_ref = 3.986, 3.974, 3.991) | testmode | 125.44 to 130.56 |
-| Test-mode code, 20 mismatch samples at typ | 127 in 18 samples, 128 in 2; 32·T_meas/T_ref from 127.13 to 128.16, standard deviation 0.24 | testmode | 125.44 to 130.56 |
-| Interface current at 1 MOhm, all slices | 19.23 uA | current, typ | at most 20 uA |
-| Interface current at 1 MOhm, one slice | 16.19 uA (stretch row, not met) | current, typ | at most 8 uA |
-| Code at 1 MOhm, N = 2, and 4·T_meas/T_ref | 46 and 46.39 | `make sim CORNER=tt RSENS=1e6`, commit 11850d0 | |
-| 50 MOhm period shift from the current into X | -0.77 % fast, -0.12 % typ | leak, signoff sim of an earlier commit, charge tolerance 1e-16 | 2.5 % budget |
-| hv driver Ron high / low | 4.75 / 3.68 kOhm slow | hvdrv, signoff sim of an earlier commit, charge tolerance 1e-16 | 6 kOhm |
-| hv driver off current | 0.135 nA fast | hvdrv, signoff sim of an earlier commit, charge tolerance 1e-16 | 0.3 nA |
-| Slice delay at the 10 kOhm slope, one / four slices | 2.17 / 2.11 ns | slice, typ, signoff sim of an earlier commit, charge tolerance 1e-16 | |
-| Chain delay Y to A / Y to B | 0.67 / 0.89 ns slow | chain, signoff sim of an earlier commit, charge tolerance 1e-16 | |
-| A driver Ron low / high | 31.6 / 27.3 Ohm slow | chain, signoff sim of an earlier commit, charge tolerance 1e-16 | 40 Ohm |
+| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.91 typ, 97.77 slow, 99.15 fast | ratio | 97 to 103 |
+| Period ratio, one slice | 97.60 typ, 95.49 slow (not met), 98.00 fast | ratio | 97 to 103 (own row) |
+| Period offset at 20 kOhm | 6.2 ns typ, 14.1 ns slow, 4.4 ns fast | ratio | |
+| T_meas(1 MOhm)/T_ref | 11.62 typ, 7.97 slow, 18.52 fast | ratio | at least 6 |
+| Settling from EN, measurement, period 5 on | 0.00035 % typ, 0.00019 % slow, 0.00023 % fast | settle | at most 1 % |
+| Settling from EN, reference, period 5 on | 0.00027 % typ, 0.00017 % slow, 0.00048 % fast | settle | at most 1 % |
+| Highest X above VDD when EN rises with SX open | 0.000 V at each corner (X starts at VDD, and no kick follows) | settle | at most 0.1 V (own row) |
+| Jitter estimate at 1 MOhm | 0.0327 % typ; no figure at slow (no operating point; pending); 0.0321 % typ with the deck of the final commit (`signoff sim ... jitter --corner typ`) | jitter | at most 0.1 % (stretch 0.05 %) |
+| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref of the block runs) | -0.48 typ (46 against 46.48), +0.11 slow (32 against 31.89), -0.09 fast (74 against 74.09) | whole | -1 to 1 |
+| Window error, N = 2 at 1.1 MOhm | -0.12 typ, -0.07 slow, -0.50 fast | whole | -1 to 1 |
+| PREV holds the first COUNT after the second window | yes typ, yes slow, yes fast | whole | yes |
+| COUNT at 10 kOhm, N = 8, against 256·T_meas/T_ref of the block runs | 30 against 30.30 (error -0.30) | whole10k, typ | error -1 to 1 |
+| Test-mode code, N = 5 | 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89) | testmode | 125.44 to 130.56 |
+| Test-mode code, 20 mismatch samples at typ | 127 in 7, 128 in 13 of 20 samples; 32·T_meas/T_ref from 127.19 to 128.16, standard deviation 0.25 | testmode | 125.44 to 130.56 |
+| Interface current at 1 MOhm, all slices, logic excluded | 18.97 uA | current, typ | at most 20 uA |
+| Interface current at 1 MOhm, one slice, logic excluded | 16.05 uA (stretch row, not met) | current, typ | at most 8 uA (stretch) |
+| Interface current, all slices, 8 mismatch samples at typ | 18.71 to 19.13 uA (18.97 uA nominal) | plain ngspice of benches/current.sp with the kit's mismatch models, seeds 1 to 8, chgtol 1e-17 and 5 ns steps | at most 20 uA |
+| Slice supply peak, DC sweep of X, four slices on | 14.90 uA nominal; 14.98 to 15.16 uA over 8 mismatch samples (first cut: 30.6 uA and 126 to 133 uA) | plain ngspice of benches/crossbar.sp, typ, seeds 1 to 8 | no hump above nominal |
+| Supply current peak, test mode, ideal supply | 25.4 mA typ, 0.44 A/ns | `signoff sim ... peak --corner typ` | |
+| Supply current peak at slow and fast | 16.5 mA and 35.6 mA; 0.22 and 0.68 A/ns | peak, plain ngspice of the first cut's blocks (same drivers) | |
+| Charge from VDD per B edge, per A edge | 6.90 and 6.94 pC; 1.86 pC (measurement) and 0.84 pC (reference) at typ; 6.8 to 7.1 pC and 0.8 to 2.0 pC over the corners | peak, typ as above; slow and fast from the first cut's blocks | |
+| On-chip decoupling for a 20 mV / 50 mV droop with both kicks together | 692 / 277 pF | peak, typ | |
+| 50 MOhm period shift from the current into X | -0.84 % fast | `signoff sim ... leak --corner fast` | 2.5 % budget |
+| Slice delay at the 10 kOhm slope, one / four slices | 3.87 / 1.57 ns typ, 7.63 / 3.46 ns slow | `signoff sim ... slice --corner typ,slow` | |
+| Chain delay Y to A / Y to B | 0.50 and 0.46 / 0.55 and 0.74 ns slow (fall and rise) | `signoff sim ... chain --corner slow` | |
+| A driver Ron low / high, B driver | 31.6 / 27.3 Ohm, 17.9 / 18.0 Ohm slow | `signoff sim ... chain --corner slow` | 40 Ohm, 100 Ohm |
 
-The current bench gives each slice about 1.0 uA (all slices against one). The rest of the one-slice figure was not split between the two oscillators.
+The current bench leaves the logic out; its share comes with the flow's power figure. Each slice draws about 1.0 uA at 1 MOhm (all slices against one).
+
+## Slices under mismatch
+
+The slices of the first cut were whole comparators joined at strong outputs, and under mismatch they drove Y both ways while X crossed their spread. A DC sweep of X with four slices on and the chain on their output (benches/crossbar.sp) shows the repair: the slices' supply peaks at 14.90 uA nominal and at 14.98 to 15.16 uA over eight mismatch samples (seeds 1 to 8, plain ngspice at typ with the kit's mismatch models), where the first cut reached 126 to 133 uA. The current bench over the same eight samples gives 18.71 to 19.13 uA against 20 uA. The price is the one-slice delay: one slice now charges all of Z, so SL = 000 is about twice as slow as four slices, and the one-slice ratio misses 97 at slow.
+
+## Supply and decoupling
+
+Each rising clock edge charges the kick node (5.2 pF through C2) from VDD, about 7 pC in half a nanosecond, and the drive edge adds 1 to 2 pC. The peak supply current from an ideal supply is 25 mA at typ (peak bench on this commit's circuit) and 36 mA at fast (plain ngspice of the first cut's blocks, whose drivers are unchanged). The two oscillators run freely, so both kick edges can land together, 14 pC at once. The IP therefore needs about 700 pF of on-chip decoupling for a 20 mV droop, or 280 pF for 50 mV; with a 1 nH bond wire and no decoupling the core's supply falls by 0.2 V (peak bench with a bond wire, first cut's blocks). The droop is set by the charge, not by the edge rate. The B driver's edge (19 Ohm into 5.2 pF) is part of the loop delay: the period offset at 20 kOhm and slow leaves the four-slice ratio less than 1 above its lower limit of 97, and the one-slice ratio is below it already, so the kick edge is not slowed. The A driver's Ron of at most 40 Ohm at slow is set by the 0.4 % it costs at 10 kOhm.
+
+## CPU time
+
+Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit bbb93fe on 8 cores (`python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end.
+
+| Bench | typ | slow | fast | typ samples | Total |
+|---|---|---|---|---|---|
+| current | 567 |  |  |  | 567 |
+| jitter | 62 | 106 |  |  | 168 |
+| ratio | 246 | 250 | 236 |  | 732 |
+| settle | 169 | 154 | 183 |  | 506 |
+| testmode | 732 | 773 | 604 | 14,811 (20) | 16,920 |
+| whole | 1,009 | 841 | 1,307 |  | 3,157 |
+| whole10k | 1,036 |  |  |  | 1,036 |
+| ratio (faults/a_driver_unsized) | 257 | 42 | 256 |  | 555 |
+| Total | 4,078 | 2,166 | 2,586 | 14,811 (20) | 23,641 |
+
+CPU seconds of 39 runs; (N): mismatch samples summed.
+Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 3,134, rebuilt 0, goals 0, faults 258.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| benzol_slice | spice/benzol_slice.sp | Input pair on X between header and footer, restoring taper, output gate to Y |
-| benzol_chain | spice/benzol_chain.sp | Restoring chain, A and B drivers gated by EN, B hold after EN, clock buffer |
+| benzol_slice | spice/benzol_slice.sp | Enable gate, input pair on X between header and footer, output onto the joined node Z |
+| benzol_chain | spice/benzol_chain.sp | Z hold, restoring taper from Z, A and B drivers gated by EN, B hold after EN, clock buffer |
 | benzol_hvdrv | spice/benzol_hvdrv.sp | Tri-state driver unit, sg13_hv devices on its output |
 | benzol_oscm | spice/benzol_oscm.sp | Measurement oscillator: four slices, chain, C1, C2, test string and its driver |
 | benzol_oscr | spice/benzol_oscr.sp | Reference oscillator: four slices always on, chain, C1, C2, pin dummy, R_ref and four drivers |
@@ -86,8 +117,9 @@ The test-mode code moves by about 1.3 % per pF at SX, so SX stays uncontacted in
 
     python3 -m pip install pytest numpy scipy
     make check
+    python3 -m benzol.cputable build/signoff/benzol   # CPU seconds by bench and corner of the last sign-off run
 
-`make check` is the test command that CI runs: it builds the logic for Icarus and runs the pytest tests (measurement code, jitter arithmetic, and the Icarus test of the logic's handshake at the clock ratios of 10 kOhm, 1 MOhm and 50 MOhm).
+`make check` is the test command that CI runs: it builds the logic for Icarus and runs the pytest tests (the CPU table, the jitter arithmetic, and the Icarus test of the logic's handshake at the clock ratios of 10 kOhm, 1 MOhm and 50 MOhm, with the first window after EN).
 
     make sim CORNER=tt RSENS=1e6        # the converter on transistors; prints code, expected count and run folder
     make testmode CORNER=ff             # TM high, N = 5
@@ -103,4 +135,6 @@ One circuit fault is planted: `tests/faults/a_driver_unsized.patch`, a deliberat
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. The sensor is an ideal resistor with 1 pF from each pin to ground, in test mode too. Static pins are driven through 1 kOhm with 1 ns edges, and the logic runs in ngspice through d_cosim with Icarus (`benches/logic.inc`). The converter benches take T_meas and T_ref from the two oscillators' clocks in the same run, over the periods around each window, so that a mismatch sample is compared with its own periods; they ramp the supply and the static pins from 0 V over 1 us, so that the operating point is the one at 0 V, and keep ngspice's trtol at its default of 7, which ngspice otherwise cuts to 1 for the logic's XSPICE devices. Every run uses the sign-off options (reltol=1e-4, Gear integration, a charge tolerance of 1e-17 C) and a step limit of 10 ns or less: with the default charge tolerance, a looser reltol or a longer step, runs stop with 'timestep too small' (doc/failures.md, "Timestep too small at the crossing" and "Converter decks too slow for CI").
+The benches are plain ngspice decks in `benches/`. The sensor is an ideal resistor with 1 pF from each pin to ground, in test mode too. Static pins are driven through 1 kOhm with 1 ns edges, and the logic runs in ngspice through d_cosim with Icarus (`benches/logic.inc`). The converter decks ramp the supply and the static pins from 0 V over 1 us, so that the operating point is the one at 0 V, and keep ngspice's trtol at its default of 7, which ngspice otherwise cuts to 1 for the logic's XSPICE devices. whole and whole10k also run each oscillator alone in the same deck, at the same corner and with the same mismatch draw, and take the expected count from those block periods; the count against the converter run's own clocks is printed beside it. The logic opens the first window as soon as its reset synchroniser and the reference's READY allow, at the fifth measurement edge after EN at the earliest: the settle bench puts every period from the third on within 0.017 % of the final one at each corner.
+
+Every run uses the sign-off options (reltol=1e-4, Gear integration, a charge tolerance of 1e-16 C) and a step limit of 5 ns. With a 10 ns limit a step can end where Z crosses the taper's threshold, and the run then stops with 'timestep too small'; with the default charge tolerance the periods come out up to 0.45 % short. The failure notes give the runs behind both ("Timestep too small where Z crosses the taper", "Converter decks too slow for CI: the second round").
