@@ -297,3 +297,16 @@ The whole deck with the joined slices, the logic and chgtol 1e-17 stopped at slo
 small' at 24.5 us, before the first window (typ went through). This is the failure of "Timestep too
 small where Z crosses the taper"; with 5 ns steps and chgtol 1e-16 the same deck ran through at typ,
 slow and fast.
+
+## Jitter deck at slow: no operating point
+In the sign-off run of commit bbb93fe the jitter deck gave no figure at slow: with the slices joined,
+its DC operating point at -40 C (full supply, the measurement oscillator's EN low) failed gmin and
+source stepping and the transient fallback, as the settle and ratio decks had before their supply
+ramps. A supply ramp serves the transient (the supply and the static pins now carry a dc value for
+.noise and a ramp for the transient), but the DC sweep and .noise need the operating point at full
+supply, and it still fails at slow (signoff sim, build/work, not committed). At typ a second fault
+showed: the operating point set from outside at the threshold found by the DC sweep put Z at 0.14 V
+instead of mid supply (gain 0.29 at 1/T), since Z's gain is too high for a threshold given to six
+digits. The deck now self-biases its threshold replica for .noise with a noiseless low-pass from Z back
+to X, and gives 0.0321 % at typ (0.0327 % before). The operating point at slow is not repaired; the
+jitter row at slow stays in the pending list.
