@@ -79,6 +79,8 @@ Simulation cost is a design figure here. The table gives the CPU seconds of each
 CPU seconds of 39 runs; (N): mismatch samples summed.
 Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 3,134, rebuilt 0, goals 0, faults 258.
 
+The jitter run at slow stopped without a figure, and the planted fault's ratio run at slow stopped early (the fault is caught at typ and fast). The first cut's run took about 48,000 CPU seconds; this one is about half of that, but still over the 15,000 set for a whole run and over the 8,000 for the 20 mismatch samples, so the pending row ci-time stays. Each mismatch sample is a full N = 5 conversion of about 370 us.
+
 ## Blocks
 
 | Block | File | Contents |
