@@ -304,7 +304,7 @@ its DC operating point at -40 C (full supply, the measurement oscillator's EN lo
 source stepping and the transient fallback, as the settle and ratio decks had before their supply
 ramps. A supply ramp serves the transient (the supply and the static pins now carry a dc value for
 .noise and a ramp for the transient), but the DC sweep and .noise need the operating point at full
-supply, and it still fails at slow (signoff sim, build/work, not committed). At typ a second fault
+supply, and it still fails at slow (signoff sim, build/work, not committed). A third try gave EN a dc value of VDD, so that the DC analyses see the oscillator enabled and its slices powered; the operating point at slow failed the same way, and that change was taken back. At typ a second fault
 showed: the operating point set from outside at the threshold found by the DC sweep put Z at 0.14 V
 instead of mid supply (gain 0.29 at 1/T), since Z's gain is too high for a threshold given to six
 digits. The deck now self-biases its threshold replica for .noise with a noiseless low-pass from Z back
