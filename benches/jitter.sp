@@ -7,7 +7,7 @@
 * opened: X is rebuilt here around four slices with C2 on a quiet rail and the sensor as a
 * noiseless 1 MOhm (a VCCS). The oscillator itself gives T, I and dV/dt below.
 
-* The DC, AC and noise analyses take the dc values; the transient ramps the supply and the static
+* The AC and noise analyses take the dc values; the transient ramps the supply and the static
 * pins from 0 V over 2 us, so that its operating point is the one at 0 V (at slow, -40 C, the one at
 * full supply with EN low does not converge, failure notes)
 vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
@@ -16,11 +16,13 @@ rhi hi_src hi 1k
 vlo lo_src 0 0
 rlo lo_src lo 1k
 
-* threshold noise: X set by an ideal source, output at the joined node Z (ya). For the noise
-* analysis a noiseless low-pass from Z back to X (gain efb = 1) self-biases the slices at their trip
-* point, since Z's gain is too high for an operating point set from outside; it is open above
-* a microhertz, and switched off (gain 0) for the sweep and the transient.
-vx xs 0 dc 0.5 ac 1
+* threshold and threshold noise: X set by an ideal source, output at the joined node Z (ya). For the
+* noise analysis a noiseless low-pass from Z back to X (gain efb = 1) self-biases the slices at their
+* trip point, since Z's gain is too high for an operating point set from outside; it is open above
+* a microhertz, and switched off (gain 0) for the transient. The threshold itself is found in the
+* transient, where X ramps from 0.3 V to 0.8 V over 80 us (6.25 mV/us; Z lags by a few ns, well
+* under a millivolt of X): a DC sweep of X has no operating point at slow (failure notes).
+vx xs 0 dc 0.5 ac 1 pwl(0 0 4u 0.3 84u 0.8)
 efb xa xs f 0 0
 rfb ya f 1g noisy=0
 cfb f 0 1
@@ -85,30 +87,17 @@ set sr = -1
 set sf = -1
 set fk = -1
 
-* threshold: coarse sweep, then a fine one around it
-save v(ya)
-dc vx 0.3 0.8 1m
-let v0 = -1
-meas dc v0 when v(ya)=half
-if v0 > 0
-  let lo = v0 - 2m
-  let hi = v0 + 2m
-  dc vx $&lo $&hi 2u
-  let v1 = -1
-  meas dc v1 when v(ya)=half
-  if v1 > 0
-    set vth = "$&v1"
-  end
-end
-delete all
-
-* period, and current and slope at both crossings of one period; KLU for speed,
-* and the replicas parked at ground so that no node sits at its trip point
+* threshold, period, and current and slope at both crossings of one period; KLU for speed, and
+* the interface replica parked at ground so that no node of it sits at its trip point
 option klu
-alter vx dc = 0
 alter vfar dc = 0
-save v(sx) v(sd) v(ckm)
+save v(sx) v(sd) v(ckm) v(xa) v(ya)
 tran 10n 90u 0 5n
+let vtx = -1
+meas tran vtx find v(xa) when v(ya)=half fall=1 td=5u
+if vtx > 0
+  set vth = "$&vtx"
+end
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(ckm)=half rise=2

@@ -308,5 +308,16 @@ supply, and it still fails at slow (signoff sim, build/work, not committed). A t
 showed: the operating point set from outside at the threshold found by the DC sweep put Z at 0.14 V
 instead of mid supply (gain 0.29 at 1/T), since Z's gain is too high for a threshold given to six
 digits. The deck now self-biases its threshold replica for .noise with a noiseless low-pass from Z back
-to X, and gives 0.0321 % at typ (0.0327 % before). The operating point at slow is not repaired; the
-jitter row at slow stays in the pending list.
+to X, and gives 0.0321 % at typ (0.0327 % before).
+
+The signoff run of that deck at slow then showed which analysis failed: the transient (from its supply
+ramp), the AC and the noise analyses got their operating points (the noise ones from the transient
+fallback), and only the DC sweep of X that finds the threshold stopped, at its second point, with
+'timestep too small' on the supply node of the replicas. A fourth try closed the loop for that
+operating point too, with X = G (Z - VDD/2) and G = 1e4, so that one operating point gives the threshold;
+it gave X at -5380 V at slow and 49 V at typ (the fallback cannot settle a loop of 1e9 s with that
+gain), and was taken back. Fix: the threshold comes from the transient, which already runs at every
+corner: X of the threshold replica ramps from 0.3 V to 0.8 V over 80 us, and the threshold is X where Z
+falls through VDD/2. At typ that gives 0.559744 V against 0.559739 V from the DC sweep, and the same
+0.0321 %; at slow 0.0491 % and at fast 0.0429 % (signoff sim of the jitter deck at each corner,
+build/work, not committed).
