@@ -168,8 +168,11 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious for CI
      - The joined slices halve the slice's devices; steps held to 5 ns, where a 10 ns step had
        stopped at Z's crossing of the taper; chgtol 1e-16 within 40 ppm of trtol=1 at typ and slow;
-       no skipped periods after the reset synchroniser (period 3 on within 0.017 %). The cause of the
-       Newton failure was not isolated (failure notes, "Timestep too small where Z crosses the taper").
+       no skipped periods after the reset synchroniser (period 3 on within 0.017 %). Cause of the
+       Newton failure: one attempt over a long step runs off to NaN, and every shorter retry starts
+       from that iterate, since the kit's PSP103 is an OSDI model that ngspice evaluates at the last
+       iterate and that has no voltage limiting (failure notes, "Timestep too small where Z crosses
+       the taper").
      - CPU table in the README, sign-off run of commit bbb93fe; pending row ci-time holds what stays over the
        target.
    * - RV4

@@ -259,7 +259,23 @@ where the taper's first inverter starts to switch. What was tried on that deck:
 - trap integration stops later (32 us); gear of order 1 runs through at 15 times the cost;
 - a 5 ns step limit runs through, at chgtol 1e-17, 1e-16 and 1e-15.
 So the failure sits in the MOS devices of the chain's front when a long step ends inside the taper's
-switching; no circuit node without a solution was found, and the cause was not isolated further.
+switching; no circuit node without a solution was found.
+
+The cause, found later on the same deck (reference alone at slow, chgtol 1e-16, 10 ns steps, plain
+ngspice, build/work, not committed; it stops at 4.93 us): with `set ngdebug` ngspice reports every
+retry after the last accepted point as 'non-convergence, node enr is nan', at each step length down
+to 1.25e-20 s, with gmin 1e-9, rshunt 1e12 or KLU alike. The last accepted point is sound (Z at
+0.487 V and rising, q1 just leaving VDD; the device operating points there, read with `show all` at
+a `stop when`, are all finite). So one Newton attempt over the 10 ns step ran off to NaN, and no
+shorter step could recover, because of how the kit's MOS model is loaded: PSP103 comes as an OSDI
+model, which ngspice evaluates at the last Newton iterate (its previous solution vector) in every
+mode, where ngspice's own devices restart a cut step from the last accepted state; and the PSP103
+Verilog-A source has no voltage limiting ($limit) to hold a Newton update back. A long step that
+ends inside the regeneration can therefore throw the iterate far out, and every retry starts from
+there. This is why no tolerance helped, why the named node meant nothing, and why shorter steps
+(5 ns) or gear of order 1 (shorter steps by its error control) run through: the first guess of each
+step then stays close enough to the solution. It is not a fault of the circuit, and no option of
+this ngspice restores the accepted point before a retry.
 Fix: every bench holds steps to 5 ns.
 
 ## Converter decks too slow for CI: the second round
