@@ -7,12 +7,16 @@
 * opened: X is rebuilt here around four slices with C2 on a quiet rail and the sensor as a
 * noiseless 1 MOhm (a VCCS). The oscillator itself gives T, I and dV/dt below.
 
-* The AC and noise analyses take the dc values; the transient ramps the supply and the static
-* pins from 0 V over 2 us, so that its operating point is the one at 0 V (at slow, -40 C, the one at
-* full supply with EN low does not converge, failure notes)
-vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
-vhi hi_src 0 dc {vdd} pwl(0 0 2u {vdd})
+* The replicas run from a constant supply. The oscillator has a supply of its own, 0 V in the DC,
+* AC and noise analyses and a ramp from 0 V over 2 us in the transient: with the oscillator at full
+* supply and EN low the operating point at slow (-40 C) does not converge, and ngspice's transient
+* fallback then solved the whole deck with the supplies at 0 V, replicas included (failure notes).
+vdd vdd 0 dc {vdd}
+vhi hi_src 0 dc {vdd}
 rhi hi_src hi 1k
+vddo vddo 0 dc 0 pwl(0 0 2u {vdd})
+vhio hio_src 0 dc 0 pwl(0 0 2u {vdd})
+rhio hio_src hio 1k
 vlo lo_src 0 0
 rlo lo_src lo 1k
 
@@ -22,7 +26,7 @@ rlo lo_src lo 1k
 * a microhertz, and switched off (gain 0) for the transient. The threshold itself is found in the
 * transient, where X ramps from 0.3 V to 0.8 V over 80 us (6.25 mV/us; Z lags by a few ns, well
 * under a millivolt of X): a DC sweep of X has no operating point at slow (failure notes).
-vx xs 0 dc 0.5 ac 1 pwl(0 0 4u 0.3 84u 0.8)
+vx xs 0 dc 0.3 ac 1 pwl(0 0.3 4u 0.3 84u 0.8)
 efb xa xs f 0 0
 rfb ya f 1g noisy=0
 cfb f 0 1
@@ -68,7 +72,7 @@ cbb bb 0 1p
 * the measurement oscillator at 1 MOhm, all slices on, from EN
 ven en_src 0 pwl(0 0 2.1u 0 2.101u {vdd})
 ren en_src en 1k
-xosc sx sd lo hi hi hi en ckm vdd 0 benzol_oscm
+xosc sx sd lo hio hio hio en ckm vddo 0 benzol_oscm
 rsens sd sx 1e6
 csx sx 0 1p
 csd sd 0 1p
@@ -147,18 +151,29 @@ if t1 > 0 & t2 > t1
   alter @efb[gain] = 1
   alter vfar dc = $vth
 
-  * gain and output noise of the threshold
-  ac lin 1 $f1 $f1
-  let gain = mag(v(ya))
-  set gainv = "$&gain"
-  noise v(ya) vx dec 20 $f1 100g
-  let sig = onoise_total / $gainv
-  set sv = "$&sig"
+  * the operating point of the noise analyses: X of the threshold replica within 10 mV of the
+  * threshold from the transient, or no noise figure (a fallback that solved the deck at 0 V)
+  op
+  let xop = v(xa)
+  set xopv = "$&xop"
+  echo noise_op_x_v = $xopv
+  let dop = abs(xop - $vth)
+  if dop > 10m
+    echo noise operating point off the threshold: no noise figure
+  else
+    * gain and output noise of the threshold
+    ac lin 1 $f1 $f1
+    let gain = mag(v(ya))
+    set gainv = "$&gain"
+    noise v(ya) vx dec 20 $f1 100g
+    let sig = onoise_total / $gainv
+    set sv = "$&sig"
 
-  * interface current noise at X, one-sided, over one octave above 1/T
-  noise v(xb) iinj lin 3 $f1 $f2
-  let s = inoise_total * inoise_total / $f1
-  set si = "$&s"
+    * interface current noise at X, one-sided, over one octave above 1/T
+    noise v(xb) iinj lin 3 $f1 $f2
+    let s = inoise_total * inoise_total / $f1
+    set si = "$&s"
+  end
 end
 
 echo vth_v = $vth

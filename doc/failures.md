@@ -335,5 +335,20 @@ it gave X at -5380 V at slow and 49 V at typ (the fallback cannot settle a loop 
 gain), and was taken back. Fix: the threshold comes from the transient, which already runs at every
 corner: X of the threshold replica ramps from 0.3 V to 0.8 V over 80 us, and the threshold is X where Z
 falls through VDD/2. At typ that gives 0.559744 V against 0.559739 V from the DC sweep, and the same
-0.0321 %; at slow 0.0491 % and at fast 0.0429 % (signoff sim of the jitter deck at each corner,
-build/work, not committed).
+0.0321 % (signoff sim of the jitter deck, build/work, not committed).
+
+## Jitter at slow computed with the supply at 0 V
+The sign-off run of commit fee15eb met the jitter row at slow with 0.0491 %, and signoff noted that
+the jitter deck's operating point converged only by ngspice's transient fallback. Printing that
+operating point (plain ngspice of the run's deck with an op added, build/work, not committed) gave
+VDD = 0 V, X and Z of the threshold replica at 1.4 mV: the fallback runs a short transient in which
+the supply's ramp is still at 0 V, so the noise analyses at slow had been made on an unpowered
+circuit. The replicas alone converge directly at full supply (X = Z = 0.5293 V); what fails is the
+measurement oscillator held at full supply with EN low. Fix: the oscillator has a supply of its own,
+0 V in the DC, AC and noise analyses and ramped in the transient, and the replicas run from a
+constant supply; every operating point of the deck now converges without the fallback, and the deck
+prints X of the noise operating point and gives no noise figure when it is more than 10 mV from the
+threshold. Jitter at slow: 0.0259 % (sigma_v 0.133 mV, S_i 19.9 fA^2/Hz) where the unpowered point
+had given 0.0491 % (0.252 mV, 15.8 fA^2/Hz); typ and fast unchanged at 0.0321 % and 0.0429 %
+(signoff sim of the jitter deck at each corner). Whether earlier figures at slow (0.0097 % for the
+first cut) came from such an operating point was not checked.
