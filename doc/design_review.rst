@@ -28,7 +28,7 @@ says otherwise. "Not shown yet" names the part that will show it.
        reference edges.
      - serious
      - The reference domain raises READY after 8 of its periods; the first window waits for it.
-     - Icarus case 10k_n8. whole10k bench at typical, sign-off run of commit bbb93fe: COUNT 30 against 30.30 (error -0.30) against
+     - Icarus case 10k_n8. whole10k bench at typical, sign-off run of commit 0503c38: COUNT 30 against 30.30 (error -0.30) against
        256·T_meas/T_ref of the block runs (schematic).
    * - DR3
      - A window shorter than one reference period (N = 0 at 10 kOhm) falls between reference edges and
@@ -40,7 +40,7 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The chain delay costs about 3·td a period and does not cancel at 10 kOhm (2.8 % at slow for 2 ns).
      - serious
      - td and the A driver's Ron are budgeted at slow with 3·td per period.
-     - ratio bench, sign-off run of commit bbb93fe: 20 kOhm offset 6.2 ns typ, 14.1 ns slow, 4.4 ns fast; period_ratio 98.91 typ, 97.77 slow, 99.15 fast (schematic).
+     - ratio bench, sign-off run of commit 0503c38: 20 kOhm offset 6.2 ns typ, 14.1 ns slow, 4.4 ns fast; period_ratio 98.91 typ, 97.77 slow, 99.15 fast (schematic).
    * - DR5
      - START low in mid-window: the restart continues an old window and adds up to 25 %.
      - serious
@@ -76,27 +76,27 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - hv driver units matched between the string and R_ref, four always-on slice inputs on both X
        nodes, the pin load kept in the bench.
-     - testmode bench, sign-off run of commit bbb93fe: code 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89); over the mismatch samples at typical,
+     - testmode bench, sign-off run of commit 0503c38: code 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89); over the mismatch samples at typical,
        code 127 in 7, 128 in 13 of 20 samples; 32·T_meas/T_ref from 127.19 to 128.16, standard deviation 0.25 (schematic).
    * - DR11
      - The N = 6 step row had no quantisation margin at slow (first count 417).
      - serious
      - R_ref = 85 kOhm, so T_meas(1 MOhm)/T_ref >= 8 at slow.
-     - ratio bench, sign-off run of commit bbb93fe: T_meas(1 MOhm)/T_ref = 11.62 typ, 7.97 slow, 18.52 fast, so the N = 6 step
+     - ratio bench, sign-off run of commit 0503c38: T_meas(1 MOhm)/T_ref = 11.62 typ, 7.97 slow, 18.52 fast, so the N = 6 step
        counts about 510 at slow (schematic); model_step is not shown yet (model).
    * - DR15
      - Input transmission gates pass a mid-rail level with tens of kOhm at slow, and the load on X
        changes with SL.
      - serious
      - Slice inputs are always on X; a slice is powered by header and footer and joined at its output.
-     - ratio bench, sign-off run of commit bbb93fe: period_ratio 98.91 typ, 97.77 slow, 99.15 fast; ratio_one_slice 97.60 typ, 95.49 slow, 98.00 fast
+     - ratio bench, sign-off run of commit 0503c38: period_ratio 98.91 typ, 97.77 slow, 99.15 fast; ratio_one_slice 97.60 typ, 95.49 slow, 98.00 fast
        (schematic); one slice at slow is open (RV4).
    * - DR16
      - The resistors' distributed capacitance differs between the oscillators in test mode (about 0.5 %).
      - serious
      - R_ref is four Ru in 2x2 series-parallel, with the same C/3 and C/6 as the string.
      - The rhigh AC run: one Ru unit carries 58.8 fF to substrate in ngspice, against 58.5 fF from
-       its area, lumped half at each end. testmode bench, sign-off run of commit bbb93fe: 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89),
+       its area, lumped half at each end. testmode bench, sign-off run of commit 0503c38: 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89),
        against 4 x 32 (schematic).
    * - DR17
      - The test-mode driver and any lv switch on X leak tens of nA at ff, 105 °C, more than a 50 MOhm
@@ -125,14 +125,14 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - A second small inverter inside each slice kept the slow node off the shared Y; revision 4
        joins the slices at that node instead (RV1), so one slice charges all of it.
-     - ratio bench, ratio_one_slice (the project's own row), sign-off run of commit bbb93fe: 97.60 typ, 95.49 slow, 98.00 fast
+     - ratio bench, ratio_one_slice (the project's own row), sign-off run of commit 0503c38: 97.60 typ, 95.49 slow, 98.00 fast
        (schematic). The slow corner is open (RV4).
    * - DR22
      - The reference's comparator delay does not cancel in test mode (code 126.4 at fast with one
        reference slice).
      - serious
      - The reference has four slices, always on.
-     - testmode bench, sign-off run of commit bbb93fe: code 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89) (schematic).
+     - testmode bench, sign-off run of commit 0503c38: code 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89) (schematic).
    * - DR23
      - A sensor open for 1 s in mid-window stores a large count with OVF low.
      - serious
@@ -143,7 +143,7 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - B is held low after EN until Y has signalled X below the threshold once.
      - settle bench, row open_start (X above VDD when EN rises with the sensor open, from X at
-       VDD and after a run), sign-off run of commit bbb93fe: -0.000 V typ, 0.000 V slow, -0.000 V fast (schematic).
+       VDD and after a run), sign-off run of commit 0503c38: -0.000 V typ, 0.000 V slow, -0.000 V fast (schematic).
    * - RV1
      - The slices fought on Y under mismatch: four whole comparators with strong outputs trip 12 to
        40 mV apart and drive Y both ways, so the current row fails on real chips.
@@ -161,7 +161,7 @@ says otherwise. "Not shown yet" names the part that will show it.
      - whole and whole10k also run each oscillator alone in the same deck, at the same corner and
        mismatch draw, and take 4·T_meas/T_ref (256·T_meas/T_ref) from those block periods; the
        same-run figure stays printed.
-     - window_first, window_second, main_typical in the sign-off run of commit bbb93fe.
+     - window_first, window_second, main_typical in the sign-off run of commit 0503c38.
    * - RV3
      - Each oscillator edge cost about 300 time points and a 50 ns step stopped with 'timestep too
        small'; the 20 mismatch samples took about 28,000 CPU seconds.
@@ -173,14 +173,14 @@ says otherwise. "Not shown yet" names the part that will show it.
        from that iterate, since the kit's PSP103 is an OSDI model that ngspice evaluates at the last
        iterate and that has no voltage limiting (failure notes, "Timestep too small where Z crosses
        the taper").
-     - CPU table in the README, sign-off run of commit bbb93fe; pending row ci-time holds what stays over the
+     - CPU table in the README, sign-off run of commit 0503c38; pending row ci-time holds what stays over the
        target.
    * - RV4
      - ratio_one_slice at slow below 97 (96.94).
      - minor
      - Not met: with the slices joined one slice charges all of Z, so its delay at slow grew from
        5.2 to 7.6 ns. Three attempts are in the failure notes ("One slice slower on the joined node").
-     - ratio bench, sign-off run of commit bbb93fe; pending row ratio_one_slice.
+     - ratio bench, sign-off run of commit 0503c38; pending row ratio_one_slice.
    * - RV5
      - 25 mA supply peaks from the A and B drivers' sub-nanosecond edges, with no decoupling stated.
      - minor
@@ -200,4 +200,15 @@ says otherwise. "Not shown yet" names the part that will show it.
      - Comments from runs (Ru 83.9 kOhm, header 12.7 and footer 8.6 kOhm in triode at tt, input
        NMOS 6.9 times L = 0.13 um at slow); row open_start; the jitter bench integrates from each
        corner's own 1/T; the module removed; the ratio bench ramps its supply.
-     - open_start and jitter rows, sign-off run of commit bbb93fe.
+     - open_start and jitter rows, sign-off run of commit 0503c38.
+   * - RV8
+     - Found on the way: the jitter deck's noise analyses at slow ran on an operating point that
+       ngspice's transient fallback had solved with the supply at 0 V (0.0491 % reported, row met);
+       before that the deck's DC sweep of the threshold had no operating point at slow.
+     - serious
+     - The threshold comes from the transient, where the replica's X ramps through it; the
+       oscillator has a supply of its own, 0 V at DC and ramped in the transient, so every operating
+       point of the deck converges at full supply; the deck prints X of the noise operating point and
+       gives no noise figure when it is more than 10 mV off the threshold.
+     - jitter row, sign-off run of commit 0503c38: 0.0321 % typ, 0.0259 % slow, noise operating point within 0.2 mV (slow) and 1.3 mV (typ) of the threshold; failure notes, "Jitter at slow computed
+       with the supply at 0 V".

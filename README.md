@@ -15,11 +15,11 @@ The threshold of each oscillator is four unit slices. A slice is a small inverte
 
 ## Status
 
-This is the first cut on transistors after its review. Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. In the sign-off run of commit bbb93fe every locked transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, except the jitter estimate at slow, where the jitter deck finds no operating point since the slices were joined; the project's own one-slice ratio misses at slow, and the stretch row of the one-slice current is not reached. That run ended SIGNOFF FAIL only because the jitter row at slow was not yet on the pending list; it is now. After that run only the jitter deck (its threshold replica self-biased for .noise, its transient started from a supply ramp), the pending list and the documents changed, and no whole sign-off run was made of them. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog and the drawn core.
+This is the first cut on transistors after its review. Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. In the sign-off run of commit 0503c38 every locked transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, and the window rows take their expected counts from runs of each oscillator alone. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. That run ended SIGNOFF OPEN: all that it failed is on the pending list. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog and the drawn core.
 
 ## Results
 
-Every figure is from the schematic: transistors with estimated wire loads, no layout. Unless a row says otherwise, each comes from the sign-off run of commit bbb93fe made by `.ci/run` on a clean clone with an empty HOME (8 cores, 57 minutes in all). Other rows name their run: `signoff sim signoff/benzol.toml BENCH --corner CORNER` of this commit's circuit, or a plain ngspice run of a bench with the kit's mismatch models. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
+Every figure is from the schematic: transistors with estimated wire loads, no layout. Unless a row says otherwise, each comes from the sign-off run of commit 0503c38 made by `.ci/run` on a clean clone with an empty HOME (8 cores, 52 minutes in all). Other rows name their run: `signoff sim signoff/benzol.toml BENCH --corner CORNER` of this commit's circuit, or a plain ngspice run of a bench with the kit's mismatch models. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
 
 | Figure | Value | Run | Limit |
 |---|---|---|---|
@@ -30,7 +30,7 @@ Every figure is from the schematic: transistors with estimated wire loads, no la
 | Settling from EN, measurement, period 5 on | 0.00035 % typ, 0.00019 % slow, 0.00023 % fast | settle | at most 1 % |
 | Settling from EN, reference, period 5 on | 0.00027 % typ, 0.00017 % slow, 0.00048 % fast | settle | at most 1 % |
 | Highest X above VDD when EN rises with SX open | 0.000 V at each corner (X starts at VDD, and no kick follows) | settle | at most 0.1 V (own row) |
-| Jitter estimate at 1 MOhm | 0.0327 % typ; no figure at slow (no operating point; pending); 0.0321 % typ with the deck of the final commit (`signoff sim ... jitter --corner typ`) | jitter | at most 0.1 % (stretch 0.05 %) |
+| Jitter estimate at 1 MOhm | 0.0321 % typ, 0.0259 % slow (0.0429 % fast, `signoff sim ... jitter --corner fast`) | jitter | at most 0.1 % (stretch 0.05 %) |
 | Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref of the block runs) | -0.48 typ (46 against 46.48), +0.11 slow (32 against 31.89), -0.09 fast (74 against 74.09) | whole | -1 to 1 |
 | Window error, N = 2 at 1.1 MOhm | -0.12 typ, -0.07 slow, -0.50 fast | whole | -1 to 1 |
 | PREV holds the first COUNT after the second window | yes typ, yes slow, yes fast | whole | yes |
@@ -62,24 +62,24 @@ Each rising clock edge charges the kick node (5.2 pF through C2) from VDD, about
 
 ## CPU time
 
-Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit bbb93fe on 8 cores (`python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end.
+Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 0503c38 on 8 cores (`python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end.
 
 | Bench | typ | slow | fast | typ samples | Total |
 |---|---|---|---|---|---|
 | current | 567 |  |  |  | 567 |
-| jitter | 62 | 106 |  |  | 168 |
-| ratio | 246 | 250 | 236 |  | 732 |
-| settle | 169 | 154 | 183 |  | 506 |
-| testmode | 732 | 773 | 604 | 14,811 (20) | 16,920 |
-| whole | 1,009 | 841 | 1,307 |  | 3,157 |
-| whole10k | 1,036 |  |  |  | 1,036 |
-| ratio (faults/a_driver_unsized) | 257 | 42 | 256 |  | 555 |
-| Total | 4,078 | 2,166 | 2,586 | 14,811 (20) | 23,641 |
+| jitter | 69 | 70 |  |  | 139 |
+| ratio | 207 | 216 | 205 |  | 628 |
+| settle | 155 | 141 | 186 |  | 482 |
+| testmode | 637 | 710 | 554 | 13,664 (20) | 15,565 |
+| whole | 910 | 743 | 1,160 |  | 2,813 |
+| whole10k | 929 |  |  |  | 929 |
+| ratio (faults/a_driver_unsized) | 250 | 45 | 247 |  | 542 |
+| Total | 3,724 | 1,925 | 2,352 | 13,664 (20) | 21,665 |
 
 CPU seconds of 39 runs; (N): mismatch samples summed.
-Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 3,134, rebuilt 0, goals 0, faults 258.
+Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 2,839, rebuilt 0, goals 0, faults 252.
 
-The jitter run at slow stopped without a figure, and the planted fault's ratio run at slow stopped early (the fault is caught at typ and fast). The first cut's run took about 48,000 CPU seconds; this one is about half of that, but still over the 15,000 set for a whole run and over the 8,000 for the 20 mismatch samples, so the pending row ci-time stays. Each mismatch sample is a full N = 5 conversion of about 370 us.
+The planted fault's ratio run at slow stops early, since with the A driver unsized the oscillator gives no period there; the row fails and the fault is caught. The first cut's run took about 48,000 CPU seconds; this one is less than half of that, but still over the 15,000 set for a whole run and over the 8,000 for the 20 mismatch samples, so the pending row ci-time stays. Each mismatch sample is a full N = 5 conversion of about 370 us.
 
 ## Blocks
 
@@ -139,4 +139,6 @@ One circuit fault is planted: `tests/faults/a_driver_unsized.patch`, a deliberat
 
 The benches are plain ngspice decks in `benches/`. The sensor is an ideal resistor with 1 pF from each pin to ground, in test mode too. Static pins are driven through 1 kOhm with 1 ns edges, and the logic runs in ngspice through d_cosim with Icarus (`benches/logic.inc`). The converter decks ramp the supply and the static pins from 0 V over 1 us, so that the operating point is the one at 0 V, and keep ngspice's trtol at its default of 7, which ngspice otherwise cuts to 1 for the logic's XSPICE devices. whole and whole10k also run each oscillator alone in the same deck, at the same corner and with the same mismatch draw, and take the expected count from those block periods; the count against the converter run's own clocks is printed beside it. The logic opens the first window as soon as its reset synchroniser and the reference's READY allow, at the fifth measurement edge after EN at the earliest: the settle bench puts every period from the third on within 0.017 % of the final one at each corner.
 
-Every run uses the sign-off options (reltol=1e-4, Gear integration, a charge tolerance of 1e-16 C) and a step limit of 5 ns. With a 10 ns limit a step can end where Z crosses the taper's threshold, and the run then stops with 'timestep too small'; with the default charge tolerance the periods come out up to 0.45 % short. The failure notes give the runs behind both ("Timestep too small where Z crosses the taper", "Converter decks too slow for CI: the second round").
+Every run uses the sign-off options (reltol=1e-4, Gear integration, a charge tolerance of 1e-16 C) and a step limit of 5 ns. With a 10 ns limit a step can end where Z crosses the taper's threshold; that Newton attempt runs off to NaN, and every shorter retry starts from it, since the kit's PSP103 is an OSDI model that ngspice evaluates at the last iterate and that has no voltage limiting, so the run stops with 'timestep too small'. With the default charge tolerance the periods come out up to 0.45 % short. The failure notes give the runs behind both ("Timestep too small where Z crosses the taper", "Converter decks too slow for CI: the second round").
+
+The jitter deck takes T, the current and the slope at each crossing from a transient of the measurement oscillator at 1 MOhm, and the threshold and interface noise from .noise on replicas of the slices and of X with the loop through the kick opened. The replicas run from a constant supply and the oscillator from one of its own, 0 V for the DC, AC and noise analyses and ramped for the transient, so that every operating point converges at full supply; the threshold is found in the transient, where the replica's X ramps through it, and the deck prints X of the noise operating point and gives no noise figure when it is more than 10 mV off the threshold (failure notes, "Jitter at slow computed with the supply at 0 V").
