@@ -25,7 +25,7 @@ rlo lo_src lo 1k
 * trip point, since Z's gain is too high for an operating point set from outside; it is open above
 * a microhertz, and switched off (gain 0) for the transient. The threshold itself is found in the
 * transient, where X ramps from 0.3 V to 0.8 V over 80 us (6.25 mV/us; Z lags by a few ns, well
-* under a millivolt of X): a DC sweep of X has no operating point at slow (failure notes).
+* under a millivolt of X): the DC sweep of X that it replaces stopped at slow (failure notes).
 vx xs 0 dc 0.3 ac 1 pwl(0 0.3 4u 0.3 84u 0.8)
 efb xa xs f 0 0
 rfb ya f 1g noisy=0

@@ -268,14 +268,15 @@ to 1.25e-20 s, with gmin 1e-9, rshunt 1e12 or KLU alike. The last accepted point
 0.487 V and rising, q1 just leaving VDD; the device operating points there, read with `show all` at
 a `stop when`, are all finite). So one Newton attempt over the 10 ns step ran off to NaN, and no
 shorter step could recover, because of how the kit's MOS model is loaded: PSP103 comes as an OSDI
-model, which ngspice evaluates at the last Newton iterate (its previous solution vector) in every
-mode, where ngspice's own devices restart a cut step from the last accepted state; and the PSP103
+model, which ngspice's OSDI loader evaluates at the last Newton iterate (its previous solution
+vector) in every mode (read in the loader's source in the public ngspice repository, not in this
+build's), where ngspice's own devices restart a cut step from the last accepted state; and the PSP103
 Verilog-A source has no voltage limiting ($limit) to hold a Newton update back. A long step that
 ends inside the regeneration can therefore throw the iterate far out, and every retry starts from
 there. This is why no tolerance helped, why the named node meant nothing, and why shorter steps
 (5 ns) or gear of order 1 (shorter steps by its error control) run through: the first guess of each
-step then stays close enough to the solution. It is not a fault of the circuit, and no option of
-this ngspice restores the accepted point before a retry.
+step then stays close enough to the solution. It is not a fault of the circuit; no ngspice option that restores the accepted point before a
+retry was found.
 Fix: every bench holds steps to 5 ns.
 
 ## Converter decks too slow for CI: the second round
@@ -329,7 +330,7 @@ to X, and gives 0.0321 % at typ (0.0327 % before).
 The signoff run of that deck at slow then showed which analysis failed: the transient (from its supply
 ramp), the AC and the noise analyses got their operating points (the noise ones from the transient
 fallback), and only the DC sweep of X that finds the threshold stopped, at its second point, with
-'timestep too small' on the supply node of the replicas. A fourth try closed the loop for that
+'timestep too small' on node hi, the replicas' enable pins. A fourth try closed the loop for that
 operating point too, with X = G (Z - VDD/2) and G = 1e4, so that one operating point gives the threshold;
 it gave X at -5380 V at slow and 49 V at typ (the fallback cannot settle a loop of 1e9 s with that
 gain), and was taken back. Fix: the threshold comes from the transient, which already runs at every
