@@ -21,11 +21,20 @@ xcore vdd 0 sx sd tm sl0 sl1 sl2 en ckm ckr benzol_core
 xlogic ckm ckr rst_n start n3 n2 n1 n0 tm sl2 sl1 sl0 en count prev nc done ovf dvalid vdd benzol_logic
 .endif
 .if (part == 1)
-xoscm sx sd tm sl0 sl1 sl2 en ckm vdd 0 benzol_oscm
+xoscm sx sd bm sm tm sl0 sl1 sl2 en ckm vdd 0 benzol_oscm
 rblk sd sx {rblk}
+* the array with its reference side idle
+xarray sx bm sm xr br fr 0 benzol_array
+rbr br 0 1
+rfr fr 0 1
 .endif
 .if (part == 2)
-xoscr en ckr vdd 0 benzol_oscr
+xoscr xr br fr en ckr vdd 0 benzol_oscr
+* the array with its measurement side idle
+xarray sx bm sm xr br fr 0 benzol_array
+rbm bm 0 1
+rsm sm 0 1
+rsx sx 0 1
 .endif
 
 * Sensor pins

@@ -47,20 +47,10 @@ xsb2 xb yb hi hi vdd 0 benzol_slice
 xsb3 xb yb hi hi vdd 0 benzol_slice
 xcb yb hi ab bb ckb vdd 0 benzol_chain
 cwyb yb 0 0.5f
-xc1a xb 0 cap_cmim w=40.77u l=40.77u
-xc1b xb 0 cap_cmim w=40.77u l=40.77u
-xc1c xb 0 cap_cmim w=40.77u l=40.77u
-xc1d xb 0 cap_cmim w=40.77u l=40.77u
-xc2a xb 0 cap_cmim w=40.77u l=40.77u
-xc2b xb 0 cap_cmim w=40.77u l=40.77u
-xc2c xb 0 cap_cmim w=40.77u l=40.77u
-xc2d xb 0 cap_cmim w=40.77u l=40.77u
+* the array with C2 on the quiet rail and its reference side grounded
+xarb xb 0 t 0 0 0 0 benzol_array
 cpin xb 0 1p
 cwxb xb 0 20f
-xru1 xb s1 0 rhigh w=3u l=182.4u
-xru2 s1 s2 0 rhigh w=3u l=182.4u
-xru3 s2 s3 0 rhigh w=3u l=182.4u
-xru4 s3 t 0 rhigh w=3u l=182.4u
 xtm lo lo t vdd 0 benzol_hvdrv
 
 * chain outputs of the replicas
@@ -72,7 +62,8 @@ cbb bb 0 1p
 * the measurement oscillator at 1 MOhm, all slices on, from EN
 ven en_src 0 pwl(0 0 2.1u 0 2.101u {vdd})
 ren en_src en 1k
-xosc sx sd lo hio hio hio en ckm vddo 0 benzol_oscm
+xosc sx sd bo to lo hio hio hio en ckm vddo 0 benzol_oscm
+xaro sx bo to 0 0 0 0 benzol_array
 rsens sd sx 1e6
 csx sx 0 1p
 csd sd 0 1p

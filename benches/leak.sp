@@ -17,7 +17,12 @@ rsl2 sl_s sl2 1k
 * X forced, no sensor; the drive pin keeps its load
 vx sx 0 0.6
 csd sd 0 1p
-xoscm sx sd tm sl0 sl1 sl2 en ck vdd 0 benzol_oscm
+xoscm sx sd bm sm tm sl0 sl1 sl2 en ck vdd 0 benzol_oscm
+
+* the array with its reference side idle
+xarray sx bm sm xr br fr 0 benzol_array
+rbr br 0 1
+rfr fr 0 1
 
 * State held by forcing the slices' joined output Z, and the chain then sets A and B.
 * Z high is the rising half (A high, B low), Z low the falling half (A low, B high).

@@ -34,12 +34,24 @@ rsl2 sl_s sl2 1k
 rsens sd sx 20k
 csx sx 0 1p
 csd sd 0 1p
-xoscm sx sd tm sl0 sl1 sl2 enm ckm vdd 0 benzol_oscm
+xoscm sx sd bm sm tm sl0 sl1 sl2 enm ckm vdd 0 benzol_oscm
+.else
+* idle measurement side of the array
+rbm bm 0 1
+rsm sm 0 1
+rsx sx 0 1
 .endif
 
 .if (oscr_on == 1)
-xoscr enr ckr vdd 0 benzol_oscr
+xoscr xr br fr enr ckr vdd 0 benzol_oscr
+.else
+* idle reference side of the array
+rbr br 0 1
+rfr fr 0 1
 .endif
+
+* both oscillators' passives
+xarray sx bm sm xr br fr 0 benzol_array
 
 * Each run measures from the third rising clock edge, after the start has settled
 * (the settle bench: within 0.01 % from the fifth period on at every corner).

@@ -42,11 +42,23 @@ vpull rp 0 pwl(0 0 {t_pull} 0 {t_pull + 10n} 1)
 bpull vdd sx i = {x_pull} * v(vdd, sx) * (1 - v(rp)) / 10k
 csx sx 0 1p
 csd sd 0 1p
-xoscm sx sd tm sl0 sl1 sl2 enm ckm vdd 0 benzol_oscm
+xoscm sx sd bm sm tm sl0 sl1 sl2 enm ckm vdd 0 benzol_oscm
+.else
+* idle measurement side of the array
+rbm bm 0 1
+rsm sm 0 1
+rsx sx 0 1
 .endif
 .if (oscr_on == 1)
-xoscr enr ckr vdd 0 benzol_oscr
+xoscr xr br fr enr ckr vdd 0 benzol_oscr
+.else
+* idle reference side of the array
+rbr br 0 1
+rfr fr 0 1
 .endif
+
+* both oscillators' passives
+xarray sx bm sm xr br fr 0 benzol_array
 
 * Steps are held to 5 ns or less: a longer step can end inside the switching of the chain's front,
 * where Newton then fails down to the smallest step (doc/failures.md).
