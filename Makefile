@@ -14,7 +14,7 @@ TABLE_DECKS := $(wildcard tables/*.sp)
 BLOCKS := $(wildcard spice/benzol_*.sp)
 TABLES_DIR := build/tables/$(CORNER)
 
-.PHONY: check rtl tables sim testmode clean
+.PHONY: check rtl tables sim testmode layout core clean
 
 check: rtl
 	$(PYTHON) -m pytest -q tests
@@ -46,6 +46,17 @@ sim: rtl
 testmode: rtl
 	signoff sim signoff/benzol.toml testmode --samples 0 --corner $(call corner_name,$(CORNER)) $(call at_args,)
 	@echo "run folder: $$(ls -d build/signoff/benzol.sim.testmode/spec/testmode/*/)"
+
+# Drawn array: the script, then DRC, LVS and extraction with the array's own row
+LAYOUT := build/layout/benzol_array.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/benzol_array.py
+	$(PYTHON) layout/benzol_array.py
+
+core: $(LAYOUT)
+	signoff run signoff/benzol_array.toml
 
 clean:
 	rm -rf build

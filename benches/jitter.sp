@@ -50,7 +50,7 @@ cwyb yb 0 0.5f
 * the array with C2 on the quiet rail and its reference side grounded
 xarb xb 0 t 0 0 0 0 benzol_array
 cpin xb 0 1p
-cwxb xb 0 20f
+cwxb xb 0 10f
 xtm lo lo t vdd 0 benzol_hvdrv
 
 * chain outputs of the replicas

@@ -14,10 +14,10 @@ xchain z en a b ckm vdd vss benzol_chain
 * test driver on the string's far end t
 xtm a tm t vdd vss benzol_hvdrv                      $ high impedance with TM low
 
-* estimated wire loads
-cwx x vss 20f                                        $ caps, slices and string
+* estimated wire loads outside the drawn array, whose own wiring comes from its extraction
+cwx x vss 10f                                        $ four slices and the run to the array
 cwz z vss 0.5f                                       $ four abutted slices to the taper
 cwa a vss 10f                                        $ drive to the pin and the test driver
-cwb b vss 10f                                        $ kick node to the C2 bottom plates
+cwb b vss 5f                                         $ B driver to the array
 cwck ckm vss 20f                                     $ clock to the logic
 .ends benzol_oscm

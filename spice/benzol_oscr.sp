@@ -16,10 +16,10 @@ xdr2 a vdd f vdd vss benzol_hvdrv
 xdr3 a vdd f vdd vss benzol_hvdrv
 xdr4 a vdd f vdd vss benzol_hvdrv
 
-* estimated wire loads, as the measurement
-cwx x vss 20f
+* estimated wire loads outside the drawn array, as the measurement
+cwx x vss 10f
 cwz z vss 0.5f
 cwa a vss 10f
-cwb b vss 10f
+cwb b vss 5f
 cwck ckr vss 20f
 .ends benzol_oscr
