@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""benzol_array: both oscillators' matched passives, drawn (schematic spice/benzol_array.sp).
-
-Caps: 4x4 Latin square of 2.5 pF units, rows A B C D / C D A B / D C B A / B A D C
-(A = C1m, B = C2m, C = C1r, D = C2r): every group's centroid at the centre, 180-degree
-symmetric with m and r exchanged, dummy strips all round. X on TopMetal1 over its own B
-on Metal5 in shielded channels; xm to a trunk on the left, xr to one on the right.
-Resistors: one row D S R R S S R R S D (S string, R R_ref, D vss dummy), both centroids at
-its centre; R_ref is (R1 + R6) || (R2 + R5). Only crossing: xr on Metal3 over the s1 arc
-(Metal1), under a Metal2 vss shield. Pin dummy over the row's right end, an xm trim plate
-over its left end, each on a Metal5 vss strip that covers every unit alike. One substrate
-tie, below the row.
-
-Run:  python3 layout/benzol_array.py [--png doc/benzol_array.png]
-"""
+"""benzol_array drawn from the kit's PCells: python3 layout/benzol_array.py [--png FILE]"""
 import argparse
 import os
 import sys
@@ -116,20 +103,20 @@ def pcells():
         "tap": ("ptap1", {"w": f"{g(RL + 1.2)}u", "l": "0.8u"}),  # substrate tie
     }
     cells = {}
-    tmp = tempfile.mkdtemp()
-    for key, (kind, params) in wanted.items():
-        ly = kdb.Layout()
-        ly.dbu = 0.001
-        ly.technology_name = "sg13g2"
-        pc = ly.create_cell(kind, "SG13_dev", params)
-        static = ly.create_cell(f"benzol_{key}")
-        static.copy_tree(pc)
-        opts = kdb.SaveLayoutOptions()
-        opts.write_context_info = False
-        opts.select_cell(static.cell_index())
-        path = f"{tmp}/{key}.gds"
-        ly.write(path, opts)
-        cells[key] = gdstk.read_gds(path).cells[0]
+    with tempfile.TemporaryDirectory() as tmp:
+        for key, (kind, params) in wanted.items():
+            ly = kdb.Layout()
+            ly.dbu = 0.001
+            ly.technology_name = "sg13g2"
+            pc = ly.create_cell(kind, "SG13_dev", params)
+            static = ly.create_cell(f"benzol_{key}")
+            static.copy_tree(pc)
+            opts = kdb.SaveLayoutOptions()
+            opts.write_context_info = False
+            opts.select_cell(static.cell_index())
+            path = f"{tmp}/{key}.gds"
+            ly.write(path, opts)
+            cells[key] = gdstk.read_gds(path).cells[0]
     return cells
 
 
