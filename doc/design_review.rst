@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of benzol-count went through two review rounds before any circuit was drawn, and the first
-cut on transistors went through a third (RV1 to RV7). The table keeps every serious finding with its
+cut on transistors went through a third (RV1 to RV7), and the drawn array added RV9. The table keeps every serious finding with its
 failing case, the fix now in the design, and the bench, row or recorded run that shows it. Figures are from the schematic (transistors with estimated wire loads) unless a row
 says otherwise. "Not shown yet" names the part that will show it.
 
@@ -212,3 +212,14 @@ says otherwise. "Not shown yet" names the part that will show it.
        gives no noise figure when it is more than 10 mV off the threshold.
      - jitter row, sign-off run of commit 0503c38: 0.0321 % typ, 0.0259 % slow, noise operating point within 0.2 mV (slow) and 1.3 mV (typ) of the threshold; failure notes, "Jitter at slow computed
        with the supply at 0 V".
+   * - RV9
+     - The pin dummy on the reference X is a cap_cmim and tracks the capacitor corners; the SX pin's
+       1 pF (pad, ESD and routing) does not. At the cap corners that alone moves the test-mode time
+       constants R_string·C_meas/(4·R_ref·C_ref) by -0.46 % (slow) and +0.48 % (fast), nearly all of
+       the ±0.5 % that the array's row allows; the code moves by about 0.27 of it.
+     - minor
+     - None in this revision: the two X wirings are matched within 2 fF, so the row holds at every
+       corner. A pin dummy that tracks the pad (a dummy pad with its ESD structure) would remove it.
+     - array bench, row time_constant of signoff/benzol_array.toml, `signoff run` of commit b91797f,
+       extracted: -0.03 % typ, -0.45 % slow, +0.49 % fast; `signoff sim ... --schematic` of the
+       same bench: -0.03, -0.46, +0.48.

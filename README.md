@@ -88,10 +88,25 @@ The planted fault's ratio run at slow stops early, since with the A driver unsiz
 | benzol_slice | spice/benzol_slice.sp | Enable gate, input pair on X between header and footer, output onto the joined node Z |
 | benzol_chain | spice/benzol_chain.sp | Z hold, restoring taper from Z, A and B drivers gated by EN, B hold after EN, clock buffer |
 | benzol_hvdrv | spice/benzol_hvdrv.sp | Tri-state driver unit, sg13_hv devices on its output |
-| benzol_oscm | spice/benzol_oscm.sp | Measurement oscillator: four slices, chain, C1, C2, test string and its driver |
-| benzol_oscr | spice/benzol_oscr.sp | Reference oscillator: four slices always on, chain, C1, C2, pin dummy, R_ref and four drivers |
-| benzol_core | spice/benzol_core.sp | Both oscillators |
+| benzol_array | spice/benzol_array.sp, layout/benzol_array.py | Both oscillators' C1 and C2, the pin dummy, the test string and R_ref; drawn |
+| benzol_oscm | spice/benzol_oscm.sp | Measurement oscillator: four slices, chain, the test string's driver |
+| benzol_oscr | spice/benzol_oscr.sp | Reference oscillator: four slices always on, chain, four drivers on R_ref |
+| benzol_core | spice/benzol_core.sp | Both oscillators on their array |
 | benzol_ctrl | rtl/benzol_ctrl.sv | Window control, counter and result registers (SystemVerilog) |
+
+## Layout
+
+![benzol_array layout](doc/benzol_array.png)
+
+The passives that set the ratios, both oscillators' capacitors and resistors, are drawn as one cell, benzol_array, by `layout/benzol_array.py`. The script takes each device cell from the kit's PCells through KLayout's Python, places them with gdstk and draws every wire as a straight rectangle. `make layout` writes build/layout/benzol_array.gds, and `make core` then runs `signoff run signoff/benzol_array.toml`: KLayout's DRC, LVS against spice/benzol_array.sp, capacitance extraction, and the array's own row. The array measures 192.48 x 253.54 um, 48,801 um^2.
+
+The sixteen 2.5 pF units form a 4 x 4 Latin square (rows A B C D, C D A B, D C B A, B A D C, with A and B the measurement's C1 and C2 and C and D the reference's), so each 10 pF capacitor has one unit in every row and column and its centroid at the array's centre. The drawing is symmetric under a half turn with the two oscillators exchanged, which is what keeps their wiring equal. A ring of narrow dummy units, both plates on VSS, surrounds the square. Each X runs on TopMetal1 directly over its own B on Metal5, in channels between the rows; VSS shields on both layers separate one oscillator's wires from the other's units, and no net of one oscillator runs beside the other's.
+
+The eight Ru units lie side by side in one row below the capacitors, D S R R S S R R S D (S the test string, R R_ref, D a dummy on VSS). R_ref is wired as (R1 + R6) in parallel with (R2 + R5), so the string and each branch of R_ref have their centroids at the row's centre. One crossing remains, xr over the string's node s1, on Metal3 above Metal1 with a VSS plate on Metal2 between. The pin dummy sits over the right end of the row beside the xr trunk, and a TopMetal1 trim plate on xm over the left end mirrors its plate edge; a Metal5 strip on VSS under each covers every Ru unit alike.
+
+Extracted, each X carries about 197 fF of wiring and each B about 202 fF, with no capacitance between the two oscillators' X or B nets. The array's row holds the test-mode time constants R_string·C_meas/(4·R_ref·C_ref) to ±0.5 %, the share of the test-mode code's 2 % budget that the array may take. Its planted fault, `tests/faults/array_arc_slip.patch`, types one arc of the resistor wiring to the wrong unit.
+
+The slices, chains, driver units and the core's assembly are not drawn yet (signoff/pending); their wiring is still estimated in benzol_oscm and benzol_oscr.
 
 ## Ports
 
@@ -117,23 +132,25 @@ The test-mode code moves by about 1.3 % per pF at SX, so SX stays uncontacted in
 
 ## Set-up, tests and runs
 
-    python3 -m pip install pytest numpy scipy
+    python3 -m pip install pytest numpy scipy gdstk klayout
     make check
     python3 -m benzol.cputable build/signoff/benzol   # CPU seconds by bench and corner of the last sign-off run
 
 `make check` is the test command that CI runs: it builds the logic for Icarus and runs the pytest tests (the CPU table, the jitter arithmetic, and the Icarus test of the logic's handshake at the clock ratios of 10 kOhm, 1 MOhm and 50 MOhm, with the first window after EN).
 
     make sim CORNER=tt RSENS=1e6        # the converter on transistors; prints code, expected count and run folder
+    make layout                         # draws build/layout/benzol_array.gds
+    make core                           # draws the array, then DRC, LVS, extraction and its row
     make testmode CORNER=ff             # TM high, N = 5
     make tables                         # device and inverter tables, then every size with its reason
 
-The tools come with the machine: ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT.
+The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the machine. CI runs `signoff run` on each configuration in `signoff/` after `make check`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs the `signoff` command, installed on the machine. CI runs `make check` and `make layout`, then `signoff run` on each configuration in `signoff/`: signoff/benzol.toml holds the specification's rows and simulates the extracted array in every bench, and signoff/benzol_array.toml judges the drawn array alone. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints.
 
-One circuit fault is planted: `tests/faults/a_driver_unsized.patch`, a deliberate test bug that leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um. signoff applies it to a copy and expects the period_ratio row to fail.
+Two faults are planted, each a deliberate test bug that signoff applies to a copy. `tests/faults/a_driver_unsized.patch` leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um, and the period_ratio row must fail. `tests/faults/array_arc_slip.patch` types the string's innermost resistor arc to unit 5 instead of unit 4, which joins the string's node s2 to R_ref's node m2, and the array's time_constant row must fail.
 
 ## Benches
 

@@ -353,3 +353,23 @@ threshold. Jitter at slow: 0.0259 % (sigma_v 0.133 mV, S_i 19.9 fA^2/Hz) where t
 had given 0.0491 % (0.252 mV, 15.8 fA^2/Hz); typ and fast unchanged at 0.0321 % and 0.0429 %
 (signoff sim of the jitter deck at each corner). Whether earlier figures at slow (0.0097 % for the
 first cut) came from such an operating point was not checked.
+
+## Resistor row drawn with the string's units together
+The first drawing of benzol_array placed the Ru row as D S S R R R R S S D, because no
+interdigitated order can be wired in one layer without a net of one oscillator crossing the other's,
+and that drawing allowed no crossing at all. Both groups had their centroid at the row's centre, so a
+linear gradient cancelled, but the test string was not interdigitated with R_ref as the specification
+asks, and a curved gradient would have cancelled less well. Fix: the row is D S R R S S R R S D,
+with R_ref wired as (R1 + R6) in parallel with (R2 + R5) so that each of its branches also has its
+centroid at the centre. Every link nests but one: xr crosses the string's node s1 once, at a right
+angle on Metal3 over Metal1, under a Metal2 plate tied to VSS. Extracted, xr couples 0.13 fF to s1
+there (`signoff extract` of the array, not committed).
+
+## Pin dummy loaded the reference X by 9 fF more than the measurement X
+Extracted, xr carried 197.6 fF of wiring against 188.0 fF on xm. The pin dummy, below the resistor
+row, took the xr trunk 65 um further than the xm trunk, but moving the dummy beside the trunk's end
+left 8.7 fF: the rest is the fringe of the dummy's TopMetal1 plate and its link, which the cap_cmim
+model does not hold (it is area only) and Magic extracts. At the fast corner that shifted the
+time-constant row by -0.04 % of a margin of 0.01 %. Fix: the pin dummy sits over the right end of the
+resistor row, beside the xr trunk, and xm gets a mirror-image TopMetal1 link and a trim plate of
+10.8 um on the left end, sized from the extraction: now 197.0 fF on xm and 197.1 fF on xr.
