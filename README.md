@@ -15,40 +15,44 @@ The threshold of each oscillator is four unit slices. A slice is a small inverte
 
 ## Status
 
-This is the first cut on transistors after its review. Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. In the sign-off run of commit 0503c38 every locked transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, and the window rows take their expected counts from runs of each oscillator alone. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. That run ended SIGNOFF OPEN: all that it failed is on the pending list. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog and the drawn core.
+This is the first cut on transistors after its review, with the core's matched array drawn. Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. benzol_array, the capacitors and resistors of both oscillators, is drawn, DRC clean and matched by LVS, and every bench simulates its extraction; the other blocks are still schematic. In the sign-off run of commit 3b135b9 every locked transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, and the window rows take their expected counts from runs of each oscillator alone. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. That run ended SIGNOFF OPEN for signoff/benzol.toml, with all that it failed on the pending list, and SIGNOFF PASS for the array's own configuration. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog, and the slices, chains, drivers and assembly of the drawn core.
 
 ## Results
 
-Every figure is from the schematic: transistors with estimated wire loads, no layout. Unless a row says otherwise, each comes from the sign-off run of commit 0503c38 made by `.ci/run` on a clean clone with an empty HOME (8 cores, 52 minutes in all). Other rows name their run: `signoff sim signoff/benzol.toml BENCH --corner CORNER` of this commit's circuit, or a plain ngspice run of a bench with the kit's mismatch models. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
+Figures marked extracted come from the sign-off run of commit 3b135b9 made by `.ci/run` on a clean clone with an empty HOME (8 cores, 93 minutes beside another sign-off run). In it benzol_array is its Magic extraction (capacitance only) and every other block is schematic: transistors with estimated wire loads. Figures marked schematic name their run: the sign-off run of commit 0503c38, before the array was drawn, `signoff sim signoff/benzol.toml BENCH --corner CORNER` of the circuit of that commit, or a plain ngspice run of a bench with the kit's mismatch models. The sign-off run of commit 881fc25, where the passives had moved into benzol_array but were not yet drawn, gave every nominal figure of 0503c38 again to the printed digit (schematic), but for the settling errors at slow, 0.00025 and 0.00026 % against 0.00019 and 0.00017 %; its mismatch samples came out 127 in 8 and 128 in 12, since moving the devices reorders their mismatch draws. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
 
-| Figure | Value | Run | Limit |
+| Figure | Value | Run, view | Limit |
 |---|---|---|---|
-| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.91 typ, 97.77 slow, 99.15 fast | ratio | 97 to 103 |
-| Period ratio, one slice | 97.60 typ, 95.49 slow (not met), 98.00 fast | ratio | 97 to 103 (own row) |
-| Period offset at 20 kOhm | 6.2 ns typ, 14.1 ns slow, 4.4 ns fast | ratio | |
-| T_meas(1 MOhm)/T_ref | 11.62 typ, 7.97 slow, 18.52 fast | ratio | at least 6 |
-| Settling from EN, measurement, period 5 on | 0.00035 % typ, 0.00019 % slow, 0.00023 % fast | settle | at most 1 % |
-| Settling from EN, reference, period 5 on | 0.00027 % typ, 0.00017 % slow, 0.00048 % fast | settle | at most 1 % |
-| Highest X above VDD when EN rises with SX open | 0.000 V at each corner (X starts at VDD, and no kick follows) | settle | at most 0.1 V (own row) |
-| Jitter estimate at 1 MOhm | 0.0321 % typ, 0.0259 % slow (0.0429 % fast, `signoff sim ... jitter --corner fast`) | jitter | at most 0.1 % (stretch 0.05 %) |
-| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref of the block runs) | -0.48 typ (46 against 46.48), +0.11 slow (32 against 31.89), -0.09 fast (74 against 74.09) | whole | -1 to 1 |
-| Window error, N = 2 at 1.1 MOhm | -0.12 typ, -0.07 slow, -0.50 fast | whole | -1 to 1 |
-| PREV holds the first COUNT after the second window | yes typ, yes slow, yes fast | whole | yes |
-| COUNT at 10 kOhm, N = 8, against 256·T_meas/T_ref of the block runs | 30 against 30.30 (error -0.30) | whole10k, typ | error -1 to 1 |
-| Test-mode code, N = 5 | 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.72, 127.34, 127.89) | testmode | 125.44 to 130.56 |
-| Test-mode code, 20 mismatch samples at typ | 127 in 7, 128 in 13 of 20 samples; 32·T_meas/T_ref from 127.19 to 128.16, standard deviation 0.25 | testmode | 125.44 to 130.56 |
-| Interface current at 1 MOhm, all slices, logic excluded | 18.97 uA | current, typ | at most 20 uA |
-| Interface current at 1 MOhm, one slice, logic excluded | 16.05 uA (stretch row, not met) | current, typ | at most 8 uA (stretch) |
-| Interface current, all slices, 8 mismatch samples at typ | 18.71 to 19.13 uA (18.97 uA nominal) | plain ngspice of benches/current.sp with the kit's mismatch models, seeds 1 to 8, chgtol 1e-17 and 5 ns steps | at most 20 uA |
-| Slice supply peak, DC sweep of X, four slices on | 14.90 uA nominal; 14.98 to 15.16 uA over 8 mismatch samples (first cut: 30.6 uA and 126 to 133 uA) | plain ngspice of benches/crossbar.sp, typ, seeds 1 to 8 | no hump above nominal |
-| Supply current peak, test mode, ideal supply | 25.4 mA typ, 0.44 A/ns | `signoff sim ... peak --corner typ` | |
-| Supply current peak at slow and fast | 16.5 mA and 35.6 mA; 0.22 and 0.68 A/ns | peak, plain ngspice of the first cut's blocks (same drivers) | |
-| Charge from VDD per B edge, per A edge | 6.90 and 6.94 pC; 1.86 pC (measurement) and 0.84 pC (reference) at typ; 6.8 to 7.1 pC and 0.8 to 2.0 pC over the corners | peak, typ as above; slow and fast from the first cut's blocks | |
-| On-chip decoupling for a 20 mV / 50 mV droop with both kicks together | 692 / 277 pF | peak, typ | |
-| 50 MOhm period shift from the current into X | -0.84 % fast | `signoff sim ... leak --corner fast` | 2.5 % budget |
-| Slice delay at the 10 kOhm slope, one / four slices | 3.87 / 1.57 ns typ, 7.63 / 3.46 ns slow | `signoff sim ... slice --corner typ,slow` | |
-| Chain delay Y to A / Y to B | 0.50 and 0.46 / 0.55 and 0.74 ns slow (fall and rise) | `signoff sim ... chain --corner slow` | |
-| A driver Ron low / high, B driver | 31.6 / 27.3 Ohm, 17.9 / 18.0 Ohm slow | `signoff sim ... chain --corner slow` | 40 Ohm, 100 Ohm |
+| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.93 typ, 97.79 slow, 99.16 fast | ratio, extracted | 97 to 103 |
+| Period ratio, one slice | 97.62 typ, 95.52 slow (not met), 98.02 fast | ratio, extracted | 97 to 103 (own row) |
+| Period offset at 20 kOhm | 6.2 ns typ, 14.1 ns slow, 4.3 ns fast | ratio, extracted | |
+| T_meas(1 MOhm)/T_ref | 11.62 typ, 7.97 slow, 18.52 fast | ratio, extracted | at least 6 |
+| Settling from EN, measurement, period 5 on | 0.00034 % typ, 0.00032 % slow, 0.00026 % fast | settle, extracted | at most 1 % |
+| Settling from EN, reference, period 5 on | 0.00000 % typ, 0.00026 % slow, 0.00048 % fast | settle, extracted | at most 1 % |
+| Highest X above VDD when EN rises with SX open | 0.000 V at each corner (X starts at VDD, and no kick follows) | settle, extracted | at most 0.1 V (own row) |
+| Jitter estimate at 1 MOhm | 0.0322 % typ, 0.0259 % slow, extracted; 0.0429 % fast, `signoff sim ... jitter --corner fast`, schematic | jitter | at most 0.1 % (stretch 0.05 %) |
+| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref of the block runs) | -0.48 typ (46 against 46.48), +0.11 slow (32 against 31.89), -0.09 fast (74 against 74.09) | whole, extracted | -1 to 1 |
+| Window error, N = 2 at 1.1 MOhm | -0.12 typ, -0.08 slow, -0.50 fast | whole, extracted | -1 to 1 |
+| PREV holds the first COUNT after the second window | yes typ, yes slow, yes fast | whole, extracted | yes |
+| COUNT at 10 kOhm, N = 8, against 256·T_meas/T_ref of the block runs | 30 against 30.29 (error -0.29) | whole10k, typ, extracted | error -1 to 1 |
+| Test-mode code, N = 5 | 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.73, 127.34, 127.90) | testmode, extracted | 125.44 to 130.56 |
+| Test-mode code, 20 mismatch samples at typ | 127 in 7, 128 in 13 of 20 samples; 32·T_meas/T_ref from 127.31 to 128.18, standard deviation 0.24 | testmode, extracted | 125.44 to 130.56 |
+| Interface current at 1 MOhm, all slices, logic excluded | 19.04 uA | current, typ, extracted | at most 20 uA |
+| Interface current at 1 MOhm, one slice, logic excluded | 16.13 uA (stretch row, not met) | current, typ, extracted | at most 8 uA (stretch) |
+| Test-mode time constants R_string·C_meas/(4·R_ref·C_ref) - 1, SX's 1 pF pin included | -0.03 % typ, -0.45 % slow, +0.49 % fast (schematic -0.03, -0.46, +0.48) | array, signoff/benzol_array.toml, extracted | -0.5 to 0.5 % (the array's row) |
+| C_meas/C_ref and R_string/(4·R_ref) | 0.9997 typ, 0.9955 slow, 1.0049 fast; 1.0000 at each corner | array, extracted | |
+| Wiring beyond the devices on xm, xr, bm, br | 200.0, 198.4, 202.0, 202.0 fF | array, extracted | |
+| Area of benzol_array | 192.48 x 253.54 um, 48,801 um^2 | layout script; signoff lvs figure | core 0.06 mm^2 (plan) |
+| Interface current, all slices, 8 mismatch samples at typ | 18.71 to 19.13 uA (18.97 uA nominal) | plain ngspice of benches/current.sp with the kit's mismatch models, seeds 1 to 8, chgtol 1e-17 and 5 ns steps, schematic | at most 20 uA |
+| Slice supply peak, DC sweep of X, four slices on | 14.90 uA nominal; 14.98 to 15.16 uA over 8 mismatch samples (first cut: 30.6 uA and 126 to 133 uA) | plain ngspice of benches/crossbar.sp, typ, seeds 1 to 8, schematic | no hump above nominal |
+| Supply current peak, test mode, ideal supply | 25.4 mA typ, 0.44 A/ns | `signoff sim ... peak --corner typ`, schematic | |
+| Supply current peak at slow and fast | 16.5 mA and 35.6 mA; 0.22 and 0.68 A/ns | peak, plain ngspice of the first cut's blocks (same drivers), schematic | |
+| Charge from VDD per B edge, per A edge | 6.90 and 6.94 pC; 1.86 pC (measurement) and 0.84 pC (reference) at typ; 6.8 to 7.1 pC and 0.8 to 2.0 pC over the corners | peak, typ as above; slow and fast from the first cut's blocks, schematic | |
+| On-chip decoupling for a 20 mV / 50 mV droop with both kicks together | 692 / 277 pF | peak, typ, schematic | |
+| 50 MOhm period shift from the current into X | -0.84 % fast | `signoff sim ... leak --corner fast`, schematic | 2.5 % budget |
+| Slice delay at the 10 kOhm slope, one / four slices | 3.87 / 1.57 ns typ, 7.63 / 3.46 ns slow | `signoff sim ... slice --corner typ,slow`, schematic | |
+| Chain delay Y to A / Y to B | 0.50 and 0.46 / 0.55 and 0.74 ns slow (fall and rise) | `signoff sim ... chain --corner slow`, schematic | |
+| A driver Ron low / high, B driver | 31.6 / 27.3 Ohm, 17.9 / 18.0 Ohm slow | `signoff sim ... chain --corner slow`, schematic | 40 Ohm, 100 Ohm |
 
 The current bench leaves the logic out; its share comes with the flow's power figure. Each slice draws about 1.0 uA at 1 MOhm (all slices against one).
 
