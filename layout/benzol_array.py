@@ -27,7 +27,7 @@ PR = 3.9            # resistor pitch: 3.4 implant box + SalBlock space 0.42, rou
 RL = 182.4          # Ru length
 TRIM = 10.8         # xm trim plate side: xm wiring = xr wiring (pin's edge, link)
 
-PAT = ["ABCD", "CDAB", "DCBA", "BADC"]
+PAT = ["ABCD", "CDAB", "DCBA", "BADC"]   # A, B: C1m, C2m; C, D: C1r, C2r. The stubs below are drawn for it
 
 top = gdstk.Cell("benzol_array")
 

@@ -66,24 +66,26 @@ Each rising clock edge charges the kick node (5.2 pF through C2) from VDD, about
 
 ## CPU time
 
-Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 0503c38 on 8 cores (`python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end.
+Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit e8a83bf on 8 cores with nothing else running (`python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end. That run simulates the extracted array and took 54 minutes in all; the array's own configuration adds about 10 s of DRC, LVS, extraction, its bench and its fault.
 
 | Bench | typ | slow | fast | typ samples | Total |
 |---|---|---|---|---|---|
-| current | 567 |  |  |  | 567 |
-| jitter | 69 | 70 |  |  | 139 |
-| ratio | 207 | 216 | 205 |  | 628 |
-| settle | 155 | 141 | 186 |  | 482 |
-| testmode | 637 | 710 | 554 | 13,664 (20) | 15,565 |
-| whole | 910 | 743 | 1,160 |  | 2,813 |
-| whole10k | 929 |  |  |  | 929 |
-| ratio (faults/a_driver_unsized) | 250 | 45 | 247 |  | 542 |
-| Total | 3,724 | 1,925 | 2,352 | 13,664 (20) | 21,665 |
+| current | 507 |  |  |  | 507 |
+| jitter | 66 | 66 |  |  | 132 |
+| ratio | 250 | 273 | 244 |  | 767 |
+| settle | 151 | 139 | 169 |  | 459 |
+| testmode | 753 | 837 | 639 | 13,949 (20) | 16,178 |
+| whole | 1,044 | 897 | 1,336 |  | 3,277 |
+| whole10k | 1,054 |  |  |  | 1,054 |
+| ratio (faults/a_driver_unsized) | 227 | 40 | 224 |  | 491 |
+| Total | 4,052 | 2,252 | 2,612 | 13,949 (20) | 22,865 |
 
 CPU seconds of 39 runs; (N): mismatch samples summed.
-Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 2,839, rebuilt 0, goals 0, faults 252.
+Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 2,995, rebuilt 0, goals 0, faults 229.
 
-The planted fault's ratio run at slow stops early, since with the A driver unsized the oscillator gives no period there; the row fails and the fault is caught. The first cut's run took about 48,000 CPU seconds; this one is less than half of that, but still over the 15,000 set for a whole run and over the 8,000 for the 20 mismatch samples, so the pending row ci-time stays. Each mismatch sample is a full N = 5 conversion of about 370 us.
+Extraction added about 1,200 CPU seconds, 5 %, against the last run on the schematic alone (commit 0503c38, 21,665 s, also on an idle machine): whole 3,277 against 2,813 s, whole10k 1,054 against 929, ratio 767 against 628 (it now also holds the idle oscillator's passives), and the 20 samples 13,949 against 13,664. The ratio bench at typ, run both ways side by side (`signoff sim ... ratio --corner typ`, with and without `--schematic`), took 295 s extracted and 283 s on the schematic. The runs of commits 881fc25 (schematic) and 3b135b9 (extracted) overlapped each other and took 27,879 and 27,604 CPU seconds, so their tables are not comparable with these.
+
+The planted fault's ratio run at slow stops early, since with the A driver unsized the oscillator gives no period there; the row fails and the fault is caught. The first cut's run took about 48,000 CPU seconds; this one is under half of that, but still over the 15,000 set for a whole run and over the 8,000 for the 20 mismatch samples, so the pending row ci-time stays. Each mismatch sample is a full N = 5 conversion of about 370 us.
 
 ## Blocks
 
@@ -104,9 +106,9 @@ The planted fault's ratio run at slow stops early, since with the A driver unsiz
 
 The passives that set the ratios, both oscillators' capacitors and resistors, are drawn as one cell, benzol_array, by `layout/benzol_array.py`. The script takes each device cell from the kit's PCells through KLayout's Python, places them with gdstk and draws every wire as a straight rectangle. `make layout` writes build/layout/benzol_array.gds, and `make core` then runs `signoff run signoff/benzol_array.toml`: KLayout's DRC, LVS against spice/benzol_array.sp, capacitance extraction, and the array's own row. The array measures 192.48 x 253.54 um, 48,801 um^2.
 
-The sixteen 2.5 pF units form a 4 x 4 Latin square (rows A B C D, C D A B, D C B A, B A D C, with A and B the measurement's C1 and C2 and C and D the reference's), so each 10 pF capacitor has one unit in every row and column and its centroid at the array's centre. The drawing is symmetric under a half turn with the two oscillators exchanged, which is what keeps their wiring equal. A ring of narrow dummy units, both plates on VSS, surrounds the square. Each X runs on TopMetal1 directly over its own B on Metal5, in channels between the rows; VSS shields on both layers separate one oscillator's wires from the other's units, and no net of one oscillator runs beside the other's.
+The sixteen 2.5 pF units form a 4 x 4 Latin square (rows A B C D, C D A B, D C B A, B A D C, with A and B the measurement's C1 and C2 and C and D the reference's), so each 10 pF capacitor has one unit in every row and column and its centroid at the array's centre. The drawing is symmetric under a half turn with the two oscillators exchanged, which is what keeps their wiring equal. A ring of narrow dummy units, both plates on VSS, surrounds the square. Each X runs on TopMetal1 directly over its own B on Metal5, in channels between the rows; VSS shields on both layers separate one oscillator's wires from the other's units, so no X or B of one oscillator runs beside a net of the other.
 
-The eight Ru units lie side by side in one row below the capacitors, D S R R S S R R S D (S the test string, R R_ref, D a dummy on VSS). R_ref is wired as (R1 + R6) in parallel with (R2 + R5), so the string and each branch of R_ref have their centroids at the row's centre. One crossing remains, xr over the string's node s1, on Metal3 above Metal1 with a VSS plate on Metal2 between. The pin dummy sits over the right end of the row beside the xr trunk, and a TopMetal1 trim plate on xm over the left end mirrors its plate edge; a Metal5 strip on VSS under each covers every Ru unit alike.
+The eight Ru units lie side by side in one row below the capacitors, D S R R S S R R S D (S the test string, R R_ref, D a dummy on VSS). R_ref is wired as (R1 + R6) in parallel with (R2 + R5), so the string and each branch of R_ref have their centroids at the row's centre. One crossing remains, xr over the string's node s1, on Metal3 above Metal1 with a VSS plate on Metal2 between. The nested links put some inner nodes of the two resistors side by side, which couples them by at most 0.66 fF (s2 to m2, extracted). The pin dummy sits over the right end of the row beside the xr trunk, and a TopMetal1 trim plate on xm over the left end mirrors its plate edge; a Metal5 strip on VSS under each covers every Ru unit alike.
 
 Extracted, each X carries about 197 fF of wiring and each B about 202 fF, with no capacitance between the two oscillators' X or B nets. The array's row holds the test-mode time constants R_string·C_meas/(4·R_ref·C_ref) to ±0.5 %, the share of the test-mode code's 2 % budget that the array may take. Its planted fault, `tests/faults/array_arc_slip.patch`, types one arc of the resistor wiring to the wrong unit.
 
