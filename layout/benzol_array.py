@@ -28,13 +28,25 @@ RL = 182.4          # Ru length
 TRIM = 10.8         # xm trim plate side: xm wiring = xr wiring (pin's edge, link)
 
 PAT = ["ABCD", "CDAB", "DCBA", "BADC"]   # A, B: C1m, C2m; C, D: C1r, C2r. The stubs below are drawn for it
+NET = {"A": "C1m", "B": "C2m", "C": "C1r", "D": "C2r"}   # picture labels (its font has capitals only)
+ROW = "DSRRSSRRSD"       # Ru row k = -1..8 top to bottom, as ARCS wires it: D dummy on vss, S string, R R_ref
+RU = {"D": "dummy", "S": "string", "R": "R ref"}        # picture labels
 
 top = gdstk.Cell("benzol_array")
+NOTES = []          # (text, placed unit, text height, turned) for the picture only, never in the GDS
 
 
 def g(v):
     """Snap to the 5 nm grid."""
     return round(v / 0.005) * 0.005
+
+
+def place(cell, x, y, note=None, size=3.2, rotation=0.0, turn=False):
+    """Place a device cell; note labels it in the picture, size um high, turned along a tall unit."""
+    ref = gdstk.Reference(cell, (g(x), g(y)), rotation=rotation)
+    top.add(ref)
+    if note:
+        NOTES.append((note, ref, size, turn))
 
 
 def rect(layer, x0, y0, x1, y1):
@@ -141,7 +153,7 @@ def draw_caps(cells):
 
     for r, row in enumerate(PAT):                       # units
         for c in range(4):
-            top.add(gdstk.Reference(cells["unit"], (g(X[c]), g(Bot[r]))))
+            place(cells["unit"], X[c], Bot[r], NET[row[c]], U / 6)
 
     # X stubs: r0 up, r3 down, r1 xm up, r2 xr down, h2 bridges
     lane = {0: (T[0] + 1.5, T[0] + 3.5), 1: (Bot[0] - 7.15, Bot[0] - 5.15),
@@ -204,14 +216,14 @@ def draw_caps(cells):
     # dummies: side strips per row, full-width strips top and bottom
     for r in range(4):
         for x, out in [(xd, -1), (xdr, 1)]:
-            top.add(gdstk.Reference(cells["dumv"], (g(x), g(Bot[r]))))
+            place(cells["dumv"], x, Bot[r], "dummy", turn=True)
             edge = x if out < 0 else x + DW
             rect(TM1, edge - out * 1.0, Bot[r] + 0.225, edge + out * 2.1, T[r] - 0.225)
             rect(M5, edge, Bot[r] - 0.6, edge + out * 2.2, T[r] + 0.6)
             vias(5, edge + out * 0.9, Bot[r] + 0.5, edge + out * 1.7, T[r] - 0.5)
             vias(4, edge + out * 1.75, Bot[r] + 0.5, edge + out * 2.05, T[r] - 0.5)
     for y, out in [(ytop, 1), (ybot - DW, -1)]:
-        top.add(gdstk.Reference(cells["dumh"], (g(xd), g(y))))
+        place(cells["dumh"], xd, y, "dummy")
         edge = y + DW if out > 0 else y
         rect(TM1, xd + 0.6, edge - out * 1.0, xdr + DW - 0.6, edge + out * 2.1)
         rect(M5, xd - 2.2, edge, xdr + DW + 2.2, edge + out * 2.2)
@@ -252,9 +264,9 @@ def draw_resistors(cells, a):
     RE = RX + RL
     y = {k: yb - 4.3 - (k + 1) * PR for k in range(-1, 9)}   # body bottoms; pin's TM1.b to the array
     for k in range(-1, 9):                 # rotate: body along x, heads left and right
-        top.add(gdstk.Reference(cells["ru"], (g(RE), g(y[k])), rotation=1.5707963267948966))
+        place(cells["ru"], RE, y[k], RU[ROW[k + 1]], 0.85 * PR, rotation=1.5707963267948966)
     yq = y[8] - 0.2 - 1.0 - 0.03 - 0.8     # tie's Activ bottom
-    top.add(gdstk.Reference(cells["tap"], (g(RX - 0.6), g(yq))))
+    place(cells["tap"], RX - 0.6, yq)
 
     # dummies: top one up to the side spines, bottom one down to the tie
     stack(RX - 2.2, y[-1] + 0.5, RX - 0.15, y[-1] + 2.5, 1, 4)
@@ -297,7 +309,7 @@ def draw_resistors(cells, a):
     # pin dummy over the bodies' right end, on a vss strip covering every unit alike
     pin_top = y[-1] + 3.0                  # MIM top, level with the dummy's body
     px = RE - 1.0 - 0.6 - 25.765
-    top.add(gdstk.Reference(cells["pin"], (g(px), g(pin_top - 25.765))))
+    place(cells["pin"], px, pin_top - 25.765, "pin dummy")
     rect(M5, px - 0.6, yq + 0.1, px + 26.365, yb + 0.5)
     rect(TM1, px + 24.0, pin_top - 2.08, xr1, pin_top - 0.28)     # to the xr trunk
     # mirror on the left: vss strip, xm trim plate for the pin's wiring
@@ -316,23 +328,53 @@ def draw_resistors(cells, a):
 
 
 # ---------------------------------------------------------------- output
-def png(gds, path, w, h):
-    """Small PNG through KLayout's layout view, 800 px wide."""
+def png(gds, path):
+    """Small PNG through KLayout's layout view, 800 px wide, each unit labelled.
+
+    The labels are drawn on the view's copy of the layout, on layers of their own
+    at each placed unit's centre (NOTES), and never reach the GDS."""
+    import klayout.db as kdb
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(PDK + "/tech/sg13g2.lyp")
     view.set_config("background-color", "#ffffff")
-    it = view.begin_layers()
-    while not it.at_end():                       # hide the PCells' TEXT notes
-        lp = it.current().dup()
-        if lp.source_layer == 63:
-            lp.visible = False
-            view.set_layer_properties(it, lp)
-        it.next()
+    ly, cell = view.cellview(0).layout(), view.cellview(0).cell
+    for c in ly.each_cell():                     # drop the PCells' text notes from the view's copy
+        if c.cell_index() != cell.cell_index():
+            for li in ly.layer_indexes():
+                c.shapes(li).clear(kdb.Shapes.STexts)
+    halo, ink = ly.layer(1000, 0), ly.layer(1000, 1)
+    font = kdb.TextGenerator.default_generator()
+
+    def label(text, x, y, h, turn=False, left=False):
+        """Bold text h um high on a white plate, centred on (x, y) or starting there."""
+        r = font.text(text, ly.dbu, h / font.dheight(), False, h / 50, h / 20)
+        if turn:
+            r.transform(kdb.Trans.R90)
+        b = r.bbox()
+        r.move(round(x / ly.dbu) - (b.left if left else b.center().x), round(y / ly.dbu) - b.center().y)
+        cell.shapes(ink).insert(r)
+        cell.shapes(halo).insert(r.bbox().enlarged(round(h / 8 / ly.dbu)))
+
+    for text, ref, size, turn in NOTES:
+        (x0, y0), (x1, y1) = ref.bounding_box()
+        label(text, (x0 + x1) / 2, (y0 + y1) / 2, size, turn)
+    (x0, y0), _ = top.bounding_box()
+    for i, line in enumerate(["C1m C2m: measurement C1, C2    C1r C2r: reference C1, C2",
+                              "string: test string   R ref: R_ref   dummy: on vss   pin dummy: xr to vss"]):
+        label(line, x0, y0 - 4.0 - 5.0 * i, 3.2, left=True)
+
+    for layer, color in ((halo, 0xffffff), (ink, 0xb00000)):
+        lp = lay.LayerPropertiesNode()
+        lp.source = f"{ly.get_info(layer).layer}/{ly.get_info(layer).datatype}@1"
+        lp.fill_color = lp.frame_color = color
+        lp.dither_pattern = 0                    # solid
+        view.insert_layer(view.end_layers(), lp)     # drawn last, over the layout
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 800, int(800 * h / w))
+    b = cell.dbbox()
+    view.save_image(path, 800, round(800 * b.height() / b.width()))
 
 
 def main():
@@ -349,7 +391,7 @@ def main():
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"benzol_array: {x1 - x0:.2f} x {y1 - y0:.2f} um, area {(x1 - x0) * (y1 - y0):.0f} um^2 -> {OUT}")
     if args.png:
-        png(OUT, args.png, x1 - x0, y1 - y0)
+        png(OUT, args.png)
         print(f"png: {args.png} ({os.path.getsize(args.png)} bytes)")
 
 

@@ -104,7 +104,7 @@ The planted fault's ratio run at slow stops early, since with the A driver unsiz
 
 ![benzol_array layout](doc/benzol_array.png)
 
-The passives that set the ratios, both oscillators' capacitors and resistors, are drawn as one cell, benzol_array, by `layout/benzol_array.py`. The script takes each device cell from the kit's PCells through KLayout's Python, places them with gdstk and draws every wire as a straight rectangle. `make layout` writes build/layout/benzol_array.gds, and `make core` then runs `signoff run signoff/benzol_array.toml`: KLayout's DRC, LVS against spice/benzol_array.sp, capacitance extraction, and the array's own row. The array measures 192.48 x 253.54 um, 48,801 um^2.
+The passives that set the ratios, both oscillators' capacitors and resistors, are drawn as one cell, benzol_array, by `layout/benzol_array.py`, whose picture above labels each unit with its net (in the picture only, not in the GDS). The script takes each device cell from the kit's PCells through KLayout's Python, places them with gdstk and draws every wire as a straight rectangle. `make layout` writes build/layout/benzol_array.gds, and `make core` then runs `signoff run signoff/benzol_array.toml`: KLayout's DRC, LVS against spice/benzol_array.sp, capacitance extraction, and the array's own row. The array measures 192.48 x 253.54 um, 48,801 um^2.
 
 The sixteen 2.5 pF units form a 4 x 4 Latin square (rows A B C D, C D A B, D C B A, B A D C, with A and B the measurement's C1 and C2 and C and D the reference's), so each 10 pF capacitor has one unit in every row and column and its centroid at the array's centre. The drawing is symmetric under a half turn with the two oscillators exchanged, which is what keeps their wiring equal. A ring of narrow dummy units, both plates on VSS, surrounds the square. Each X runs on TopMetal1 directly over its own B on Metal5, in channels between the rows; VSS shields on both layers separate one oscillator's wires from the other's units, so no X or B of one oscillator runs beside a net of the other.
 
