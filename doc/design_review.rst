@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of benzol-count went through two review rounds before any circuit was drawn, and the first
-cut on transistors went through a third (RV1 to RV7), and the drawn array added RV9. The table keeps every serious finding with its
+cut on transistors went through a third (RV1 to RV7), the drawn array added RV9, and a fourth round
+on the drawn array and the joined slices found RV10. The table keeps every serious finding with its
 failing case, the fix now in the design, and the bench, row or recorded run that shows it. Figures are from the schematic (transistors with estimated wire loads) unless a row
 says otherwise. "Not shown yet" names the part that will show it.
 
@@ -223,3 +224,16 @@ says otherwise. "Not shown yet" names the part that will show it.
      - array bench, row time_constant of signoff/benzol_array.toml, `signoff run` of commit b91797f,
        extracted: -0.03 % typ, -0.45 % slow, +0.49 % fast; `signoff sim ... --schematic` of the
        same bench: -0.03, -0.46, +0.48.
+   * - RV10
+     - Runt clock edges from about 20 MOhm up at fast: Z sat at the taper's threshold with X moving
+       about 1 mV/us, and the chain's own kick-back (the B driver's gate-drain charge through C2
+       before the kick, and with one slice the kick's feedthrough in the slices) turned the taper
+       back, so CKM fell, rose and fell again and the window closed early.
+     - serious
+     - Architecture revision 5: after each edge of Y a one-shot of about 13 ns drives q1 to Y's new
+       level, so the decision cannot turn back while the kick-back lasts. It has no static state,
+       so it leaves the threshold where it was. A Schmitt trigger was tried first and stopped
+       the transient (failure notes, "Schmitt trigger on the chain stopped the transient").
+     - runt bench, rows runt_edges and runt_margin (hold over the time the kick-back lasts at Z) at
+       every corner, four slices and one, sensor slopes of 10 to 100 MOhm; planted fault
+       chain_no_hold (2 and 4 extra clock crossings at fast). Figures in the README, Results.

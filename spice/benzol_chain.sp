@@ -26,7 +26,7 @@ xq3p Y q2 VDD VDD sg13_lv_pmos w=1.8u l=0.13u
 * follows an edge and has no static state, so it leaves the threshold where it was.
 xhrn hr y2 VSS VSS sg13_lv_nmos w=0.15u l=8u        $ weak: hr falls slowly after Y rises
 xhrp hr y2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u      $ fast reset when Y falls
-xhrc VSS hr VSS VSS sg13_lv_nmos w=2u l=2u          $ load with xhrn: 12.5 to 14.7 ns hold
+xhrc hr VSS cap_cmim w=5u l=5u                   $ 37 fF with xhrn: 11.6 to 14.6 ns over the corners
 xhr1n hr1 hr VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ squares the slow edge
 xhr1p hr1 hr VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xhr2n hr2 hr1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -38,7 +38,7 @@ xgrp2 gr hr2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xbup q1 gr VDD VDD sg13_lv_pmos w=0.6u l=0.13u      $ 2x the q1 inverter, so it wins
 xhfp hf y2 VDD VDD sg13_lv_pmos w=0.15u l=4u        $ weak: hf rises slowly after Y falls
 xhfn hf y2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ fast reset when Y rises
-xhfc VDD hf VDD VDD sg13_lv_pmos w=1.5u l=1.5u      $ load with xhfp: the same hold
+xhfc hf VSS cap_cmim w=4u l=4u                   $ 24 fF with xhfp: 10.8 to 17.8 ns
 xhf1n hf1 hf VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ squares the slow edge
 xhf1p hf1 hf VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xhf2n hf2 hf1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u

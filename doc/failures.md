@@ -373,3 +373,42 @@ model does not hold (it is area only) and Magic extracts. At the fast corner tha
 time-constant row by -0.04 % of a margin of 0.01 %. Fix: the pin dummy sits over the right end of the
 resistor row, beside the xr trunk, and xm gets a mirror-image TopMetal1 link and a trim plate of
 10.8 um on the left end, sized from the extraction: now 197.0 fF on xm and 197.1 fF on xr.
+
+## Runt clock edges at slow sensor slopes
+From about 20 MOhm up at fast, CKM fell, came back within 0.2 ns and fell again at some crossings, so
+the logic counted an extra measurement period. Z sat at the taper's threshold while X moved about
+1 mV/us; the B driver's gate-drain charge lifted B by a few millivolts before the kick, X followed
+through C2, Z moved back and turned the taper back, and only then did the real kick win. With one
+slice the kick's own feedthrough in the slices moved Z back by 15 to 20 mV as well. The runt bench
+(a sensor that takes the slope of 10 to 100 MOhm within 10 mV of the threshold) on the chain of
+the first cut, in the planted fault chain_no_hold, gives 2 extra clock crossings with four slices and
+4 with one at fast, and none at typ and slow (`signoff sim ... runt` on a patched copy, not
+committed). Fix: the hold of the next entry; the same bench gives no extra crossing at any corner.
+
+## Schmitt trigger on the chain stopped the transient
+The first repair gave the chain's decision hysteresis: a six-transistor Schmitt trigger as the
+stage after q1 (0.2 to 0.29 V of hysteresis at q1, 21 to 38 mV at Z), and before that one directly
+on Z (27 mV at fast but 277 mV at slow with long feedback devices, which took the four-slice delay
+at slow from 3.46 to 5.11 ns). The trigger on q1 covered the kick-back with a margin of 2.6 to 4.6,
+but ngspice stopped with 'timestep too small' in two of three runt runs and two of three ratio runs
+(build/work, not committed). With 5 ns steps the slow approach to the trigger's trip point gives
+the truncation error control nothing to see, the step lands on the jump, and the Newton attempt over
+it runs off as in "Timestep too small where Z crosses the taper". What was tried on the failing
+runs: 2 fF on the trigger's inner nodes passed two of them but four of nine whole bench runs still
+stopped; itl4 of 5 and 50, maxord=2 and gmin=1e-10 failed; trtol=1 passed on all four at about 1.6
+times the CPU time, and a 3 ns step limit on the two it was tried on at 1.15 to 1.3 times. Fix: no static positive feedback at all. After each edge of Y a one-shot of
+about 13 ns drives q1 to Y's new level, so the decision cannot turn back while the kick-back lasts,
+and since the one-shot starts from a fast edge and has no state of its own, the transient resolves
+it like the rest of the chain. The runt, ratio and settle benches then ran through at every corner
+(build/signoff/stress2, not committed).
+
+## Hold's delay loads stopped the operating point at slow
+The hold's delay nodes were first loaded by MOS capacitors (an NMOS of 2 x 2 um and a PMOS of 1.5 x
+1.5 um with source, drain and bulk on a rail). Every run with a ramped supply went through, but the
+jitter deck, whose replicas start from a constant supply, and the slice bench lost their operating
+point at slow: gmin and source stepping and the transient fallback failed. The chain alone at slow
+with Z at 0 V showed the same, and converged with either the MOS capacitors or the two devices that
+drive q1 left out (build/work, not committed). Fix: the loads are cap_cmim units of 37 and 24 fF,
+which set the hold to 10.8 to 17.8 ns over the corners; the jitter deck's operating points then
+converge at every corner.
+
