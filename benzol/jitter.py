@@ -4,30 +4,19 @@ import os
 import sys
 from pathlib import Path
 
+from benzol import figures
+
 FILE = "jitter_in.txt"
 KEYS = ("s_i", "sigma_v", "period", "i_rise", "i_fall", "slope_rise", "slope_fall")
 
 
 def read(path):
     """Figures of one run, by name; every one must be there, finite and positive."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: the jitter deck did not finish")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, sep, text = line.partition("=")
-        if not sep:
-            raise ValueError(f"{path}:{number}: expected name = value, got {line!r}")
-        try:
-            values[name.strip()] = float(text)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: {text.strip()!r} is not a number") from None
+    values = figures.read(path, "jitter")
     for key in KEYS:
         if key not in values:
             raise ValueError(f"{path}: {key} is missing")
-        if not math.isfinite(values[key]) or values[key] <= 0:
+        if values[key] <= 0:
             raise ValueError(f"{path}: {key} = {values[key]} must be finite and positive")
     return values
 

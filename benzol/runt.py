@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benzol import figures as figures_file
+
 FIGURES = "runt_in.txt"
 SLICES = (4, 1)
 WINDOW = 100e-9         # kick-back is read over this time after each decision
@@ -57,26 +59,6 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: a value is not finite")
     return vectors
-
-
-def read_figures(path):
-    """name = value lines of the deck, every value a finite number."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: the runt deck did not finish")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, sep, text = line.partition("=")
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not sep or not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: expected name = number, got {line!r}")
-        values[name.strip()] = value
-    return values
 
 
 def crossings(time, v, level):
@@ -165,7 +147,7 @@ def setting(vectors, figures, slices):
 def evaluate(folder):
     """Both slice settings, then the worst of each figure."""
     folder = Path(folder)
-    figures = read_figures(folder / FIGURES)
+    figures = figures_file.read(folder / FIGURES, "runt")
     results = {n: setting(read_raw(folder / f"runt_raw_{n}"), figures, n) for n in SLICES}
     worst = dict(runt_edges=max(abs(r["extra"]) for r in results.values()),
                  kick_z=max(r["kick_z"] for r in results.values()),
