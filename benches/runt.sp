@@ -93,10 +93,10 @@ foreach ns 4 1
   alterparam vth=$vth
   alterparam part=2
   reset
-  save v(ckm) v(sx) v(xoscm.z) v(xoscm.xchain.q2) v(xoscm.xchain.gr) v(xoscm.xchain.gf) v(idx)
+  save v(ckm) v(sx) v(xoscm.z) v(xoscm.xchain.q2) v(xoscm.xchain.d) v(idx)
   stop when v(idx) > 5.5
   tran 5n 2m 0 5n
-  write runt_raw_$ns v(ckm) v(sx) v(xoscm.z) v(xoscm.xchain.q2) v(xoscm.xchain.gr) v(xoscm.xchain.gf)
+  write runt_raw_$ns v(ckm) v(sx) v(xoscm.z) v(xoscm.xchain.q2) v(xoscm.xchain.d)
   delete all
 end
 echo "cpu_seconds = `ps h -o times -p $$`"

@@ -85,17 +85,16 @@ def kickback(time, z, t, level, rising):
     return depth, float(time[inside][back][-1] - t)
 
 
-def release(time, gate, t, level, rising):
-    """Time from t until the hold's gate crosses level in the releasing direction."""
-    after, direction = crossings(time, gate, level)
+def release(time, late, t, level, rising):
+    """Time from t until the delayed clock crosses level in the same direction."""
+    after, direction = crossings(time, late, level)
     ends = after[(after > t) & (direction == (1 if rising else -1))]
     return float(ends[0] - t) if len(ends) else math.inf
 
 
 def setting(vectors, figures, slices):
     """Figures of one slice setting."""
-    need = ("time", "v(ckm)", "v(sx)", "v(xoscm.z)", "v(xoscm.xchain.q2)",
-            "v(xoscm.xchain.gr)", "v(xoscm.xchain.gf)")
+    need = ("time", "v(ckm)", "v(sx)", "v(xoscm.z)", "v(xoscm.xchain.q2)", "v(xoscm.xchain.d)")
     for name in need:
         if name not in vectors:
             raise ValueError(f"vector {name} is missing for {slices} slices")
@@ -115,10 +114,10 @@ def setting(vectors, figures, slices):
     close = np.diff(clock) < CLOSE
     runts = [float(clock[i]) for i in np.nonzero(close)[0] if i == 0 or not close[i - 1]]
 
-    # The chain commits at each clock edge, and its hold starts there: gr low after a rising
-    # edge, gf high after a falling one. It would turn back if Z came back across the level it
-    # had where q2 last crossed VDD/2 in the same direction (Z falls into a rising clock edge).
-    # Edges of a runt are counted above and left out here.
+    # The chain commits at each clock edge, and its hold lasts at least until d, the clock
+    # delayed in the chain, has crossed VDD/2 the same way. It would turn back if Z came back
+    # across the level it had where q2 last crossed VDD/2 in the same direction (Z falls into a
+    # rising clock edge). Edges of a runt are counted above and left out here.
     turns, turn = crossings(time, vectors["v(xoscm.xchain.q2)"], vdd / 2)
     z = vectors["v(xoscm.z)"]
     depth, last, hold = [], [], []
@@ -132,8 +131,7 @@ def setting(vectors, figures, slices):
         kick = kickback(time, z, t, value_at(time, z, before[-1]), rising=e < 0)
         depth.append(kick[0])
         last.append(kick[1])
-        gate = vectors["v(xoscm.xchain.gr)"] if e > 0 else vectors["v(xoscm.xchain.gf)"]
-        hold.append(release(time, gate, t, vdd / 2, rising=e > 0))
+        hold.append(release(time, vectors["v(xoscm.xchain.d)"], t, vdd / 2, rising=e > 0))
     if not hold:
         raise ValueError(f"no clean clock edge with {slices} slices")
     if math.inf in hold:

@@ -20,34 +20,18 @@ xq2p q2 q1 VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 xq3n Y q2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u       $ fan-out 2.3, then 1.4 into the Y inverter
 xq3p Y q2 VDD VDD sg13_lv_pmos w=1.8u l=0.13u
 
-* Hold: for about 13 ns after each edge of Y, q1 is driven to Y's new level, so the chain's own
-* kick-back (the B driver's gate-drain charge through C2, then the kick's feedthrough in the
-* slices) cannot turn the decision back while X is still near the threshold. The hold only
-* follows an edge and has no static state, so it leaves the threshold where it was.
-xhrn hr y2 VSS VSS sg13_lv_nmos w=0.15u l=8u        $ weak: hr falls slowly after Y rises
-xhrp hr y2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u      $ fast reset when Y falls
-xhrc hr VSS cap_cmim w=5u l=5u                   $ 37 fF with xhrn: 11.6 to 14.6 ns over the corners
-xhr1n hr1 hr VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ squares the slow edge
-xhr1p hr1 hr VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xhr2n hr2 hr1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xhr2p hr2 hr1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xgrn1 gr y2 xgr VSS sg13_lv_nmos w=0.3u l=0.13u     $ gr = NAND(y2, hr2), low while the rise holds
-xgrn2 xgr hr2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xgrp1 gr y2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xgrp2 gr hr2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xbup q1 gr VDD VDD sg13_lv_pmos w=0.6u l=0.13u      $ 2x the q1 inverter, so it wins
-xhfp hf y2 VDD VDD sg13_lv_pmos w=0.15u l=4u        $ weak: hf rises slowly after Y falls
-xhfn hf y2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ fast reset when Y rises
-xhfc hf VSS cap_cmim w=4u l=4u                   $ 24 fF with xhfp: 10.8 to 17.8 ns
-xhf1n hf1 hf VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ squares the slow edge
-xhf1p hf1 hf VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xhf2n hf2 hf1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xhf2p hf2 hf1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xgfn1 gf y2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u     $ gf = NOR(y2, hf2), high while the fall holds
-xgfn2 gf hf2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xgfp1 gf y2 xgf VDD sg13_lv_pmos w=0.6u l=0.13u     $ stacked: twice the pull-down
-xgfp2 xgf hf2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xbdn q1 gf VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ 2x the q1 inverter, so it wins
+* Hold: until the delayed copy d of Y catches up, 4 to 10 ns after each edge, q1 is driven to
+* Y's new level, so the chain's own kick-back (the B driver's gate-drain charge through C2, then the
+* kick's feedthrough in the slices) cannot turn the decision back while X is still near the
+* threshold. The hold only follows an edge and has no static state, so it leaves the threshold
+* where it was, and d ramps without a sharp edge of its own.
+xdp d yb VDD VDD sg13_lv_pmos w=0.15u l=2u          $ weak both ways: d is Y, some ns late
+xdn d yb VSS VSS sg13_lv_nmos w=0.15u l=4u          $ weaker than xdp, as the NMOS is stronger
+xdc d VSS cap_cmim w=4u l=4u                        $ 24 fF sets the delay with xdp and xdn
+xkpa q1 yb kp VDD sg13_lv_pmos w=0.6u l=0.13u       $ Y high and d still low: q1 held high
+xkpb kp d VDD VDD sg13_lv_pmos w=0.6u l=0.13u       $ in series: the q1 inverter's PMOS, at full drive
+xkna q1 yb kn VSS sg13_lv_nmos w=0.3u l=0.13u       $ Y low and d still high: q1 held low
+xknb kn d VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ in series: the q1 inverter's NMOS, at full drive
 
 * Y taper, shared by A, B and CK
 xi1n yb Y VSS VSS sg13_lv_nmos w=1u l=0.13u         $ sized before the taper moved here; cheap to keep
@@ -113,8 +97,5 @@ xgpb hn EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * estimated wire loads
 cwq1 q1 VSS 0.5f
 cwq2 q2 VSS 0.5f
-cwhr hr VSS 0.3f
-cwhf hf VSS 0.3f
-cwgr gr VSS 0.3f
-cwgf gf VSS 0.3f
+cwd d VSS 0.3f
 .ends benzol_chain

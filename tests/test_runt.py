@@ -20,8 +20,8 @@ FIGURES = {"vdd": VDD, "t_en": 0.0, "vth_4": VTH, "vth_1": VTH}
 def signals(depth=0.02, back=(5, 20), hold_fall=100, hold_rise=100, runt_at=None, periods=4):
     """A clean oscillator: q2 turns every HALF steps from HALF / 2 on, Z ten steps before it and
     the clock five after. Z is then back by depth from back[0] to back[1] steps after the turn,
-    and the hold lasts until hold_fall steps after it for a falling clock (gf high) and
-    hold_rise steps for a rising one (gr low)."""
+    and the delayed clock d follows hold_fall steps after the turn for a falling clock and
+    hold_rise steps for a rising one."""
     count = periods * 2 * HALF
     index = np.arange(count)
     time = index * STEP
@@ -41,18 +41,15 @@ def signals(depth=0.02, back=(5, 20), hold_fall=100, hold_rise=100, runt_at=None
     for e in edges:
         early[index >= e - 10] = 1 - early[index >= e - 10]
     z = VDD * early
-    gf = np.zeros(count)
-    gr = np.full(count, VDD)
+    d = np.full(count, VDD)
     for e in edges:
-        rising = z[e] > VDD / 2
+        rising_clock = ck[e + 5] > VDD / 2
         span = (index >= e + back[0]) & (index <= e + back[1])
-        z[span] += -depth if rising else depth
-        if rising:
-            gf[(index >= e + 2) & (index < e + hold_fall)] = VDD
-        else:
-            gr[(index >= e + 2) & (index < e + hold_rise)] = 0
+        z[span] += depth if rising_clock else -depth
+        shift = e + (hold_rise if rising_clock else hold_fall)
+        d[index >= shift] = ck[e + 5]
     return {"time": time, "v(ckm)": ck, "v(sx)": x, "v(xoscm.z)": z,
-            "v(xoscm.xchain.q2)": VDD * state, "v(xoscm.xchain.gr)": gr, "v(xoscm.xchain.gf)": gf}
+            "v(xoscm.xchain.q2)": VDD * state, "v(xoscm.xchain.d)": d}
 
 
 # the clock crosses VDD/2 4.5 steps after the turn's edge, and the hold's gate half a step before its own
@@ -167,7 +164,7 @@ def test_main_prints_the_figures(tmp_path):
 
 def test_hold_that_never_ends_fails(tmp_path):
     stuck = signals()
-    stuck["v(xoscm.xchain.gf)"][HALF:] = VDD
+    stuck["v(xoscm.xchain.d)"][HALF:] = VDD
     write_case(tmp_path, four=stuck)
     result = run(tmp_path)
     assert result.returncode != 0
