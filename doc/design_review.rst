@@ -230,10 +230,11 @@ says otherwise. "Not shown yet" names the part that will show it.
        before the kick, and with one slice the kick's feedthrough in the slices) turned the taper
        back, so CKM fell, rose and fell again and the window closed early.
      - serious
-     - Architecture revision 5: after each edge of Y a one-shot of about 13 ns drives q1 to Y's new
-       level, so the decision cannot turn back while the kick-back lasts. It has no static state,
-       so it leaves the threshold where it was. A Schmitt trigger was tried first and stopped
-       the transient (failure notes, "Schmitt trigger on the chain stopped the transient").
+     - Architecture revision 5: after each edge of Y, q1 is driven to Y's new level until a slow
+       copy of Y catches up, 4 to 10 ns later, so the decision cannot turn back while the
+       kick-back lasts. The hold has no static state, so it leaves the threshold where it was. A
+       Schmitt trigger was tried first and stopped the transient (failure notes, "Schmitt
+       trigger on the chain stopped the transient").
      - runt bench, rows runt_edges and runt_margin (hold over the time the kick-back lasts at Z) at
        every corner, four slices and one, sensor slopes of 10 to 100 MOhm; planted fault
        chain_no_hold (2 and 4 extra clock crossings at fast). Figures in the README, Results.

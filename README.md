@@ -11,7 +11,7 @@ Two relaxation oscillators of the same design run side by side. The measurement 
  R_ref 2x2 Ru <-- 4 hv drivers --> benzol_oscr: same, 4 slices always on --------CKR--+                  DONE, OVF, DVALID
 ```
 
-The threshold of each oscillator is four unit slices. A slice is a small inverter on X between a long header and footer that limit its current; the four outputs are joined at the node Z, where every slice's current is already limited, so the slices trip at the average of their thresholds instead of driving each other. The restoring taper that turns Z into clean edges sits in the chain, after the join. After each edge the chain holds its decision for about 13 ns: with a sensor of tens of MOhm, X moves only about 1 mV/us at the threshold, and the chain's own kick-back would otherwise turn the taper back and give the logic an extra clock edge. SL[2:0] power slices 1 to 3 of the measurement oscillator; the reference has all four on.
+The threshold of each oscillator is four unit slices. A slice is a small inverter on X between a long header and footer that limit its current; the four outputs are joined at the node Z, where every slice's current is already limited, so the slices trip at the average of their thresholds instead of driving each other. The restoring taper that turns Z into clean edges sits in the chain, after the join. After each edge the chain holds its decision for 4 to 10 ns: with a sensor of tens of MOhm, X moves only about 1 mV/us at the threshold, and the chain's own kick-back would otherwise turn the taper back and give the logic an extra clock edge. SL[2:0] power slices 1 to 3 of the measurement oscillator; the reference has all four on.
 
 ## Status
 
@@ -92,7 +92,7 @@ The planted fault's ratio run at slow stops early, since with the A driver unsiz
 | Block | File | Contents |
 |---|---|---|
 | benzol_slice | spice/benzol_slice.sp | Enable gate, input pair on X between header and footer, output onto the joined node Z |
-| benzol_chain | spice/benzol_chain.sp | Z hold, restoring taper from Z, hold of q1 for about 13 ns after each edge, A and B drivers gated by EN, B hold after EN, clock buffer |
+| benzol_chain | spice/benzol_chain.sp | Z hold, restoring taper from Z, hold of q1 until a slow copy of Y follows each edge, A and B drivers gated by EN, B hold after EN, clock buffer |
 | benzol_hvdrv | spice/benzol_hvdrv.sp | Tri-state driver unit, sg13_hv devices on its output |
 | benzol_array | spice/benzol_array.sp, layout/benzol_array.py | Both oscillators' C1 and C2, the pin dummy, the test string and R_ref; drawn |
 | benzol_oscm | spice/benzol_oscm.sp | Measurement oscillator: four slices, chain, the test string's driver |
@@ -156,7 +156,7 @@ The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, KLayout, Mag
 
 The project needs the `signoff` command, installed on the machine. CI runs `make check` and `make layout`, then `signoff run` on each configuration in `signoff/`: signoff/benzol.toml holds the specification's rows and simulates the extracted array in every bench, and signoff/benzol_array.toml judges the drawn array alone. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints.
 
-Three faults are planted, each a deliberate test bug that signoff applies to a copy. `tests/faults/a_driver_unsized.patch` leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um, and the period_ratio row must fail. `tests/faults/chain_no_hold.patch` leaves out the two devices that hold q1 after each edge, and the runt_edges row must fail. `tests/faults/array_arc_slip.patch` types the string's innermost resistor arc to unit 5 instead of unit 4, which joins the string's node s2 to R_ref's node m2, and the array's time_constant row must fail.
+Three faults are planted, each a deliberate test bug that signoff applies to a copy. `tests/faults/a_driver_unsized.patch` leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um, and the period_ratio row must fail. `tests/faults/chain_no_hold.patch` leaves out the four devices that hold q1 after each edge, and the runt_edges row must fail. `tests/faults/array_arc_slip.patch` types the string's innermost resistor arc to unit 5 instead of unit 4, which joins the string's node s2 to R_ref's node m2, and the array's time_constant row must fail.
 
 ## Benches
 
@@ -164,6 +164,6 @@ The benches are plain ngspice decks in `benches/`. The sensor is an ideal resist
 
 Every run uses the sign-off options (reltol=1e-4, Gear integration, a charge tolerance of 1e-16 C) and a step limit of 5 ns. With a 10 ns limit a step can end where Z crosses the taper's threshold; that Newton attempt runs off to NaN, and every shorter retry starts from it, since the kit's PSP103 is an OSDI model that ngspice evaluates at the last iterate and that has no voltage limiting, so the run stops with 'timestep too small'. With the default charge tolerance the periods come out up to 0.45 % short. The failure notes give the runs behind both ("Timestep too small where Z crosses the taper", "Converter decks too slow for CI: the second round").
 
-The runt deck checks that every crossing of the threshold gives exactly one clock edge at the slow slopes of a high-ohmic sensor, which the window rows at 1 MOhm and 10 kOhm cannot see. Its sensor is 200 kOhm except within 10 mV of the threshold, where it takes the value under test, so each crossing is approached at the slope of that resistance and the run stays short; a counter of CKM edges in the bench steps the value from crossing to crossing through 10, 20, 35, 50 and 100 MOhm, each with a falling and a rising crossing, with four slices and with one. The threshold comes from a first run with the plain 200 kOhm sensor. `python3 -m benzol.runt` then reads the raw time points: it counts the clock's crossings of VDD/2 against X's passes of a level VDD/5 above the threshold, one for each crossing, and for each clock edge it takes how long Z stays back across the level at which the chain had turned, against how long the hold lasts. Rows of the project's own: runt_edges (extra or missing clock crossings) at most 0 and runt_margin (hold over kick-back time) at least 2.
+The runt deck checks that every crossing of the threshold gives exactly one clock edge at the slow slopes of a high-ohmic sensor, which the window rows at 1 MOhm and 10 kOhm cannot see. Its sensor is 200 kOhm except within 10 mV of the threshold, where it takes the value under test, so each crossing is approached at the slope of that resistance and the run stays short; a counter of CKM edges in the bench steps the value from crossing to crossing through 10, 20, 35, 50 and 100 MOhm, each with a falling and a rising crossing, with four slices and with one. The threshold comes from a first run with the plain 200 kOhm sensor. `python3 -m benzol.runt` then reads the raw time points: it counts the clock's crossings of VDD/2 against X's passes of a level VDD/5 above the threshold, one for each crossing, and for each clock edge it takes how long Z stays back across the level at which the chain had turned, against how long the hold lasts (until the chain's slow copy d of Y crosses VDD/2, which is shorter than the time the hold devices conduct). Rows of the project's own: runt_edges (extra or missing clock crossings) at most 0 and runt_margin (hold over kick-back time) at least 2.
 
 The jitter deck takes T, the current and the slope at each crossing from a transient of the measurement oscillator at 1 MOhm, and the threshold and interface noise from .noise on replicas of the slices and of X with the loop through the kick opened. The replicas run from a constant supply and the oscillator from one of its own, 0 V for the DC, AC and noise analyses and ramped for the transient, so that every operating point converges at full supply; the threshold is found in the transient, where the replica's X ramps through it, and the deck prints X of the noise operating point and gives no noise figure when it is more than 10 mV off the threshold (failure notes, "Jitter at slow computed with the supply at 0 V").

@@ -396,19 +396,32 @@ the truncation error control nothing to see, the step lands on the jump, and the
 it runs off as in "Timestep too small where Z crosses the taper". What was tried on the failing
 runs: 2 fF on the trigger's inner nodes passed two of them but four of nine whole bench runs still
 stopped; itl4 of 5 and 50, maxord=2 and gmin=1e-10 failed; trtol=1 passed on all four at about 1.6
-times the CPU time, and a 3 ns step limit on the two it was tried on at 1.15 to 1.3 times. Fix: no static positive feedback at all. After each edge of Y a one-shot of
-about 13 ns drives q1 to Y's new level, so the decision cannot turn back while the kick-back lasts,
-and since the one-shot starts from a fast edge and has no state of its own, the transient resolves
-it like the rest of the chain. The runt, ratio and settle benches then ran through at every corner
-(build/signoff/stress2, not committed).
+times the CPU time, and a 3 ns step limit on the two it was tried on at 1.15 to 1.3 times. Fix: no
+static positive feedback at all. After each edge of Y, q1 is driven to Y's new level until a slow
+copy of Y catches up (the next two entries), so the decision cannot turn back while the kick-back
+lasts, and since that hold starts from a fast edge and has no state of its own, the transient
+resolves it like the rest of the chain.
 
 ## Hold's delay loads stopped the operating point at slow
-The hold's delay nodes were first loaded by MOS capacitors (an NMOS of 2 x 2 um and a PMOS of 1.5 x
-1.5 um with source, drain and bulk on a rail). Every run with a ramped supply went through, but the
+The delay nodes of the first hold, the one-shot of the next entry, were loaded by MOS capacitors (an
+NMOS of 2 x 2 um and a PMOS of 1.5 x 1.5 um with source, drain and bulk on a rail). Every run with a ramped supply went through, but the
 jitter deck, whose replicas start from a constant supply, and the slice bench lost their operating
 point at slow: gmin and source stepping and the transient fallback failed. The chain alone at slow
 with Z at 0 V showed the same, and converged with either the MOS capacitors or the two devices that
 drive q1 left out (build/work, not committed). Fix: the loads are cap_cmim units of 37 and 24 fF,
 which set the hold to 10.8 to 17.8 ns over the corners; the jitter deck's operating points then
 converge at every corner.
+
+## Hold as a one-shot doubled the converter decks' CPU time
+The first hold was a one-shot for each edge: a slow inverter, two squaring inverters and a NAND
+(or NOR) making a pulse of 11 to 18 ns, and one device driving q1 during it, 24 devices in all. It
+ran through every bench, but in a sign-off run of it (commit 20add83, stopped after 55 minutes) whole
+at fast and whole10k at typ had each taken more than 35 CPU minutes and were still running, against
+22 and 18 minutes in all before, and test-mode mismatch samples more than 21 minutes against 11. The oscillator at 20 kOhm
+(the ratio deck's first run, build/cost, not committed) took 10,550 time points and 28.3 s against
+8,169 and 15.7 s for the chain without a hold: the release of each pulse was a second set of sharp
+edges, and the extra devices cost at every time point. Fix: seven devices. A slow inverter of yb
+with a 24 fF cap_cmim makes d, a copy of Y 4 to 10 ns late, and two series pairs, gated by yb and by
+d, drive q1 to Y's level while the two still differ. d ramps without a sharp edge, and nothing but
+the pairs' gates follows it; the same oscillator run took 8,908 time points and 19.3 s.
 
