@@ -15,27 +15,27 @@ The threshold of each oscillator is four unit slices. A slice is a small inverte
 
 ## Status
 
-This is the first cut on transistors after its review, with the core's matched array drawn. Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. benzol_array, the capacitors and resistors of both oscillators, is drawn, DRC clean and matched by LVS, and every bench simulates its extraction; the other blocks are still schematic. In the sign-off run of commit 3b135b9 every locked transistor row is met at every corner it names, the test-mode code over 20 mismatch samples included, and the window rows take their expected counts from runs of each oscillator alone. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. That run ended SIGNOFF OPEN for signoff/benzol.toml, with all that it failed on the pending list, and SIGNOFF PASS for the array's own configuration. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog, and the slices, chains, drivers and assembly of the drawn core.
+This is the first cut on transistors after its review, with the core's matched array drawn and the chain's decision held against its own kick-back (review row RV10). Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. benzol_array, the capacitors and resistors of both oscillators, is drawn, DRC clean and matched by LVS, and every bench simulates its extraction; the other blocks are still schematic. Figures marked 89da072 come from the sign-off run of that commit (`.ci/run` on a clean clone with an empty HOME, 8 cores shared with other runs), which holds the hold of RV10; the runt bench there and in `signoff sim` runs gives one clock edge per crossing at every corner, with four slices and with one, at sensor slopes of 10 to 100 MOhm and at 10 kOhm. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. The hold costs simulation time: the converter decks took about 30 % more CPU time than in the run of commit e8a83bf (pending row ci-time). `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog, and the slices, chains, drivers and assembly of the drawn core.
 
 ## Results
 
-Figures marked extracted come from the sign-off run of commit 3b135b9 made by `.ci/run` on a clean clone with an empty HOME (8 cores, 93 minutes beside another sign-off run). In it benzol_array is its Magic extraction (capacitance only) and every other block is schematic: transistors with estimated wire loads. Figures marked schematic name their run: the sign-off run of commit 0503c38, before the array was drawn, `signoff sim signoff/benzol.toml BENCH --corner CORNER` of the circuit of that commit, or a plain ngspice run of a bench with the kit's mismatch models. The sign-off run of commit 881fc25, where the passives had moved into benzol_array but were not yet drawn, gave every nominal figure of 0503c38 again to the printed digit (schematic), but for the settling errors at slow, 0.00025 and 0.00026 % against 0.00019 and 0.00017 %; its mismatch samples came out 127 in 8 and 128 in 12, since moving the devices reorders their mismatch draws. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
+Figures marked 89da072 come from the sign-off run of that commit, with the chain's hold (Status). Other figures marked extracted come from the sign-off run of commit 3b135b9, before the hold, made by `.ci/run` on a clean clone with an empty HOME (8 cores, 93 minutes beside another sign-off run). In it benzol_array is its Magic extraction (capacitance only) and every other block is schematic: transistors with estimated wire loads. Figures marked schematic name their run: the sign-off run of commit 0503c38, before the array was drawn, `signoff sim signoff/benzol.toml BENCH --corner CORNER` of the circuit of that commit, or a plain ngspice run of a bench with the kit's mismatch models. The sign-off run of commit 881fc25, where the passives had moved into benzol_array but were not yet drawn, gave every nominal figure of 0503c38 again to the printed digit (schematic), but for the settling errors at slow, 0.00025 and 0.00026 % against 0.00019 and 0.00017 %; its mismatch samples came out 127 in 8 and 128 in 12, since moving the devices reorders their mismatch draws. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
 
 | Figure | Value | Run, view | Limit |
 |---|---|---|---|
-| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.93 typ, 97.79 slow, 99.16 fast | ratio, extracted | 97 to 103 |
-| Period ratio, one slice | 97.62 typ, 95.52 slow (not met), 98.02 fast | ratio, extracted | 97 to 103 (own row) |
-| Period offset at 20 kOhm | 6.2 ns typ, 14.1 ns slow, 4.3 ns fast | ratio, extracted | |
-| T_meas(1 MOhm)/T_ref | 11.62 typ, 7.97 slow, 18.52 fast | ratio, extracted | at least 6 |
+| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.83 typ, 97.62 slow, 99.11 fast | ratio, 89da072, extracted | 97 to 103 |
+| Period ratio, one slice | 97.54 typ, 95.35 slow (not met), 97.96 fast | ratio, 89da072, extracted | 97 to 103 (own row) |
+| Period offset at 20 kOhm | 6.8 ns typ, 15.2 ns slow, 4.6 ns fast | ratio, 89da072, extracted | |
+| T_meas(1 MOhm)/T_ref | 11.62 typ, 7.97 slow, 18.52 fast | ratio, 89da072, extracted | at least 6 |
 | Settling from EN, measurement, period 5 on | 0.00034 % typ, 0.00032 % slow, 0.00026 % fast | settle, extracted | at most 1 % |
 | Settling from EN, reference, period 5 on | 0.00000 % typ, 0.00026 % slow, 0.00048 % fast | settle, extracted | at most 1 % |
 | Highest X above VDD when EN rises with SX open | 0.000 V at each corner (X starts at VDD, and no kick follows) | settle, extracted | at most 0.1 V (own row) |
 | Jitter estimate at 1 MOhm | 0.0322 % typ, 0.0259 % slow, extracted; 0.0429 % fast, `signoff sim ... jitter --corner fast`, schematic | jitter | at most 0.1 % (stretch 0.05 %) |
-| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref of the block runs) | -0.48 typ (46 against 46.48), +0.11 slow (32 against 31.89), -0.09 fast (74 against 74.09) | whole, extracted | -1 to 1 |
-| Window error, N = 2 at 1.1 MOhm | -0.12 typ, -0.08 slow, -0.50 fast | whole, extracted | -1 to 1 |
-| PREV holds the first COUNT after the second window | yes typ, yes slow, yes fast | whole, extracted | yes |
-| COUNT at 10 kOhm, N = 8, against 256·T_meas/T_ref of the block runs | 30 against 30.29 (error -0.29) | whole10k, typ, extracted | error -1 to 1 |
-| Test-mode code, N = 5 | 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.73, 127.34, 127.90) | testmode, extracted | 125.44 to 130.56 |
+| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref of the block runs) | -0.46 typ (46 against 46.46), +0.13 slow (32 against 31.87), -0.08 fast (74 against 74.09) | whole, 89da072, extracted | -1 to 1 |
+| Window error, N = 2 at 1.1 MOhm | -0.11 typ, -0.05 slow, -0.48 fast | whole, 89da072, extracted | -1 to 1 |
+| PREV holds the first COUNT after the second window | yes typ, yes slow, yes fast | whole, 89da072, extracted | yes |
+| COUNT at 10 kOhm, N = 8, against 256·T_meas/T_ref of the block runs | 30 against 30.33 (error -0.33) | whole10k, typ, 89da072, extracted | error -1 to 1 |
+| Test-mode code, N = 5 | 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.70, 127.28, 127.88) | testmode, 89da072, extracted | 125.44 to 130.56 |
 | Test-mode code, 20 mismatch samples at typ | 127 in 7, 128 in 13 of 20 samples; 32·T_meas/T_ref from 127.31 to 128.18, standard deviation 0.24 | testmode, extracted | 125.44 to 130.56 |
 | Interface current at 1 MOhm, all slices, logic excluded | 19.04 uA | current, typ, extracted | at most 20 uA |
 | Interface current at 1 MOhm, one slice, logic excluded | 16.13 uA (stretch row, not met) | current, typ, extracted | at most 8 uA (stretch) |
@@ -50,9 +50,12 @@ Figures marked extracted come from the sign-off run of commit 3b135b9 made by `.
 | Charge from VDD per B edge, per A edge | 6.90 and 6.94 pC; 1.86 pC (measurement) and 0.84 pC (reference) at typ; 6.8 to 7.1 pC and 0.8 to 2.0 pC over the corners | peak, typ as above; slow and fast from the first cut's blocks, schematic | |
 | On-chip decoupling for a 20 mV / 50 mV droop with both kicks together | 692 / 277 pF | peak, typ, schematic | |
 | 50 MOhm period shift from the current into X | -0.84 % fast | `signoff sim ... leak --corner fast`, schematic | 2.5 % budget |
-| Slice delay at the 10 kOhm slope, one / four slices | 3.87 / 1.57 ns typ, 7.63 / 3.46 ns slow | `signoff sim ... slice --corner typ,slow`, schematic | |
-| Chain delay Y to A / Y to B | 0.50 and 0.46 / 0.55 and 0.74 ns slow (fall and rise) | `signoff sim ... chain --corner slow`, schematic | |
-| A driver Ron low / high, B driver | 31.6 / 27.3 Ohm, 17.9 / 18.0 Ohm slow | `signoff sim ... chain --corner slow`, schematic | 40 Ohm, 100 Ohm |
+| Slice delay at the 10 kOhm slope, one / four slices, chain included | 4.00 / 1.72 ns typ, 7.89 / 3.69 ns slow (3.87 / 1.57 and 7.63 / 3.46 before the hold) | `signoff sim ... slice --corner typ,slow` of commit 89da072, schematic | |
+| Chain delay Y to A / Y to B | 0.53 and 0.48 / 0.59 and 0.77 ns slow (fall and rise) | `signoff sim ... chain --corner slow` of commit 89da072, schematic | |
+| A driver Ron low / high, B driver | 31.6 / 27.3 Ohm, 17.9 / 18.0 Ohm slow | `signoff sim ... chain --corner slow` of commit 89da072, schematic | 40 Ohm, 100 Ohm |
+| Extra clock crossings, sensor slopes of 10 to 100 MOhm, four slices and one | 0 at each corner (first cut's chain, planted fault chain_no_hold: 2 and 4 at fast) | runt, `signoff sim ... runt --corner slow,typ,fast` of the circuit of 89da072, extracted array | 0 (own row) |
+| Hold over kick-back time at Z | 18.0 typ, 12.2 slow, 23.4 fast (hold 3.3 to 3.7 ns to d at VDD/2, kick-back 0.15 to 0.30 ns, up to 52 mV) | runt, as above | at least 2 (own row) |
+| Runt bench at the ends of the range: 10 kOhm in and out of the window at fast and slow; slow at 105 C; fast at -40 C; fast at 1.08 V | no extra clock crossing; margin 31, 3879 (no kick-back), 20.5, 16.2, 20.3 | `signoff sim ... runt` of commit 89da072 with `--at`, extracted array | |
 
 The current bench leaves the logic out; its share comes with the flow's power figure. Each slice draws about 1.0 uA at 1 MOhm (all slices against one).
 
