@@ -27,10 +27,10 @@ Figures marked 89da072 come from the sign-off run of that commit, with the chain
 | Period ratio, one slice | 97.54 typ, 95.35 slow (not met), 97.96 fast | ratio, 89da072, extracted | 97 to 103 (own row) |
 | Period offset at 20 kOhm | 6.8 ns typ, 15.2 ns slow, 4.6 ns fast | ratio, 89da072, extracted | |
 | T_meas(1 MOhm)/T_ref | 11.62 typ, 7.97 slow, 18.52 fast | ratio, 89da072, extracted | at least 6 |
-| Settling from EN, measurement, period 5 on | 0.00034 % typ, 0.00032 % slow, 0.00026 % fast | settle, extracted | at most 1 % |
-| Settling from EN, reference, period 5 on | 0.00000 % typ, 0.00026 % slow, 0.00048 % fast | settle, extracted | at most 1 % |
-| Highest X above VDD when EN rises with SX open | 0.000 V at each corner (X starts at VDD, and no kick follows) | settle, extracted | at most 0.1 V (own row) |
-| Jitter estimate at 1 MOhm | 0.0322 % typ, 0.0259 % slow, extracted; 0.0429 % fast, `signoff sim ... jitter --corner fast`, schematic | jitter | at most 0.1 % (stretch 0.05 %) |
+| Settling from EN, measurement, period 5 on | 0.00023 % typ, 0.00055 % slow, 0.00031 % fast | settle, 89da072, extracted | at most 1 % |
+| Settling from EN, reference, period 5 on | 0.00027 % typ, 0.00026 % slow, 0.00048 % fast | settle, 89da072, extracted | at most 1 % |
+| Highest X above VDD when EN rises with SX open | 0.000 V at each corner (X starts at VDD, and no kick follows) | settle, 89da072, extracted | at most 0.1 V (own row) |
+| Jitter estimate at 1 MOhm | 0.0337 % typ, 0.0274 % slow, 89da072, extracted; 0.0429 % fast before the hold, `signoff sim ... jitter --corner fast`, schematic | jitter | at most 0.1 % (stretch 0.05 %) |
 | Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref of the block runs) | -0.46 typ (46 against 46.46), +0.13 slow (32 against 31.87), -0.08 fast (74 against 74.09) | whole, 89da072, extracted | -1 to 1 |
 | Window error, N = 2 at 1.1 MOhm | -0.11 typ, -0.05 slow, -0.48 fast | whole, 89da072, extracted | -1 to 1 |
 | PREV holds the first COUNT after the second window | yes typ, yes slow, yes fast | whole, 89da072, extracted | yes |
@@ -53,7 +53,7 @@ Figures marked 89da072 come from the sign-off run of that commit, with the chain
 | Slice delay at the 10 kOhm slope, one / four slices, chain included | 4.00 / 1.72 ns typ, 7.89 / 3.69 ns slow (3.87 / 1.57 and 7.63 / 3.46 before the hold) | `signoff sim ... slice --corner typ,slow` of commit 89da072, schematic | |
 | Chain delay Y to A / Y to B | 0.53 and 0.48 / 0.59 and 0.77 ns slow (fall and rise) | `signoff sim ... chain --corner slow` of commit 89da072, schematic | |
 | A driver Ron low / high, B driver | 31.6 / 27.3 Ohm, 17.9 / 18.0 Ohm slow | `signoff sim ... chain --corner slow` of commit 89da072, schematic | 40 Ohm, 100 Ohm |
-| Extra clock crossings, sensor slopes of 10 to 100 MOhm, four slices and one | 0 at each corner (first cut's chain, planted fault chain_no_hold: 2 and 4 at fast) | runt, `signoff sim ... runt --corner slow,typ,fast` of the circuit of 89da072, extracted array | 0 (own row) |
+| Extra clock crossings, sensor slopes of 10 to 100 MOhm, four slices and one | 0 at each corner (first cut's chain, planted fault chain_no_hold: 2 and 4 at fast) | runt, 89da072 (the same figures from `signoff sim`), extracted array | 0 (own row) |
 | Hold over kick-back time at Z | 18.0 typ, 12.2 slow, 23.4 fast (hold 3.3 to 3.7 ns to d at VDD/2, kick-back 0.15 to 0.30 ns, up to 52 mV) | runt, as above | at least 2 (own row) |
 | Runt bench at the ends of the range: 10 kOhm in and out of the window at fast and slow; slow at 105 C; fast at -40 C; fast at 1.08 V | no extra clock crossing; margin 31, 3879 (no kick-back), 20.5, 16.2, 20.3 | `signoff sim ... runt` of commit 89da072 with `--at`, extracted array | |
 
