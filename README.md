@@ -69,22 +69,27 @@ Each rising clock edge charges the kick node (5.2 pF through C2) from VDD, about
 
 ## CPU time
 
-Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit e8a83bf on 8 cores with nothing else running (`python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end. That run simulates the extracted array and took 54 minutes in all; the array's own configuration adds about 10 s of DRC, LVS, extraction, its bench and its fault.
+Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 89da072, with the chain's hold, on 8 cores shared with other runs for most of its 76 minutes (`python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end.
 
 | Bench | typ | slow | fast | typ samples | Total |
 |---|---|---|---|---|---|
-| current | 507 |  |  |  | 507 |
-| jitter | 66 | 66 |  |  | 132 |
-| ratio | 250 | 273 | 244 |  | 767 |
-| settle | 151 | 139 | 169 |  | 459 |
-| testmode | 753 | 837 | 639 | 13,949 (20) | 16,178 |
-| whole | 1,044 | 897 | 1,336 |  | 3,277 |
-| whole10k | 1,054 |  |  |  | 1,054 |
-| ratio (faults/a_driver_unsized) | 227 | 40 | 224 |  | 491 |
-| Total | 4,052 | 2,252 | 2,612 | 13,949 (20) | 22,865 |
+| current | 701 |  |  |  | 701 |
+| jitter | 83 | 85 |  |  | 168 |
+| ratio | 323 | 357 | 320 |  | 1,000 |
+| runt | 106 | 136 | 89 |  | 331 |
+| settle | 198 | 196 | 230 |  | 624 |
+| testmode | 1,028 | 1,125 | 846 | 18,695 (20) | 21,694 |
+| whole | 1,405 | 1,193 | 1,748 |  | 4,346 |
+| whole10k | 1,481 |  |  |  | 1,481 |
+| ratio (faults/a_driver_unsized) | 313 | 67 | 307 |  | 687 |
+| runt (faults/chain_no_hold) | 100 | 139 | 75 |  | 314 |
+| Total | 5,738 | 3,298 | 3,615 | 18,695 (20) | 31,346 |
 
-CPU seconds of 39 runs; (N): mismatch samples summed.
-Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 2,995, rebuilt 0, goals 0, faults 229.
+CPU seconds of 45 runs; (N): mismatch samples summed.
+Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 4,235, rebuilt 0, goals 0, faults 316.
+
+The last idle run before the hold, of commit e8a83bf, took 22,865 CPU seconds in 54 minutes. Against it, this run took 31,346: the runt bench and its fault add 645, and the rest is 7,836 (37 %) more, where the hold's work was to stay within 5 %. The oscillator alone at 20 kOhm takes 9 % more time points with the hold; how much of the rest comes from the shared machine has not been measured on an idle one (pending row ci-time).
+
 
 Against the last run on the schematic alone (commit 0503c38, 21,665 s, also on an idle machine) this run took about 1,200 CPU seconds, 5 %, more: whole 3,277 against 2,813 s, whole10k 1,054 against 929, ratio 767 against 628 (it now also holds the idle oscillator's passives), and the 20 samples 13,949 against 13,664. A second idle run with the extracted array, of commit 66366c1 (51 minutes), took 21,362 CPU seconds, so the whole-run difference lies within the spread between runs. The ratio bench at typ, run both ways side by side (`signoff sim ... ratio --corner typ`, with and without `--schematic`), took 295 s extracted and 283 s on the schematic, 4 % more. The runs of commits 881fc25 (schematic) and 3b135b9 (extracted) overlapped each other and took 27,879 and 27,604 CPU seconds, so their tables are not comparable with these.
 
