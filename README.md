@@ -91,9 +91,7 @@ Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, referen
 The last idle run before the hold, of commit e8a83bf, took 22,865 CPU seconds in 54 minutes. Against it, this run took 31,346: the runt bench and its fault add 645, and the rest is 7,836 (37 %) more, where the hold's work was to stay within 5 %. The oscillator alone at 20 kOhm takes 9 % more time points with the hold; how much of the rest comes from the shared machine has not been measured on an idle one (pending row ci-time).
 
 
-Against the last run on the schematic alone (commit 0503c38, 21,665 s, also on an idle machine) this run took about 1,200 CPU seconds, 5 %, more: whole 3,277 against 2,813 s, whole10k 1,054 against 929, ratio 767 against 628 (it now also holds the idle oscillator's passives), and the 20 samples 13,949 against 13,664. A second idle run with the extracted array, of commit 66366c1 (51 minutes), took 21,362 CPU seconds, so the whole-run difference lies within the spread between runs. The ratio bench at typ, run both ways side by side (`signoff sim ... ratio --corner typ`, with and without `--schematic`), took 295 s extracted and 283 s on the schematic, 4 % more. The runs of commits 881fc25 (schematic) and 3b135b9 (extracted) overlapped each other and took 27,879 and 27,604 CPU seconds, so their tables are not comparable with these.
-
-The planted fault's ratio run at slow stops early, since with the A driver unsized the oscillator gives no period there; the row fails and the fault is caught. The first cut's run took about 48,000 CPU seconds; this one is under half of that, but still over the 15,000 set for a whole run and over the 8,000 for the 20 mismatch samples, so the pending row ci-time stays. Each mismatch sample is a full N = 5 conversion of about 370 us.
+The planted fault's ratio run at slow stops early, since with the A driver unsized the oscillator gives no period there; the row fails and the fault is caught. The first cut's run took about 48,000 CPU seconds; this one is well under that, but still over the 15,000 set for a whole run and over the 8,000 for the 20 mismatch samples, so the pending row ci-time stays. Each mismatch sample is a full N = 5 conversion of about 370 us.
 
 ## Blocks
 
