@@ -49,7 +49,7 @@ at2 one q1n null null q2 q2n tff
 abits [q0 q1 q2] [b0 b1 b2] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
-* window around the threshold, and the resistance of this crossing in MOhm
+* window around the threshold, and the resistance of this crossing in Ohm
 bwin wn 0 v = 0.25 * (1 + tanh((v(sx) - {vth} + {win}) / {wedge})) * (1 + tanh(({vth} + {win} - v(sx)) / {wedge}))
 bidx idx 0 v = v(b0) + 2 * v(b1) + 4 * v(b2)
 bres rk 0 v = v(idx) < 0.5 ? {r0} : v(idx) < 1.5 ? {r1} : v(idx) < 2.5 ? {r2} : v(idx) < 3.5 ? {r3} : v(idx) < 4.5 ? {r4} : {r5}
