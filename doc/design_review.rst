@@ -103,7 +103,7 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The test-mode driver and any lv switch on X leak tens of nA at ff, 105 °C, more than a 50 MOhm
        sensor supplies.
      - serious
-     - No switch on X; the string's driver and the reference's four drivers are sg13_hv tri-state units.
+     - No switch on X; the string's driver and the reference's driver of four units are sg13_hv tri-state units.
      - The leak bench at fast: hv driver off current 0.135 nA, period shift -0.84 % at 50 MOhm
        (schematic, joined slices); the model_50m row is not shown yet.
    * - DR18

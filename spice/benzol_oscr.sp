@@ -10,11 +10,8 @@ xs3 x z en vdd vdd vss benzol_slice
 * restoring chain
 xchain z en a b ckr vdd vss benzol_chain
 
-* four drivers in parallel: Ron/4 against the string's Ron, so the test ratio stays 4
-xdr1 a vdd f vdd vss benzol_hvdrv
-xdr2 a vdd f vdd vss benzol_hvdrv
-xdr3 a vdd f vdd vss benzol_hvdrv
-xdr4 a vdd f vdd vss benzol_hvdrv
+* one driver of four units in parallel: Ron/4 against the string's one unit, so the test ratio stays 4
+xdr a vdd f vdd vss benzol_hvdrv units=4                $ the unit's devices at m=4: 36 fewer device evaluations than four instances
 
 * estimated wire loads outside the drawn array, as the measurement
 cwx x vss 10f

@@ -102,7 +102,7 @@ The planted fault's ratio run at slow stops early, since with the A driver unsiz
 | benzol_hvdrv | spice/benzol_hvdrv.sp | Tri-state driver unit, sg13_hv devices on its output |
 | benzol_array | spice/benzol_array.sp, layout/benzol_array.py | Both oscillators' C1 and C2, the pin dummy, the test string and R_ref; drawn |
 | benzol_oscm | spice/benzol_oscm.sp | Measurement oscillator: four slices, chain, the test string's driver |
-| benzol_oscr | spice/benzol_oscr.sp | Reference oscillator: four slices always on, chain, four drivers on R_ref |
+| benzol_oscr | spice/benzol_oscr.sp | Reference oscillator: four slices always on, chain, one driver of four units (each device at m = 4) on R_ref |
 | benzol_core | spice/benzol_core.sp | Both oscillators on their array |
 | benzol_ctrl | rtl/benzol_ctrl.sv | Window control, counter and result registers (SystemVerilog) |
 

@@ -425,3 +425,17 @@ with a 24 fF cap_cmim makes d, a copy of Y 4 to 10 ns late, and two series pairs
 d, drive q1 to Y's level while the two still differ. d ramps without a sharp edge, and nothing but
 the pairs' gates follows it; the same oscillator run took 8,908 time points and 19.3 s.
 
+
+## The seven-device hold still cost more than the 5 % that it was allowed
+Side by side on an idle machine (commit eb6a411 against e8a83bf, `signoff sim ... --corner typ`,
+runs in /tmp, not committed), the hold took the ratio deck at typ from 298 to 316 CPU s (+6 %) and
+the test-mode deck with two mismatch samples from 865 to 1,002 s at nominal and from 866..889 to
+986..987 s a sample (+14 %). Cause: each oscillator edge costs about 290 time points, 187 of them
+within 1.5 ns of the clock edge; the hold adds about 30 a edge while d ramps (the reference
+oscillator alone over 22 us, build/cost2, not committed: 11,258 time points against 10,498), and its
+six devices are evaluated at every point. The test-mode deck has both oscillators and many edges, so
+it paid most. Fix: the reference oscillator's four driver units are one instance of benzol_hvdrv
+whose every device has m = 4, which is the same circuit (the kit scales each device's mismatch by m)
+with 36 fewer device evaluations a point. The reference oscillator alone then took 23.1 s against
+27.7 s with four instances, and the test-mode deck 849..856 s a sample against 830..837 s before
+the hold (+2 %), run side by side.
