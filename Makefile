@@ -47,6 +47,19 @@ testmode: rtl
 	signoff sim signoff/benzol.toml testmode --samples 0 --corner $(call corner_name,$(CORNER)) $(call at_args,)
 	@echo "run folder: $$(ls -d build/signoff/benzol.sim.testmode/spec/testmode/*/)"
 
+# One conversion of the real-number model at RSENS, beside the ideal ratio: the committed typical
+# parameters, or a model bench run folder's (MODEL_DIR=build/signoff/.../model/fast); MODEL_N sets
+# the window, by default the largest N whose code fits 20 bits
+.PHONY: model
+model:
+	$(PYTHON) -m benzol.model --rsens $(RSENS) $(if $(MODEL_DIR),--folder $(MODEL_DIR)) $(if $(MODEL_N),--n $(MODEL_N))
+
+# Logic bench around the model and the reset test, in Icarus
+.PHONY: logic
+logic:
+	signoff sim signoff/benzol.toml logic
+	@echo "run folder: $$(ls -d build/signoff/benzol.sim.logic/spec/logic/*/)"
+
 # Drawn array: the script, then DRC, LVS and extraction with the array's own row
 LAYOUT := build/layout/benzol_array.gds
 

@@ -2,7 +2,9 @@
 // We count reference cycles (CKR) during a window of 2^N measurement periods (CKM). The CKM side opens
 // and closes each window and sends its start and end to the CKR side as two toggles; the CKR side counts
 // the reference edges between them, stores the result and toggles an acknowledge back, which lets the
-// next window open. EN low stops both oscillators and clears both domains, but keeps the last result.
+// next window open. If CKM goes quiet for 2^20 reference periods, the CKR side stores a saturated count
+// with OVF and drops the late window end, so the converter recovers by itself. EN low stops both
+// oscillators and clears both domains, but keeps the last result.
 `timescale 1ns / 1ps
 
 module benzol_ctrl (
@@ -145,10 +147,10 @@ module benzol_ctrl (
       endcase
     end
 
-  // Reference side: window events and the counter
+  // Reference side: window events, the counter and the watchdog
   logic [2:0] start_q, end_q;
   logic start_seen, end_seen;
-  logic counting, first_result;
+  logic counting, first_result, timed_out, time_out;
   logic [19:0] count;
   logic [19:0] result;
 
@@ -158,11 +160,16 @@ module benzol_ctrl (
   // A window shorter than one reference period has both events on one edge and counts zero
   assign result = start_seen ? 20'd0 : (count == COUNT_MAX) ? COUNT_MAX : count + 20'd1;
 
+  // The counter runs between events too, so it doubles as the watchdog: it saturates 2^20 - 1 edges
+  // after the last event, and the next edge without one is the time-out.
+  assign time_out = (count == COUNT_MAX) && !timed_out && !start_seen && !end_seen;
+
   always_ff @(posedge CKR or negedge r_run)
     if (!r_run) begin
       start_q <= '0;
       end_q <= '0;
       counting <= 1'b0;
+      timed_out <= 1'b0;
       count <= '0;
       ack_toggle <= 1'b0;
       first_result <= 1'b1;
@@ -171,22 +178,29 @@ module benzol_ctrl (
       end_q <= {end_q[1:0], end_toggle};
       if (end_seen) begin
         counting <= 1'b0;
+        timed_out <= 1'b0;
+        count <= '0;
         ack_toggle <= ~ack_toggle;
         first_result <= 1'b0;
       end else if (start_seen) begin
         counting <= 1'b1;
+        timed_out <= 1'b0;
         count <= '0;
-      end else if (counting && count != COUNT_MAX) begin
-        count <= count + 20'd1;
+      end else begin
+        if (count != COUNT_MAX) count <= count + 20'd1;
+        if (time_out) timed_out <= 1'b1;
       end
     end
 
   // Results, kept through EN low
   settings_t count_settings;
-  logic over_range;
+  logic over_range, store;
 
   // The largest count in range is 2^N * 943, so a count above 2^(N+10) means CKM stopped for a while
   assign over_range = (result == COUNT_MAX) || ({6'd0, result} > (26'd1 << (window_settings.n + 5'd10)));
+
+  // A window end after a time-out is acknowledged but not stored
+  assign store = end_seen && !timed_out;
 
   always_ff @(posedge CKR or negedge RST_N)
     if (!RST_N) begin
@@ -198,7 +212,7 @@ module benzol_ctrl (
       OVF <= 1'b0;
       DVALID <= 1'b0;
       count_settings <= '0;
-    end else if (r_run && end_seen) begin
+    end else if (r_run && store) begin
       COUNT <= result;
       PREV <= COUNT;
       DIFF <= {1'b0, result} - {1'b0, COUNT};
@@ -207,6 +221,18 @@ module benzol_ctrl (
       OVF <= over_range;
       DVALID <= !first_result && !over_range && !OVF && (window_settings == count_settings);
       DONE <= ~DONE;
+    end else if (r_run && time_out) begin
+      COUNT <= COUNT_MAX;
+      PREV <= COUNT;
+      DIFF <= {1'b0, COUNT_MAX} - {1'b0, COUNT};
+      OVF <= 1'b1;
+      DVALID <= 1'b0;
+      DONE <= ~DONE;
+      // Between windows the CKM side may be changing the settings, so only an open window's are taken
+      if (counting) begin
+        NC <= window_settings.n;
+        count_settings <= window_settings;
+      end
     end
 
 endmodule

@@ -1,0 +1,344 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from benzol import model
+from benzol.model import ModelError, Oscillator
+
+ROOT = Path(__file__).resolve().parents[1]
+K = 10 / 21
+
+
+# name = value figures
+
+def test_figures_known():
+    text = "junk\nr_ref = 85007\nvth_dc = 0.55974\ncpu_seconds = 3\n"
+    assert model.read_figures(text, model.INTERFACE_KEYS, "deck") == dict(
+        r_ref=85007, vth_dc=0.55974, cpu_seconds=3)
+
+
+@pytest.mark.parametrize("text", [
+    "r_ref = 85007\nvth_dc = 0.56\n",                   # missing
+    "r_ref = 85007\nvth_dc = abc\ncpu_seconds = 3\n",   # garbled
+    "r_ref = -1\nvth_dc = 0.56\ncpu_seconds = 3\n",     # the deck's mark of a failed measure
+    "r_ref = nan\nvth_dc = 0.56\ncpu_seconds = 3\n",
+    "r_ref = 1\nr_ref = 2\nvth_dc = 0.56\ncpu_seconds = 3\n",
+])
+def test_figures_missing_or_garbled_fail(text):
+    with pytest.raises(ModelError):
+        model.read_figures(text, model.INTERFACE_KEYS, "deck")
+
+
+def test_sweep_known(tmp_path):
+    path = tmp_path / "s.txt"
+    path.write_text("".join(f"{-0.05 + 0.01 * i:.8e} {1e-9 * i:.8e}\n" for i in range(20)))
+    first, step, amps = model.read_sweep(path)
+    assert first == pytest.approx(-0.05)
+    assert step == pytest.approx(0.01)
+    assert amps[3] == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("body", [
+    "".join(f"{0.01 * i * i} 0\n" for i in range(20)),   # not uniform
+    "".join(f"{0.01 * i} 0\n" for i in range(5)),        # too short
+    "".join(f"{0.01 * i} x\n" for i in range(20)),       # garbled
+])
+def test_sweep_bad_fails(tmp_path, body):
+    path = tmp_path / "s.txt"
+    path.write_text(body)
+    with pytest.raises(ModelError):
+        model.read_sweep(path)
+
+
+def test_sweep_missing_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model.read_sweep(tmp_path / "none.txt")
+
+
+# the equations
+
+def test_period_known_answer():
+    # threshold at VDD/2, no interface current, no delay: T = 2 ln(1 + 2k) R Ctot = 1.338 R Ctot
+    oscillator = Oscillator(1.2, 0.6, K)
+    period = oscillator.period(1e6, 21e-12, 0.0)
+    assert period == pytest.approx(2 * math.log(1 + 2 * K) * 1e6 * 21e-12, rel=1e-7)
+    assert period == pytest.approx(1.338 * 21e-6, rel=1e-3)
+    assert oscillator.period(2e6, 21e-12, 0.0) == pytest.approx(2 * period, rel=1e-12)
+
+
+def test_delay_adds_about_three_per_period():
+    # the run-on past the threshold during td costs about td/2 again in the next half: the
+    # architecture's "about 3 td a period"
+    oscillator = Oscillator(1.2, 0.6, K)
+    base = oscillator.period(1e6, 21e-12, 0.0)
+    slowed = oscillator.period(1e6, 21e-12, 1e-9)
+    assert 2.8e-9 < slowed - base < 3.3e-9
+
+
+def ramp_oscillator(slope, offset=0.0):
+    """Interface current offset + slope * (V - VDD/2), the same in both halves."""
+    volts = [-0.05 + 0.01 * i for i in range(131)]
+    amps = [offset + slope * (v - 0.6) for v in volts]
+    return Oscillator(1.2, 0.6, K, volts[0], 0.01, amps, amps)
+
+
+def test_constant_current_cancels_to_first_order():
+    base = Oscillator(1.2, 0.6, K).period(50e6, 21e-12, 0.0)
+    shifted = ramp_oscillator(0.0, 1e-9).period(50e6, 21e-12, 0.0)
+    assert abs(shifted / base - 1) < 0.01
+
+
+def test_current_that_follows_x_sign():
+    # a current rising with V(X) is a negative conductance beside the sensor: it slows both
+    # halves (longer period); a current falling with V(X) is a conductance to mid-rail and
+    # speeds both
+    base = Oscillator(1.2, 0.6, K).period(50e6, 21e-12, 0.0)
+    rising = ramp_oscillator(5e-9).period(50e6, 21e-12, 0.0)
+    falling = ramp_oscillator(-5e-9).period(50e6, 21e-12, 0.0)
+    assert rising > base * 1.05
+    assert falling < base * 0.95
+
+
+def test_stuck_oscillator_fails():
+    # 50 nA out of X against 12 nA through 50 MOhm: X never rises to the threshold
+    with pytest.raises(ModelError):
+        ramp_oscillator(0.0, -50e-9).period(50e6, 21e-12, 0.0)
+
+
+def test_fit_recovers_known_figures():
+    oscillator = ramp_oscillator(1e-9, 0.3e-9)
+    t_low = oscillator.period(20e3, 21.3e-12, 3e-9)
+    t_high = oscillator.period(2e6, 21.3e-12, 3e-9)
+    ctot, td = model.fit_measurement(oscillator, 20e3, t_low, 2e6, t_high)
+    assert ctot == pytest.approx(21.3e-12, rel=1e-9)
+    assert td == pytest.approx(3e-9, rel=1e-6)
+    # a factor of two in both periods is a factor of two in Ctot and in the delay
+    ctot2, td2 = model.fit_measurement(oscillator, 20e3, 2 * t_low, 2e6, 2 * t_high)
+    assert ctot2 == pytest.approx(2 * 21.3e-12, rel=1e-6)
+    assert td2 == pytest.approx(6e-9, rel=1e-3)
+
+
+def test_fit_capacitance_and_delay_known():
+    oscillator = Oscillator(1.2, 0.56, K)
+    t = oscillator.period(85e3, 21.5e-12, 2e-9)
+    assert model.fit_capacitance(oscillator, 85e3, t, 2e-9) == pytest.approx(21.5e-12, rel=1e-9)
+    assert model.fit_delay(oscillator, 85e3, t, 21.5e-12) == pytest.approx(2e-9, rel=1e-6)
+
+
+# conversion figures
+
+def test_code_error_known_and_sign():
+    assert model.code_error_pct(1024, 85e3, 85e3, 10) == 0
+    assert model.code_error_pct(1034, 85e3, 85e3, 10) == pytest.approx(100 * 10 / 1024)
+    assert model.code_error_pct(1014, 85e3, 85e3, 10) == pytest.approx(-100 * 10 / 1024)
+    # a swapped ratio is far off
+    assert abs(model.code_error_pct(2**10 * 2, 170e3, 85e3, 10)) < 1e-12
+    assert model.code_error_pct(2**10 * 2, 85e3, 170e3, 10) == pytest.approx(300)
+
+
+def test_largest_n():
+    assert model.largest_n(50e6, 53e3) == 10   # the architecture's N = 10 at 50 MOhm, fast
+    assert model.largest_n(50e6, 85e3) == 10
+    assert model.largest_n(10e6, 85e3) == 13
+    assert model.largest_n(10e3, 85e3) == 15   # capped by the 4-bit N
+
+
+def test_monotonic():
+    assert model.monotonic([1, 2, 2, 3]) == 1
+    assert model.monotonic([1, 3, 2, 4]) == 0
+    assert model.monotonic([3, 2]) == 0
+    with pytest.raises(ModelError):
+        model.monotonic([1])
+
+
+def test_worst_both_orders():
+    assert model.worst_abs([1.0, -3.0]) == 3.0
+    assert model.worst_abs([-3.0, 1.0]) == 3.0
+    assert model.worst_abs([2.5, 0.5]) == 2.5
+    assert model.worst_abs([0.5, 2.5]) == 2.5
+    with pytest.raises(ModelError):
+        model.worst_abs([])
+
+
+def test_period_error():
+    assert model.period_error_pct(101, 100) == pytest.approx(1)
+    assert model.period_error_pct(99, 100) == pytest.approx(1)
+    assert model.period_error_pct(200, 100) == pytest.approx(100)
+    with pytest.raises(ModelError):
+        model.period_error_pct(1, 0)
+
+
+def test_step_difference():
+    assert model.step_difference(110, 1000, 1) == pytest.approx(0.11)
+    assert model.step_difference(-100, 1000, 1) == pytest.approx(-0.1)
+    with pytest.raises(ModelError):
+        model.step_difference(100, 1000, 0)
+    with pytest.raises(ModelError):
+        model.step_difference(100, 0, 1)
+
+
+# Icarus output
+
+def fake_results(r_ref=85e3, bend=None):
+    """Icarus text for the bench's cases with ideal codes; bend = (index of the sweep, code)."""
+    lines = [f"period {model.COMPARED:.6e} 28484.0"]
+    cases = model.cases_text(r_ref).splitlines()[1:]
+    sweep = 0
+    for case in cases:
+        fields = case.split()
+        if fields[0] == "code":
+            r, n = float(fields[1]), int(fields[2])
+            code = round(model.ideal_code(r, r_ref, n))
+            if r in model.LINEARITY_POINTS[:1] and len(lines) == 1:
+                code = round(code * 1.02)            # 2 % high at 10 kOhm
+            if fields is not None and len(lines) > len(model.LINEARITY_POINTS) + 2:
+                if bend and sweep == bend[0]:
+                    code = bend[1]
+                sweep += 1
+            lines.append(f"code {r:.6e} {n} {code} 0")
+        else:
+            lines.append("step 1.000000e+06 1.100000e+06 6 828 753 75 1")
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+def test_icarus_figures_known():
+    out = model.figures(*model.parse_icarus(fake_results()), 85e3, 28.484e-6)
+    assert out["period_err_pct"] == pytest.approx(0, abs=1e-9)
+    assert out["monotonic"] == 1
+    assert 1.9 < out["lin_err_pct"] < 2.1
+    assert out["err_50m_pct"] < 0.01
+    assert out["step_diff"] == pytest.approx(75 / 753)
+
+
+def test_icarus_figures_catch_a_fall():
+    out = model.figures(*model.parse_icarus(fake_results(bend=(100, 0))), 85e3, 28.484e-6)
+    assert out["monotonic"] == 0
+
+
+@pytest.mark.parametrize("text", [
+    "period 1e6 28484.0\n",                              # no end
+    "period 1e6 x\nend\n",                               # garbled
+    "error: no result within 1e10 ns\nend\n",
+    "code 1e6 10\nend\n",                                # short line
+])
+def test_icarus_bad_output_fails(text):
+    with pytest.raises(ModelError):
+        model.parse_icarus(text)
+
+
+def test_icarus_missing_cases_fail():
+    text = fake_results()
+    short = "\n".join(line for line in text.splitlines() if "5.000000e+07 10" not in line) + "\n"
+    with pytest.raises(ModelError):
+        model.figures(*model.parse_icarus(short), 85e3, 28.484e-6)
+    with pytest.raises(ModelError):
+        model.figures(*model.parse_icarus(text.replace("step", "#step")), 85e3, 28.484e-6)
+    overflow = text.replace(" 0\nstep", " 1\nstep")
+    assert model.figures(*model.parse_icarus(overflow), 85e3, 28.484e-6)["ovf_50m"] == 1
+    saturated = "\n".join(" ".join(line.split()[:3] + [str(2**20 - 1), "1"])
+                          if line.startswith(f"code {model.FIFTY_MEGA:.6e}") and i < 20 else line
+                          for i, line in enumerate(text.splitlines())) + "\n"
+    with pytest.raises(ModelError):
+        model.figures(*model.parse_icarus(saturated), 85e3, 28.484e-6)
+
+
+# the SystemVerilog model against these equations
+
+def params(rise_slope):
+    volts = [-0.05 + 0.01 * i for i in range(131)]
+    rise = [0.2e-9 + rise_slope * (v - 0.6) for v in volts]
+    fall = [-0.1e-9 + 0.5e-9 * (v - 0.6) for v in volts]
+    return dict(vdd=1.2, vth=0.56, k=0.474, ctot=21.3e-12, td=3e-9, td_one=4e-9,
+                ctot_ref=21.5e-12, r_ref=85e3, v_first=-0.05, v_step=0.01, rise=rise, fall=fall)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.parametrize("r", [20e3, 1e6, 50e6])
+def test_systemverilog_period_matches_python(tmp_path, r):
+    p = params(2e-9)
+    (tmp_path / model.PARAMS).write_text(model.params_text(p, "test"))
+    output = model.run_icarus(tmp_path, tmp_path, f"period {r:.6e}\n")
+    periods, _, _ = model.parse_icarus(output)
+    oscillator = Oscillator(p["vdd"], p["vth"], p["k"], p["v_first"], p["v_step"], p["rise"], p["fall"])
+    expected = oscillator.period(r, p["ctot"], p["td"])
+    assert periods[r] * 1e-9 == pytest.approx(expected, rel=2e-6, abs=2e-12)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_systemverilog_code_and_step(tmp_path):
+    p = params(0.0)
+    (tmp_path / model.PARAMS).write_text(model.params_text(p, "test"))
+    output = model.run_icarus(tmp_path, tmp_path, "code 1.0e6 4\nstep 1.0e6 1.1e6 6\n")
+    _, codes, steps = model.parse_icarus(output)
+    oscillator = Oscillator(p["vdd"], p["vth"], p["k"], p["v_first"], p["v_step"], p["rise"], p["fall"])
+    ratio = oscillator.period(1e6, p["ctot"], p["td"]) / Oscillator(1.2, 0.56, 0.474).period(
+        85e3, p["ctot_ref"], p["td"])
+    assert abs(codes[0][2] - 16 * ratio) <= 1
+    *_, count, prev, diff, dvalid = steps[0]
+    assert dvalid == 1
+    assert diff == count - prev
+    assert model.step_difference(diff, prev, dvalid) == pytest.approx(0.1, abs=0.003)
+
+
+def test_bench_without_its_environment_fails(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
+    result = subprocess.run([sys.executable, "-m", "benzol.model"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "model:" in result.stderr
+
+
+def test_missing_parameters_fail(tmp_path):
+    with pytest.raises(ModelError):
+        model.run_icarus(tmp_path, tmp_path / "none", "period 1e6\n")
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_single_conversion_takes_the_folders_parameters(tmp_path, capsys):
+    p = dict(params(0.0), r_ref=170e3, ctot_ref=10.75e-12)
+    (tmp_path / model.PARAMS).write_text(model.params_text(p, "test"))
+    model.single(1e6, str(tmp_path), 4)
+    out = capsys.readouterr().out
+    assert f"ideal = {16 * 1e6 / 170e3:.2f}" in out
+    code = int(out.split("code = ")[1].split()[0])
+    # half of the reference's capacitance at twice R_ref: the same reference period
+    assert abs(code - 16 * 1e6 / 85e3) < 0.05 * 16 * 1e6 / 85e3
+
+
+def test_overflowed_points_are_taken_one_n_lower():
+    codes = model.parse_icarus(fake_results())[1]
+    count = len(model.LINEARITY_POINTS)
+    r, n, code, _ = codes[count]
+    codes[count] = (r, n, 2**20 - 1, 1)
+    asked = []
+
+    def run(cases):
+        asked.append(cases)
+        return f"code {r:.6e} {n - 1} 123456 1\nend\n"
+
+    fixed = model.refit_overflowed(codes, run)
+    assert asked == [f"code {r:.6e} {n - 1}\n"]
+    assert fixed[count] == (r, n - 1, 123456, 1)
+    assert fixed[:count] == codes[:count]
+    out = model.figures({model.COMPARED: 28484.0}, fixed,
+                        model.parse_icarus(fake_results())[2], 85e3, 28.484e-6)
+    assert out["n_50m"] == n - 1
+    # over the logic's range but not saturated: still a code, and its error is the figure
+    assert out["ovf_50m"] == 1
+    assert out["err_50m_pct"] == pytest.approx(abs(model.code_error_pct(123456, r, 85e3, n - 1)))
+
+
+def test_overflow_in_the_monotonic_sweep_is_not_monotonic():
+    text = fake_results().splitlines()
+    last = [i for i, line in enumerate(text) if line.startswith("code")][-1]
+    fields = text[last].split()
+    text[last] = " ".join(fields[:3] + [str(2**20 - 1), "1"])
+    out = model.figures(*model.parse_icarus("\n".join(text) + "\n"), 85e3, 28.484e-6)
+    assert out["monotonic"] == 0
+    assert out["monotonic_ovf_points"] == 1

@@ -439,3 +439,37 @@ whose every device has m = 4, which is the same circuit (the kit scales each dev
 with 36 fewer device evaluations a point. The reference oscillator alone then took 23.1 s against
 27.7 s with four instances, and the test-mode deck 849..856 s a sample against 830..837 s before
 the hold (+2 %), run side by side.
+
+## Logic bench: no results after a reset without an edge
+The first logic bench declared RST_N with the value 0. Icarus applies a declaration's value without an
+event, so the asynchronous clears never ran and DONE, READY and the settings stayed unknown. The bench
+now leaves RST_N unknown at power-up and drives it low, as the reset test does. The same run showed that
+Icarus 13 gives `$isunknown` of a concatenation as 1 even when every bit is known, so both benches look
+for X and Z by reduction XOR.
+
+## Logic bench: hang on a design without the watchdog
+Against a design whose watchdog never fires, a case waited for a time that had already passed. The
+negative delay wrapped to a very long one while CKR kept running, so the bench never ended. The bench
+now skips such a wait and stops itself after 30 s of simulated time, which ends with no summary and
+fails the run.
+
+## Model: counts from the other oscillator's figures, then a stuck measurement clock
+The first model ran both oscillators as two calls of one automatic task that kept the last half
+period of each direction in small real arrays. Icarus 13 shares such arrays between concurrent
+calls, so each oscillator read the other's cache: every half period was recomputed, and once the
+kicked level was cached too, the 1 MOhm code at N = 10 came out 11879 instead of 11864. Each oscillator is now a generate block with its own static
+variables. Later, the settled loop counted picoseconds with `$rtoi`, which is 32 bits: past 2.1 ms of simulated
+time the start of a half period wrapped, an EN-low pulse put X near VDD in the rising state, and
+CKM stopped (the watchdog's saturated count with OVF at 200 kOhm, N = 13, in the model bench at typ).
+The count is now a longint, and X found above the threshold after EN rises first falls without a
+kick, as the chain does.
+
+## Model bench: linearity at slow, 3.2 % at 10 kOhm against 3 %
+The model bench at slow (schematic slices, chain and drivers, drawn array) gives codes 3.22 % above
+the ideal ratio 2^N·R_sens/R_ref at 10 kOhm (N = 13), against the model_linearity row's 3 %; from
+20 kOhm up the error is +0.8 % to -1.6 %. Cause: the delay fitted to the 20 kOhm and 2 MOhm periods
+is 5.1 ns at slow (4 slices; 10.3 ns with one), against the 1 ns of the delay budget, and it adds
+about 3·td, 15 ns, to each period: +4.9 % of the 312 ns period at 10 kOhm, less the reference's
+gain error of -1.6 %. The transistor periods show the same offset (20 kOhm: 639.3 ns against 2 MOhm/100:
+624.1 ns). Fix, not yet made: a chain delay at slow under about 4 ns for four slices would bring the
+10 kOhm error under 2.5 %; the circuit is the lead's.
