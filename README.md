@@ -69,27 +69,26 @@ Each rising clock edge charges the kick node (5.2 pF through C2) from VDD, about
 
 ## CPU time
 
-Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 89da072, with the chain's hold, on 8 cores shared with other runs for most of its 76 minutes (`python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end.
+Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 4e66cc8 (`.ci/run` on a clean clone with an empty HOME, 81 minutes on 8 cores, with Icarus runs of other work on the machine for about 40 of them; `python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end.
 
 | Bench | typ | slow | fast | typ samples | Total |
 |---|---|---|---|---|---|
-| current | 701 |  |  |  | 701 |
-| jitter | 83 | 85 |  |  | 168 |
-| ratio | 323 | 357 | 320 |  | 1,000 |
-| runt | 106 | 136 | 89 |  | 331 |
-| settle | 198 | 196 | 230 |  | 624 |
-| testmode | 1,028 | 1,125 | 846 | 18,695 (20) | 21,694 |
-| whole | 1,405 | 1,193 | 1,748 |  | 4,346 |
-| whole10k | 1,481 |  |  |  | 1,481 |
-| ratio (faults/a_driver_unsized) | 313 | 67 | 307 |  | 687 |
-| runt (faults/chain_no_hold) | 100 | 139 | 75 |  | 314 |
-| Total | 5,738 | 3,298 | 3,615 | 18,695 (20) | 31,346 |
+| current | 584 |  |  |  | 584 |
+| jitter | 74 | 89 |  |  | 163 |
+| ratio | 264 | 269 | 247 |  | 780 |
+| runt | 104 | 121 | 92 |  | 317 |
+| settle | 174 | 158 | 190 |  | 522 |
+| testmode | 823 | 1,084 | 751 | 18,014 (20) | 20,672 |
+| whole | 1,197 | 1,053 | 1,565 |  | 3,815 |
+| whole10k | 1,281 |  |  |  | 1,281 |
+| ratio (faults/a_driver_unsized) | 269 | 55 | 267 |  | 591 |
+| runt (faults/chain_no_hold) | 100 | 115 | 73 |  | 288 |
+| Total | 4,870 | 2,944 | 3,185 | 18,014 (20) | 29,013 |
 
 CPU seconds of 45 runs; (N): mismatch samples summed.
-Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 4,235, rebuilt 0, goals 0, faults 316.
+Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 4,583, rebuilt 0, goals 0, faults 272.
 
-The last idle run before the hold, of commit e8a83bf, took 22,865 CPU seconds in 54 minutes. Against it, this run took 31,346: the runt bench and its fault add 645, and the rest is 7,836 (37 %) more, where the hold's work was to stay within 5 %. The oscillator alone at 20 kOhm takes 9 % more time points with the hold; how much of the rest comes from the shared machine has not been measured on an idle one (pending row ci-time).
-
+The chain's hold of review row RV10 costs time points at every edge and six devices in each chain. Run side by side on one machine (`signoff sim ... --corner typ`), it took the ratio deck from 298 to 316 CPU seconds (+6 %) and the test-mode deck, nominal and two mismatch samples, from 865 to 1,002 s at nominal (+14 %). The reference oscillator's four driver units are therefore one instance of benzol_hvdrv whose every device has m = 4, the same circuit with 36 fewer device evaluations at each time point; the test-mode deck then took 849 to 856 s a sample against 830 to 837 s before the hold (+2 %), run side by side. The last idle whole run before the hold, of commit e8a83bf, took 22,865 CPU seconds; this one took 29,013, of which the runt bench and its fault are 605. The bench-by-bench figures above came out 2 % (ratio) to 29 % (test-mode samples) above e8a83bf's, the most on the samples that ran while the Icarus runs shared the machine, so the whole run's cost against e8a83bf is still to be taken from an idle run (pending row ci-time).
 
 The planted fault's ratio run at slow stops early, since with the A driver unsized the oscillator gives no period there; the row fails and the fault is caught. The first cut's run took about 48,000 CPU seconds; this one is well under that, but still over the 15,000 set for a whole run and over the 8,000 for the 20 mismatch samples, so the pending row ci-time stays. Each mismatch sample is a full N = 5 conversion of about 370 us.
 
