@@ -24,13 +24,13 @@ N_MAX = 15
 # the largest N is chosen on the ideal code with this much room for the gain error
 N_MARGIN = 1.05
 
-FIT_LOW, FIT_HIGH, COMPARED = 20e3, 2e6, 1e6
+FIT_STEEP, FIT_LOW, FIT_HIGH, COMPARED = 10e3, 20e3, 2e6, 1e6
 MONOTONIC_N, MONOTONIC_POINTS, MONOTONIC_LOW, MONOTONIC_HIGH = 10, 200, 10e3, 50e6
 LINEARITY_POINTS = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6)
 FIFTY_MEGA = 50e6
 STEP_FROM, STEP_TO, STEP_N = 1e6, 1.1e6, 6
 
-PERIOD_KEYS = ("t_20k", "t_20k_one", "t_1m", "t_2m", "t_ref", "x_max_2m", "x_min_2m", "iq_1m",
+PERIOD_KEYS = ("t_10k", "t_20k", "t_20k_one", "t_1m", "t_2m", "t_ref", "x_max_2m", "x_min_2m", "iq_1m",
                "cpu_seconds")
 INTERFACE_KEYS = ("r_ref", "vth_dc", "cpu_seconds")
 
@@ -116,6 +116,16 @@ class Oscillator:
     def x_current(self, v, v_a, r):
         return (v_a - v) / r + self.interface_current(v_a > 0, v)
 
+    def delay(self, v_a, r, ctot, td_0, g):
+        """Chain delay of the half with drive v_a: td = td_0 - g * |dV/dt| at the threshold, held
+        at zero below (outside the fitted range)."""
+        slope = abs(self.x_current(self.vth, v_a, r)) / ctot
+        return max(td_0 - g * slope, 0.0)
+
+    def delays(self, r, ctot, td_0, g):
+        """The rising half's delay (A high) and the falling half's."""
+        return self.delay(self.vdd, r, ctot, td_0, g), self.delay(0.0, r, ctot, td_0, g)
+
     def time_to_threshold(self, v0, v_a, r, ctot):
         """Integral of Ctot dV / I(V) from v0 to the threshold, Simpson's rule in V."""
         h = (self.vth - v0) / SIMPSON_STEPS
@@ -128,12 +138,33 @@ class Oscillator:
             total += weight * ctot / current
         return total * h / 3
 
-    def period(self, r, ctot, td):
-        """Settled period: each half from the other's end (threshold, run-on for td, kick)."""
-        v_rise = self.vth + self.x_current(self.vth, 0.0, r) / ctot * td - self.k * self.vdd
-        v_fall = self.vth + self.x_current(self.vth, self.vdd, r) / ctot * td + self.k * self.vdd
+    def period(self, r, ctot, td_0, g=0.0):
+        """Settled period: each half from the other's end (threshold, run-on for its delay,
+        kick). g = 0 is a fixed delay td_0."""
+        td_rise, td_fall = self.delays(r, ctot, td_0, g)
+        # the rising half starts where the falling one ended, and the other way round
+        v_rise = self.vth + self.x_current(self.vth, 0.0, r) / ctot * td_fall - self.k * self.vdd
+        v_fall = self.vth + self.x_current(self.vth, self.vdd, r) / ctot * td_rise + self.k * self.vdd
         return (self.time_to_threshold(v_rise, self.vdd, r, ctot)
-                + self.time_to_threshold(v_fall, 0.0, r, ctot) + 2 * td)
+                + self.time_to_threshold(v_fall, 0.0, r, ctot) + td_rise + td_fall)
+
+
+def solve(matrix, right):
+    """x of matrix x = right, Gaussian elimination with partial pivoting."""
+    size = len(right)
+    rows = [list(row) + [value] for row, value in zip(matrix, right)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda i: abs(rows[i][column]))
+        if rows[pivot][column] == 0:
+            raise ModelError("the fit's equations are singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for i in range(column + 1, size):
+            factor = rows[i][column] / rows[column][column]
+            rows[i] = [a - factor * b for a, b in zip(rows[i], rows[column])]
+    x = [0.0] * size
+    for i in range(size - 1, -1, -1):
+        x[i] = (rows[i][size] - sum(rows[i][j] * x[j] for j in range(i + 1, size))) / rows[i][i]
+    return x
 
 
 def newton(residuals, start, scales):
@@ -147,49 +178,73 @@ def newton(residuals, start, scales):
             moved = list(x)
             moved[j] += 1e-6 * scales[j]
             jacobian.append([(a - b) / (1e-6 * scales[j]) for a, b in zip(residuals(moved), f)])
-        # jacobian[j][i] = d f_i / d x_j; solve J dx = f by Cramer's rule (one or two unknowns)
-        if size == 1:
-            steps = [f[0] / jacobian[0][0]]
-        else:
-            det = jacobian[0][0] * jacobian[1][1] - jacobian[1][0] * jacobian[0][1]
-            steps = [(f[0] * jacobian[1][1] - f[1] * jacobian[1][0]) / det,
-                     (jacobian[0][0] * f[1] - jacobian[0][1] * f[0]) / det]
+        # jacobian[j][i] = d f_i / d x_j
+        steps = solve([[jacobian[j][i] for j in range(size)] for i in range(size)], f)
         x = [value - step for value, step in zip(x, steps)]
-        if all(abs(step) <= 1e-12 * scale for step, scale in zip(steps, scales)):
+        if all(abs(step) <= 1e-10 * scale for step, scale in zip(steps, scales)):
             return x
     raise ModelError("the fit does not converge")
 
 
-def fit_measurement(oscillator, r_low, t_low, r_high, t_high):
-    """Ctot and the delay that give both measured periods. T is nearly Ctot * S(R) + 3 td (the
-    run-on past the threshold during td costs about another half td in each next half), so
-    that line gives the start and Newton's method the rest."""
-    s_low = oscillator.period(r_low, 1.0, 0.0)
-    s_high = oscillator.period(r_high, 1.0, 0.0)
-    ctot = (t_high - t_low) / (s_high - s_low)
-    td = (t_low - ctot * s_low) / 3
-    if ctot <= 0:
-        raise ModelError(f"fit gives Ctot = {ctot:g}")
-    ctot, td = newton(lambda x: [oscillator.period(r_low, x[0], x[1]) - t_low,
-                                 oscillator.period(r_high, x[0], x[1]) - t_high],
-                      [ctot, td], [ctot, 1e-9])
-    if ctot <= 0:
-        raise ModelError(f"fit gives Ctot = {ctot:g}")
-    return ctot, td
+# g is in seconds of delay per V/s of slope; 1e-15 is 1 ns per V/us
+G_SCALE = 1e-15
 
 
-def fit_capacitance(oscillator, r, t, td):
-    """Ctot that gives period t through r with delay td."""
-    start = (t - 3 * td) / oscillator.period(r, 1.0, 0.0)
+def check_delays(oscillator, runs, ctot, td_0, g):
+    """Every fitted run's delay in both halves must be positive: the law holds there."""
+    for r, _ in runs:
+        for td in oscillator.delays(r, ctot, td_0, g):
+            if not 0 < td:
+                raise ModelError(f"fit gives a delay of {td:g} s at {r:g} Ohm")
+
+
+def fit_measurement(oscillator, runs):
+    """Ctot, td_0 and g that give the three measured periods, runs = ((R, T), ...) in rising R.
+    T is nearly Ctot * S(R) + 3 td (the run-on past the threshold during td costs about another
+    half td in each next half), so the line through the two outer runs gives the start with
+    g = 0, and Newton's method on the model's own period the rest."""
+    if len(runs) != 3:
+        raise ModelError(f"the fit takes three runs, got {len(runs)}")
+    resistances = [r for r, _ in runs]
+    periods = [t for _, t in runs]
+    if not all(a < b for a, b in zip(resistances, resistances[1:])):
+        raise ModelError(f"fit runs not in rising resistance: {resistances}")
+    if not all(0 < a < b for a, b in zip(periods, periods[1:])):
+        raise ModelError(f"periods do not rise with the resistance (runs swapped?): {periods}")
+    (r_first, t_first), (r_last, t_last) = runs[0], runs[-1]
+    s_first = oscillator.period(r_first, 1.0, 0.0)
+    s_last = oscillator.period(r_last, 1.0, 0.0)
+    ctot = (t_last - t_first) / (s_last - s_first)
+    td_0 = (t_first - ctot * s_first) / 3
+    if ctot <= 0:
+        raise ModelError(f"fit gives Ctot = {ctot:g}")
+    if td_0 <= 0:
+        raise ModelError(f"the line through the {r_first:g} and {r_last:g} Ohm runs leaves a delay "
+                         f"of {td_0:g} s")
+    ctot, td_0, g = newton(lambda x: [oscillator.period(r, x[0], x[1], x[2]) - t for r, t in runs],
+                           [ctot, td_0, 0.0], [ctot, 1e-9, G_SCALE])
+    if ctot <= 0:
+        raise ModelError(f"fit gives Ctot = {ctot:g}")
+    check_delays(oscillator, runs, ctot, td_0, g)
+    return ctot, td_0, g
+
+
+def fit_capacitance(oscillator, r, t, td_0, g):
+    """Ctot that gives period t through r with the delay law td_0, g."""
+    start = (t - 3 * td_0) / oscillator.period(r, 1.0, 0.0)
     if start <= 0:
         raise ModelError(f"fit gives Ctot = {start:g}")
-    return newton(lambda x: [oscillator.period(r, x[0], td) - t], [start], [start])[0]
+    ctot = newton(lambda x: [oscillator.period(r, x[0], td_0, g) - t], [start], [start])[0]
+    check_delays(oscillator, [(r, t)], ctot, td_0, g)
+    return ctot
 
 
-def fit_delay(oscillator, r, t, ctot):
-    """Delay that gives period t through r with capacitance ctot."""
+def fit_delay(oscillator, r, t, ctot, g):
+    """td_0 that gives period t through r with capacitance ctot and slope coefficient g."""
     start = (t - oscillator.period(r, ctot, 0.0)) / 3
-    return newton(lambda x: [oscillator.period(r, ctot, x[0]) - t], [start], [1e-9])[0]
+    td_0 = newton(lambda x: [oscillator.period(r, ctot, x[0], g) - t], [start], [1e-9])[0]
+    check_delays(oscillator, [(r, t)], ctot, td_0, g)
+    return td_0
 
 
 def fit(periods, interface, vdd, sweeps):
@@ -203,16 +258,33 @@ def fit(periods, interface, vdd, sweeps):
     if not 0.2 < k < 0.7:
         raise ModelError(f"kick k = {k:.4g} from the 2 MOhm swing, expected about 0.47")
     measurement = Oscillator(vdd, interface["vth_dc"], k, v_first, v_step, rise, fall)
-    ctot, td = fit_measurement(measurement, FIT_LOW, periods["t_20k"], FIT_HIGH, periods["t_2m"])
-    td_one = fit_delay(measurement, FIT_LOW, periods["t_20k_one"], ctot)
-    # The reference: the same slices and threshold, its own R_ref, and the four-slice delay; its
-    # interface current is left out (a few nA against microamperes through R_ref).
+    ctot, td_0, g = fit_measurement(measurement, ((FIT_STEEP, periods["t_10k"]),
+                                                  (FIT_LOW, periods["t_20k"]),
+                                                  (FIT_HIGH, periods["t_2m"])))
+    # one slice: its own td_0 from its 20 kOhm run and the four slices' g; its own g would take a
+    # 10 kOhm run of one slice (a failure note gives one at slow)
+    td_0_one = fit_delay(measurement, FIT_LOW, periods["t_20k_one"], ctot, g)
+    # The reference: the same slices and threshold, its own R_ref, and the four-slice delay law;
+    # its interface current is left out (a few nA against microamperes through R_ref).
     reference = Oscillator(vdd, interface["vth_dc"], k)
     r_ref = interface["r_ref"]
-    ctot_ref = fit_capacitance(reference, r_ref, periods["t_ref"], td)
-    return dict(vdd=vdd, vth=interface["vth_dc"], k=k, ctot=ctot, td=td, td_one=td_one,
-                ctot_ref=ctot_ref, r_ref=r_ref, v_first=v_first, v_step=v_step, rise=rise,
+    ctot_ref = fit_capacitance(reference, r_ref, periods["t_ref"], td_0, g)
+    return dict(vdd=vdd, vth=interface["vth_dc"], k=k, ctot=ctot, td_0=td_0, td_0_one=td_0_one,
+                g=g, ctot_ref=ctot_ref, r_ref=r_ref, v_first=v_first, v_step=v_step, rise=rise,
                 fall=fall, vth_swing=(periods["x_max_2m"] + periods["x_min_2m"]) / 2)
+
+
+def mean_delay(params, r, one_slice=False, reference=False):
+    """The mean of the two halves' delays at r, four slices or one, or the reference's."""
+    p = params
+    if reference:
+        oscillator, ctot = Oscillator(p["vdd"], p["vth"], p["k"]), p["ctot_ref"]
+    else:
+        oscillator = Oscillator(p["vdd"], p["vth"], p["k"], p["v_first"], p["v_step"], p["rise"],
+                                p["fall"])
+        ctot = p["ctot"]
+    td_0 = p["td_0_one"] if one_slice else p["td_0"]
+    return sum(oscillator.delays(r, ctot, td_0, p["g"])) / 2
 
 
 def params_text(params, corner):
@@ -228,9 +300,11 @@ def params_text(params, corner):
         f"localparam real K_REF = {p['k']:.6g};",
         f"localparam real CTOT_MEAS = {p['ctot']:.8g};",
         f"localparam real CTOT_REF = {p['ctot_ref']:.8g};",
-        f"localparam real TD_MEAS_FOUR = {p['td']:.6g};",
-        f"localparam real TD_MEAS_ONE = {p['td_one']:.6g};",
-        f"localparam real TD_REF = {p['td']:.6g};",
+        "// chain delay td = td_0 - TD_PER_SLOPE * |dV/dt of X at the threshold|, seconds and V/s",
+        f"localparam real TD0_MEAS_FOUR = {p['td_0']:.8g};",
+        f"localparam real TD0_MEAS_ONE = {p['td_0_one']:.8g};",
+        f"localparam real TD0_REF = {p['td_0']:.8g};",
+        f"localparam real TD_PER_SLOPE = {p['g']:.8g};",
         f"localparam real R_REF = {p['r_ref']:.8g};",
         "// test string: four units, R_ref's 2x2 being one unit; its hv driver's resistance left out",
         f"localparam real R_TEST = {4 * p['r_ref']:.8g};",
@@ -306,7 +380,7 @@ def log_points(low, high, count):
 
 def cases_text(r_ref):
     """The Icarus cases of the bench, one a line."""
-    lines = [f"period {COMPARED:.6e}"]
+    lines = [f"period {COMPARED:.6e}", f"period {FIT_STEEP:.6e}"]
     n_lin = largest_n(LINEARITY_POINTS[-1], r_ref)
     lines += [f"code {r:.6e} {n_lin}" for r in LINEARITY_POINTS]
     lines.append(f"code {FIFTY_MEGA:.6e} {largest_n(FIFTY_MEGA, r_ref)}")
@@ -343,12 +417,17 @@ def parse_icarus(text):
     return periods, codes, steps
 
 
-def figures(periods, codes, steps, r_ref, t_1m_transistors):
+def figures(periods, codes, steps, r_ref, t_1m_transistors, t_10k_transistors):
     """The bench's figures from the Icarus results, in the order of cases_text."""
     if COMPARED not in periods:
         raise ModelError("Icarus: no model period at 1 MOhm")
+    if FIT_STEEP not in periods:
+        raise ModelError("Icarus: no model period at 10 kOhm")
     out = {"period_err_pct": period_error_pct(periods[COMPARED] * 1e-9, t_1m_transistors),
-           "t_model_1m_us": periods[COMPARED] * 1e-3}
+           "t_model_1m_us": periods[COMPARED] * 1e-3,
+           # fitted, so a check of the model in Icarus against the fit, not of the fit
+           "period_err_10k_pct": period_error_pct(periods[FIT_STEEP] * 1e-9, t_10k_transistors),
+           "t_model_10k_us": periods[FIT_STEEP] * 1e-3}
     expected = len(LINEARITY_POINTS) + 1 + MONOTONIC_POINTS
     if len(codes) != expected:
         raise ModelError(f"Icarus: {len(codes)} codes, expected {expected}")
@@ -473,18 +552,29 @@ def bench():
     periods_model, codes, steps = parse_icarus(run_icarus(folder, folder, cases_text(params["r_ref"])))
     codes = refit_overflowed(codes, lambda cases: run_icarus(folder, folder, cases))
     icarus_cpu = child_cpu() - before
-    out = figures(periods_model, codes, steps, params["r_ref"], periods["t_1m"])
+    out = figures(periods_model, codes, steps, params["r_ref"], periods["t_1m"], periods["t_10k"])
     spice_cpu = interface["cpu_seconds"] + periods["cpu_seconds"]
     print(f"ctot_meas_pf = {params['ctot'] * 1e12:.5g}")
     print(f"ctot_ref_pf = {params['ctot_ref'] * 1e12:.5g}")
     print(f"k = {params['k']:.5g}")
     print(f"vth_v = {params['vth']:.5g}")
     print(f"vth_swing_v = {params['vth_swing']:.5g}")
-    print(f"td_ns = {params['td'] * 1e9:.4g}")
-    print(f"td_one_ns = {params['td_one'] * 1e9:.4g}")
+    # chain delay: the law's figures, and its value (mean of the two halves) at 20 kOhm (td_ns,
+    # td_one_ns), 10 kOhm, 2 MOhm and in the reference
+    print(f"td0_ns = {params['td_0'] * 1e9:.4g}")
+    print(f"td0_one_ns = {params['td_0_one'] * 1e9:.4g}")
+    print(f"g_ns_per_v_per_us = {params['g'] * 1e15:.4g}")
+    print(f"td_ns = {mean_delay(params, FIT_LOW) * 1e9:.4g}")
+    print(f"td_one_ns = {mean_delay(params, FIT_LOW, one_slice=True) * 1e9:.4g}")
+    print(f"td_10k_ns = {mean_delay(params, FIT_STEEP) * 1e9:.4g}")
+    print(f"td_2m_ns = {mean_delay(params, FIT_HIGH) * 1e9:.4g}")
+    print(f"td_ref_ns = {mean_delay(params, params['r_ref'], reference=True) * 1e9:.4g}")
     print(f"r_ref_kohm = {params['r_ref'] * 1e-3:.6g}")
     print(f"iq_meas_1m_ua = {periods['iq_1m'] * 1e6:.4g}")
     print(f"ix_span_na = {(max(params['rise'] + params['fall']) - min(params['rise'] + params['fall'])) * 1e9:.4g}")
+    print(f"t_meas_10k_us = {periods['t_10k'] * 1e6:.6g}")
+    print(f"t_model_10k_us = {out['t_model_10k_us']:.6g}")
+    print(f"period_err_10k_pct = {out['period_err_10k_pct']:.4g}")
     print(f"t_meas_1m_us = {periods['t_1m'] * 1e6:.6g}")
     print(f"t_model_1m_us = {out['t_model_1m_us']:.6g}")
     print(f"period_err_pct = {out['period_err_pct']:.4g}")

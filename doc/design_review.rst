@@ -53,7 +53,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - A watchdog in the reference domain stores a saturated count with OVF after 2^20 reference
        periods.
-     - Not shown yet: the watchdog comes with the next logic step (pending row watchdog).
+     - Logic bench cases ckm_stopped_watchdog (CKM stopped about 2.8 s mid-window) and
+       ckm_stopped_between_windows: a saturated COUNT with OVF and DONE, then recovery without START.
    * - DR7
      - The test-mode code moves 1.3 % per pF at SX: a 3 pF fixture gives +3.9 %.
      - serious
@@ -64,13 +65,14 @@ says otherwise. "Not shown yet" names the part that will show it.
      - N sampled as four unsynchronised bits: a change from 7 to 8 reads 15.
      - serious
      - Two flops per bit; N is taken only when two successive samples agree.
-     - Icarus case n_change_after_done (a change near a window start); the logic bench is not written
-       yet.
+     - Logic bench case n_change_at_window_start (N between 7 and 8, one group of bits at a time, across
+       the first six CKM edges after DONE, so one edge sees 15) and n_change_after_done.
    * - DR9
      - A count of 1.56 M at 50 MOhm, N = 11 wraps to 0.51 M and looks valid.
      - serious
      - The counter saturates at 2^20 - 1 and OVF marks it.
-     - RTL saturation; the bench case comes with the watchdog (not shown yet).
+     - Logic bench case saturation_50m_n11: the watchdog's saturated result with OVF, then N = 8
+       recovers.
    * - DR10
      - The test-mode budget missed the driver's Ron, the slice inputs and the pin dummy at the cap
        corners.
@@ -110,7 +112,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - After a time-out the late window end either stores a wrong count or is never acknowledged.
      - serious
      - The late end is acknowledged without storing or toggling DONE.
-     - Not shown yet: comes with the watchdog (pending rows watchdog and logic).
+     - Logic bench cases saturation_50m_n11 and ckm_stopped_watchdog: the late end is dropped and the
+       next window is right; the planted fault logic_late_end_stored, which stores it, fails both.
    * - DR19
      - The host cannot tell which N a count used after changing N right after DONE.
      - serious

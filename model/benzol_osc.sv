@@ -1,7 +1,8 @@
 // Real-number model of the two relaxation oscillators of benzol-count, for the model bench.
 // Each half period is the time for X to go from its kicked level to the threshold under
-// dV/dt = ((V_A - V)/R + I_x(V))/Ctot, plus the chain delay; the kick then moves X by k*VDD.
-// The figures (Ctot, k, threshold, delay, I_x(V), R_ref) come from benzol_osc_params.svh,
+// dV/dt = ((V_A - V)/R + I_x(V))/Ctot, plus the chain delay, which is shorter the steeper X
+// crosses the threshold; the kick then moves X by k*VDD.
+// The figures (Ctot, k, threshold, delay law, I_x(V), R_ref) come from benzol_osc_params.svh,
 // which the model bench writes from block runs at each corner.
 `timescale 1ns / 1ps
 
@@ -87,13 +88,21 @@ module benzol_osc (
     return (r_sens > 0.0 && r_sens < R_OPEN) ? r_sens : R_OPEN;
   endfunction
 
-  // Chain delay from the threshold crossing to the kick; the measurement side's is linear in the
-  // number of slices between the one-slice and four-slice figures
-  function automatic real delay(input bit meas);
+  // Chain delay from the threshold crossing to the kick in the half with drive v_a:
+  //   td = td_0 - g * |dV/dt at the threshold|, dV/dt = I_x(VTH) / Ctot.
+  // An empirical law, fitted to three block runs of four slices (10 kOhm, 20 kOhm, 2 MOhm); the
+  // one-slice td_0 comes from a 20 kOhm run with the same g, and the measurement side's td_0 is
+  // linear in the number of slices between the two. The reference takes the four slices' law.
+  // Held at zero where it would go negative (a few kOhm, below the fitted range).
+  function automatic real delay(input bit meas, input real v_a, input real r, input real vth,
+                                input real ctot);
+    real td_0, slope, td;
     int slices;
-    if (!meas) return TD_REF;
     slices = 1 + sl[0] + sl[1] + sl[2];
-    return TD_MEAS_ONE + (TD_MEAS_FOUR - TD_MEAS_ONE) * (slices - 1) / 3.0;
+    td_0 = meas ? TD0_MEAS_ONE + (TD0_MEAS_FOUR - TD0_MEAS_ONE) * (slices - 1) / 3.0 : TD0_REF;
+    slope = x_current(meas, vth, v_a, r) / ctot;
+    td = td_0 - TD_PER_SLOPE * (slope < 0.0 ? -slope : slope);
+    return td > 0.0 ? td : 0.0;
   endfunction
 
   // One oscillator a generate block: the measurement side (meas = 1) and the reference (meas = 0).
@@ -107,7 +116,7 @@ module benzol_osc (
     localparam real VTH = meas ? VTH_MEAS : VTH_REF;
     logic high = 1'b0;
     int alarm = 0, number = 0;
-    real v = 0.0, v_a, r, td, t, t_start, elapsed, rise_delay, fall_delay;
+    real v = 0.0, v_a, r, td, td_rise, td_fall, t, t_start, elapsed, rise_delay, fall_delay;
     longint rise_delay_ps, fall_delay_ps, start_ps;
     logic [3:0] setting;
     bit crossed, refresh = 1'b1;
@@ -152,7 +161,7 @@ module benzol_osc (
         // crossing gives no kick
         if (v > VTH) begin
           r = resistance(meas);
-          td = delay(meas);
+          td = delay(meas, 0.0, r, VTH, CTOT);
           t = time_to_threshold(meas, v, VTH, 0.0, r, CTOT);
           elapsed = (t + td) * SECOND;
           if (t >= 0.0) begin
@@ -165,13 +174,15 @@ module benzol_osc (
           end
         end
       end
-      // resistor and delay, again only after a change: this loop runs once a half period
+      // resistor and delays, again only after a change: this loop runs once a half period
       if (refresh) begin
         r = resistance(meas);
-        td = delay(meas);
+        td_rise = delay(meas, VDD, r, VTH, CTOT);
+        td_fall = delay(meas, 0.0, r, VTH, CTOT);
         refresh = 1'b0;
       end
       v_a = high ? 0.0 : VDD;
+      td = high ? td_fall : td_rise;
       if (!high && rise_t >= 0.0 && v == rise_v0 && r == rise_r && td == rise_td) t = rise_t;
       else if (high && fall_t >= 0.0 && v == fall_v0 && r == fall_r && td == fall_td) t = fall_t;
       else begin
@@ -194,11 +205,11 @@ module benzol_osc (
       // Settled: both half periods known, each ending where the other starts. This short loop,
       // the same equations looked up, carries most of a long simulation.
       if (rise_t >= 0.0 && fall_t >= 0.0 && rise_v0 == fall_v_next && fall_v0 == rise_v_next
-          && rise_r == r && fall_r == r && rise_td == td && fall_td == td) begin
+          && rise_r == r && fall_r == r && rise_td == td_rise && fall_td == td_fall) begin
         // delays in whole picoseconds, the simulator's step, so that the start of each half period
         // can be counted without calling $realtime, which costs more than the rest of the loop
-        rise_delay_ps = longint'((rise_t + td) * SECOND * 1000.0);
-        fall_delay_ps = longint'((fall_t + td) * SECOND * 1000.0);
+        rise_delay_ps = longint'((rise_t + td_rise) * SECOND * 1000.0);
+        fall_delay_ps = longint'((fall_t + td_fall) * SECOND * 1000.0);
         rise_delay = rise_delay_ps / 1000.0;
         fall_delay = fall_delay_ps / 1000.0;
         start_ps = longint'($realtime * 1000.0);
@@ -249,6 +260,7 @@ module benzol_osc (
         v = high ? fall_v0 : rise_v0;
         v_a = high ? 0.0 : VDD;
         t = high ? fall_t : rise_t;
+        td = high ? td_fall : td_rise;
       end else begin
         t_start = $realtime;
         number++;

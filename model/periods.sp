@@ -1,5 +1,5 @@
-* Model bench, block runs: measurement periods at 20 kOhm and 2 MOhm (four slices) for the fit,
-* 20 kOhm with one slice for the one-slice delay, 1 MOhm for the comparison, and the reference
+* Model bench, block runs: measurement periods at 10 kOhm, 20 kOhm and 2 MOhm (four slices) for the
+* fit, 20 kOhm with one slice for the one-slice delay, 1 MOhm for the comparison, and the reference
 
 .include $ROOT/spice/benzol_oscm.sp
 .include $ROOT/spice/benzol_oscr.sp
@@ -47,12 +47,14 @@ rfr fr 0 1
 xarray sx bm sm xr br fr 0 benzol_array
 
 * Periods: the settle bench finds every period from the second on within 0.016 % of the final
-* one, so the slow runs measure rise 2 to rise 3 and stop just after it; the 20 kOhm runs and the
-* reference, which cost little, average rises 3 to 7 and 3 to 5 (T_ref is 3.9 us at slow).
+* one, so the slow runs measure rise 2 to rise 3 and stop just after it; the 10 kOhm and 20 kOhm
+* runs and the reference, which cost little, average rises 3 to 9, 3 to 7 and 3 to 5 (T_ref is
+* 3.9 us at slow).
 * Steps are held to 5 ns, the project's setting for these oscillators. Each figure is -1 when
 * its run did not give it.
 .control
 set num_threads=1
+let t10k = -1
 let t20k = -1
 let t20k_one = -1
 let t1m = -1
@@ -70,6 +72,17 @@ tran 2n $&tstop 0 2n
 meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=7
 if p > 0
   let t20k = p / 4
+end
+
+* four slices, 10 kOhm: the steepest crossing of the fit
+alter rsens = 10k
+save v(ckm)
+let tstop = t_upc + 4u
+tran 2n $&tstop 0 2n
+let p = -1
+meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=9
+if p > 0
+  let t10k = p / 6
 end
 
 * 2 MOhm: period and the swing of X over it
@@ -128,6 +141,7 @@ if p > 0
   let tref = p / 2
 end
 
+echo "t_10k = $&t10k"
 echo "t_20k = $&t20k"
 echo "t_20k_one = $&t20k_one"
 echo "t_1m = $&t1m"

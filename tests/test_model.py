@@ -34,6 +34,32 @@ def test_figures_missing_or_garbled_fail(text):
         model.read_figures(text, model.INTERFACE_KEYS, "deck")
 
 
+PERIODS_TEXT = """t_10k = 3.2446e-07
+t_20k = 6.393e-07
+t_20k_one = 6.55e-07
+t_1m = 3.12284e-05
+t_2m = 6.24e-05
+t_ref = 3.9e-06
+x_max_2m = 1.1
+x_min_2m = -0.04
+iq_1m = 1.37e-06
+cpu_seconds = 140
+"""
+
+
+def test_periods_known():
+    figures = model.read_figures(PERIODS_TEXT, model.PERIOD_KEYS, "deck")
+    assert figures["t_10k"] == pytest.approx(3.2446e-07)
+    assert figures["t_20k"] == pytest.approx(6.393e-07)
+
+
+@pytest.mark.parametrize("line", ["", "t_10k = -1\n", "t_10k = \n"])
+def test_periods_without_the_10k_run_fail(line):
+    # the 10 kOhm run missing from the deck's output, its mark of a failed measure, or empty
+    with pytest.raises(ModelError):
+        model.read_figures(PERIODS_TEXT.replace("t_10k = 3.2446e-07\n", line), model.PERIOD_KEYS, "deck")
+
+
 def test_sweep_known(tmp_path):
     path = tmp_path / "s.txt"
     path.write_text("".join(f"{-0.05 + 0.01 * i:.8e} {1e-9 * i:.8e}\n" for i in range(20)))
@@ -110,24 +136,107 @@ def test_stuck_oscillator_fails():
         ramp_oscillator(0.0, -50e-9).period(50e6, 21e-12, 0.0)
 
 
+def test_delay_law_known():
+    # threshold at VDD/2, no interface current: |dV/dt| = 0.6 V / (R Ctot) in both halves
+    oscillator = Oscillator(1.2, 0.6, K)
+    slope = 0.6 / (10e3 * 20e-12)                       # 3 V/us
+    assert oscillator.delays(10e3, 20e-12, 5e-9, 6e-16) == pytest.approx(
+        (5e-9 - 6e-16 * slope, 5e-9 - 6e-16 * slope), rel=1e-12)
+    # steeper (lower R) is shorter; held at zero, not negative
+    assert oscillator.delay(1.2, 10e3, 20e-12, 5e-9, 6e-16) < oscillator.delay(1.2, 20e3, 20e-12, 5e-9, 6e-16)
+    assert oscillator.delay(1.2, 100, 20e-12, 5e-9, 6e-16) == 0.0
+    # a threshold off mid-rail: the rising half (A high, 0.64 V across R) is the steeper, shorter one
+    low = Oscillator(1.2, 0.56, K)
+    rise, fall = low.delays(10e3, 20e-12, 5e-9, 6e-16)
+    assert rise == pytest.approx(5e-9 - 6e-16 * 0.64 / (10e3 * 20e-12), rel=1e-12)
+    assert fall == pytest.approx(5e-9 - 6e-16 * 0.56 / (10e3 * 20e-12), rel=1e-12)
+
+
+def test_period_with_the_law_is_the_fixed_delays():
+    # the law only sets each half's delay: the period equals the fixed-delay period when the
+    # threshold is mid-rail (both halves' delays equal)
+    oscillator = Oscillator(1.2, 0.6, K)
+    td = oscillator.delay(1.2, 20e3, 21e-12, 5e-9, 6e-16)
+    assert oscillator.period(20e3, 21e-12, 5e-9, 6e-16) == pytest.approx(
+        oscillator.period(20e3, 21e-12, td), rel=1e-12)
+
+
+def synthetic_runs(oscillator, ctot, td_0, g, scale=(1, 1, 1)):
+    return tuple((r, factor * oscillator.period(r, ctot, td_0, g))
+                 for r, factor in zip((10e3, 20e3, 2e6), scale))
+
+
 def test_fit_recovers_known_figures():
     oscillator = ramp_oscillator(1e-9, 0.3e-9)
-    t_low = oscillator.period(20e3, 21.3e-12, 3e-9)
-    t_high = oscillator.period(2e6, 21.3e-12, 3e-9)
-    ctot, td = model.fit_measurement(oscillator, 20e3, t_low, 2e6, t_high)
+    runs = synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16)
+    ctot, td_0, g = model.fit_measurement(oscillator, runs)
+    assert ctot == pytest.approx(23.3e-12, rel=1e-9)
+    assert td_0 == pytest.approx(6e-9, rel=1e-6)
+    assert g == pytest.approx(6e-16, rel=1e-5)
+    # with g = 0 the runs give back a fixed delay
+    ctot, td_0, g = model.fit_measurement(oscillator, synthetic_runs(oscillator, 21.3e-12, 3e-9, 0.0))
     assert ctot == pytest.approx(21.3e-12, rel=1e-9)
-    assert td == pytest.approx(3e-9, rel=1e-6)
-    # a factor of two in both periods is a factor of two in Ctot and in the delay
-    ctot2, td2 = model.fit_measurement(oscillator, 20e3, 2 * t_low, 2e6, 2 * t_high)
-    assert ctot2 == pytest.approx(2 * 21.3e-12, rel=1e-6)
-    assert td2 == pytest.approx(6e-9, rel=1e-3)
+    assert td_0 == pytest.approx(3e-9, rel=1e-6)
+    assert abs(g) < 1e-21
+
+
+def test_fit_factor_two():
+    oscillator = ramp_oscillator(0.0)
+    # every period doubled: twice Ctot and td_0; the slope halves, so g is four times
+    ctot, td_0, g = model.fit_measurement(
+        oscillator, synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16, (2, 2, 2)))
+    assert ctot == pytest.approx(2 * 23.3e-12, rel=1e-6)
+    assert td_0 == pytest.approx(12e-9, rel=1e-5)
+    assert g == pytest.approx(24e-16, rel=1e-4)
+    # the 2 MOhm run doubled: twice Ctot leaves no delay at 10 kOhm
+    with pytest.raises(ModelError):
+        model.fit_measurement(oscillator, synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16, (1, 1, 2)))
+    # the 10 kOhm run doubled: now longer than the 20 kOhm one
+    with pytest.raises(ModelError):
+        model.fit_measurement(oscillator, synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16, (2, 1, 1)))
+    # the 20 kOhm run doubled: its only fit has a delay of hundreds of ns, which Newton's method
+    # from a fixed delay does not reach; it fails
+    with pytest.raises(ModelError):
+        model.fit_measurement(oscillator, synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16, (1, 2, 1)))
+
+
+@pytest.mark.parametrize("order", [(1, 0, 2), (0, 2, 1), (2, 1, 0)])
+def test_fit_swapped_runs_fail(order):
+    oscillator = ramp_oscillator(0.0)
+    runs = synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16)
+    # periods swapped between two resistances
+    swapped = tuple((runs[i][0], runs[j][1]) for i, j in enumerate(order))
+    with pytest.raises(ModelError):
+        model.fit_measurement(oscillator, swapped)
+    # whole runs out of order
+    with pytest.raises(ModelError):
+        model.fit_measurement(oscillator, tuple(runs[j] for j in order))
+
+
+def test_fit_missing_run_fails():
+    oscillator = ramp_oscillator(0.0)
+    runs = synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16)
+    with pytest.raises(ModelError):
+        model.fit_measurement(oscillator, runs[1:])
+
+
+def test_fit_negative_delay_fails():
+    # a 10 kOhm period far below the line through the others needs a delay below zero there
+    oscillator = ramp_oscillator(0.0)
+    runs = synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16)
+    with pytest.raises(ModelError):
+        model.fit_measurement(oscillator, ((runs[0][0], runs[0][1] - 40e-9),) + runs[1:])
 
 
 def test_fit_capacitance_and_delay_known():
     oscillator = Oscillator(1.2, 0.56, K)
+    t = oscillator.period(85e3, 21.5e-12, 6e-9, 6e-16)
+    assert model.fit_capacitance(oscillator, 85e3, t, 6e-9, 6e-16) == pytest.approx(21.5e-12, rel=1e-9)
+    assert model.fit_delay(oscillator, 85e3, t, 21.5e-12, 6e-16) == pytest.approx(6e-9, rel=1e-6)
+    # a fixed delay as before
     t = oscillator.period(85e3, 21.5e-12, 2e-9)
-    assert model.fit_capacitance(oscillator, 85e3, t, 2e-9) == pytest.approx(21.5e-12, rel=1e-9)
-    assert model.fit_delay(oscillator, 85e3, t, 21.5e-12) == pytest.approx(2e-9, rel=1e-6)
+    assert model.fit_capacitance(oscillator, 85e3, t, 2e-9, 0.0) == pytest.approx(21.5e-12, rel=1e-9)
+    assert model.fit_delay(oscillator, 85e3, t, 21.5e-12, 0.0) == pytest.approx(2e-9, rel=1e-6)
 
 
 # conversion figures
@@ -186,17 +295,17 @@ def test_step_difference():
 
 def fake_results(r_ref=85e3, bend=None):
     """Icarus text for the bench's cases with ideal codes; bend = (index of the sweep, code)."""
-    lines = [f"period {model.COMPARED:.6e} 28484.0"]
-    cases = model.cases_text(r_ref).splitlines()[1:]
+    lines = [f"period {model.COMPARED:.6e} 28484.0", f"period {model.FIT_STEEP:.6e} 324.46"]
+    cases = model.cases_text(r_ref).splitlines()[2:]
     sweep = 0
     for case in cases:
         fields = case.split()
         if fields[0] == "code":
             r, n = float(fields[1]), int(fields[2])
             code = round(model.ideal_code(r, r_ref, n))
-            if r in model.LINEARITY_POINTS[:1] and len(lines) == 1:
+            if r in model.LINEARITY_POINTS[:1] and len(lines) == 2:
                 code = round(code * 1.02)            # 2 % high at 10 kOhm
-            if fields is not None and len(lines) > len(model.LINEARITY_POINTS) + 2:
+            if fields is not None and len(lines) > len(model.LINEARITY_POINTS) + 3:
                 if bend and sweep == bend[0]:
                     code = bend[1]
                 sweep += 1
@@ -208,7 +317,7 @@ def fake_results(r_ref=85e3, bend=None):
 
 
 def test_icarus_figures_known():
-    out = model.figures(*model.parse_icarus(fake_results()), 85e3, 28.484e-6)
+    out = model.figures(*model.parse_icarus(fake_results()), 85e3, 28.484e-6, 324.46e-9)
     assert out["period_err_pct"] == pytest.approx(0, abs=1e-9)
     assert out["monotonic"] == 1
     assert 1.9 < out["lin_err_pct"] < 2.1
@@ -216,8 +325,21 @@ def test_icarus_figures_known():
     assert out["step_diff"] == pytest.approx(75 / 753)
 
 
+def test_icarus_figures_without_the_10k_period_fail():
+    text = fake_results().replace(f"period {model.FIT_STEEP:.6e} 324.46\n", "")
+    with pytest.raises(ModelError):
+        model.figures(*model.parse_icarus(text), 85e3, 28.484e-6, 324.46e-9)
+
+
+def test_icarus_figures_compare_each_period_with_its_own():
+    # 10 kOhm and 1 MOhm transistor periods given the other way round are far off
+    out = model.figures(*model.parse_icarus(fake_results()), 85e3, 324.46e-9, 28.484e-6)
+    assert out["period_err_pct"] > 1000
+    assert out["period_err_10k_pct"] > 90
+
+
 def test_icarus_figures_catch_a_fall():
-    out = model.figures(*model.parse_icarus(fake_results(bend=(100, 0))), 85e3, 28.484e-6)
+    out = model.figures(*model.parse_icarus(fake_results(bend=(100, 0))), 85e3, 28.484e-6, 324.46e-9)
     assert out["monotonic"] == 0
 
 
@@ -236,16 +358,16 @@ def test_icarus_missing_cases_fail():
     text = fake_results()
     short = "\n".join(line for line in text.splitlines() if "5.000000e+07 10" not in line) + "\n"
     with pytest.raises(ModelError):
-        model.figures(*model.parse_icarus(short), 85e3, 28.484e-6)
+        model.figures(*model.parse_icarus(short), 85e3, 28.484e-6, 324.46e-9)
     with pytest.raises(ModelError):
-        model.figures(*model.parse_icarus(text.replace("step", "#step")), 85e3, 28.484e-6)
+        model.figures(*model.parse_icarus(text.replace("step", "#step")), 85e3, 28.484e-6, 324.46e-9)
     overflow = text.replace(" 0\nstep", " 1\nstep")
-    assert model.figures(*model.parse_icarus(overflow), 85e3, 28.484e-6)["ovf_50m"] == 1
+    assert model.figures(*model.parse_icarus(overflow), 85e3, 28.484e-6, 324.46e-9)["ovf_50m"] == 1
     saturated = "\n".join(" ".join(line.split()[:3] + [str(2**20 - 1), "1"])
                           if line.startswith(f"code {model.FIFTY_MEGA:.6e}") and i < 20 else line
                           for i, line in enumerate(text.splitlines())) + "\n"
     with pytest.raises(ModelError):
-        model.figures(*model.parse_icarus(saturated), 85e3, 28.484e-6)
+        model.figures(*model.parse_icarus(saturated), 85e3, 28.484e-6, 324.46e-9)
 
 
 # the SystemVerilog model against these equations
@@ -254,19 +376,19 @@ def params(rise_slope):
     volts = [-0.05 + 0.01 * i for i in range(131)]
     rise = [0.2e-9 + rise_slope * (v - 0.6) for v in volts]
     fall = [-0.1e-9 + 0.5e-9 * (v - 0.6) for v in volts]
-    return dict(vdd=1.2, vth=0.56, k=0.474, ctot=21.3e-12, td=3e-9, td_one=4e-9,
+    return dict(vdd=1.2, vth=0.56, k=0.474, ctot=21.3e-12, td_0=5e-9, td_0_one=6e-9, g=6e-16,
                 ctot_ref=21.5e-12, r_ref=85e3, v_first=-0.05, v_step=0.01, rise=rise, fall=fall)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
-@pytest.mark.parametrize("r", [20e3, 1e6, 50e6])
+@pytest.mark.parametrize("r", [10e3, 20e3, 1e6, 50e6])
 def test_systemverilog_period_matches_python(tmp_path, r):
     p = params(2e-9)
     (tmp_path / model.PARAMS).write_text(model.params_text(p, "test"))
     output = model.run_icarus(tmp_path, tmp_path, f"period {r:.6e}\n")
     periods, _, _ = model.parse_icarus(output)
     oscillator = Oscillator(p["vdd"], p["vth"], p["k"], p["v_first"], p["v_step"], p["rise"], p["fall"])
-    expected = oscillator.period(r, p["ctot"], p["td"])
+    expected = oscillator.period(r, p["ctot"], p["td_0"], p["g"])
     assert periods[r] * 1e-9 == pytest.approx(expected, rel=2e-6, abs=2e-12)
 
 
@@ -277,8 +399,8 @@ def test_systemverilog_code_and_step(tmp_path):
     output = model.run_icarus(tmp_path, tmp_path, "code 1.0e6 4\nstep 1.0e6 1.1e6 6\n")
     _, codes, steps = model.parse_icarus(output)
     oscillator = Oscillator(p["vdd"], p["vth"], p["k"], p["v_first"], p["v_step"], p["rise"], p["fall"])
-    ratio = oscillator.period(1e6, p["ctot"], p["td"]) / Oscillator(1.2, 0.56, 0.474).period(
-        85e3, p["ctot_ref"], p["td"])
+    ratio = oscillator.period(1e6, p["ctot"], p["td_0"], p["g"]) / Oscillator(1.2, 0.56, 0.474).period(
+        85e3, p["ctot_ref"], p["td_0"], p["g"])
     assert abs(codes[0][2] - 16 * ratio) <= 1
     *_, count, prev, diff, dvalid = steps[0]
     assert dvalid == 1
@@ -326,8 +448,8 @@ def test_overflowed_points_are_taken_one_n_lower():
     assert asked == [f"code {r:.6e} {n - 1}\n"]
     assert fixed[count] == (r, n - 1, 123456, 1)
     assert fixed[:count] == codes[:count]
-    out = model.figures({model.COMPARED: 28484.0}, fixed,
-                        model.parse_icarus(fake_results())[2], 85e3, 28.484e-6)
+    out = model.figures({model.COMPARED: 28484.0, model.FIT_STEEP: 324.46}, fixed,
+                        model.parse_icarus(fake_results())[2], 85e3, 28.484e-6, 324.46e-9)
     assert out["n_50m"] == n - 1
     # over the logic's range but not saturated: still a code, and its error is the figure
     assert out["ovf_50m"] == 1
@@ -339,6 +461,6 @@ def test_overflow_in_the_monotonic_sweep_is_not_monotonic():
     last = [i for i, line in enumerate(text) if line.startswith("code")][-1]
     fields = text[last].split()
     text[last] = " ".join(fields[:3] + [str(2**20 - 1), "1"])
-    out = model.figures(*model.parse_icarus("\n".join(text) + "\n"), 85e3, 28.484e-6)
+    out = model.figures(*model.parse_icarus("\n".join(text) + "\n"), 85e3, 28.484e-6, 324.46e-9)
     assert out["monotonic"] == 0
     assert out["monotonic_ovf_points"] == 1

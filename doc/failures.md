@@ -465,11 +465,20 @@ The count is now a longint, and X found above the threshold after EN rises first
 kick, as the chain does.
 
 ## Model bench: linearity at slow, 3.2 % at 10 kOhm against 3 %
-The model bench at slow (schematic slices, chain and drivers, drawn array) gives codes 3.22 % above
-the ideal ratio 2^N·R_sens/R_ref at 10 kOhm (N = 13), against the model_linearity row's 3 %; from
-20 kOhm up the error is +0.8 % to -1.6 %. Cause: the delay fitted to the 20 kOhm and 2 MOhm periods
-is 5.1 ns at slow (4 slices; 10.3 ns with one), against the 1 ns of the delay budget, and it adds
-about 3·td, 15 ns, to each period: +4.9 % of the 312 ns period at 10 kOhm, less the reference's
-gain error of -1.6 %. The transistor periods show the same offset (20 kOhm: 639.3 ns against 2 MOhm/100:
-624.1 ns). Fix, not yet made: a chain delay at slow under about 4 ns for four slices would bring the
-10 kOhm error under 2.5 %; the circuit is the lead's.
+The model bench at slow (schematic slices, chain and drivers, drawn array) gave codes 3.22 % above
+the ideal ratio 2^N·R_sens/R_ref at 10 kOhm (N = 13), against the model_linearity row's 3 %. Cause:
+the model's chain delay was one figure, fitted with Ctot to the 20 kOhm and 2 MOhm periods, so its
+period was nearly linear in R; on transistors the chain is faster when X crosses the threshold
+steeply. At slow the transistor period at 10 kOhm is 324.46 ns and that fit gave 327.34 ns (+0.9 %).
+Fix: the model's delay is td = td_0 - g·|dV/dt| at the threshold, each half's slope from the model's
+own current (I_x(VTH)/Ctot), an empirical law fitted with Ctot to three four-slice block runs (10 kOhm,
+20 kOhm, 2 MOhm). The reference oscillator takes the same law, and one slice its own td_0 from its
+20 kOhm run with the same g. At slow: td_0 = 6.05 ns, g = 0.82 ns per V/us, delay 4.14 ns at
+10 kOhm, 6.04 ns at 2 MOhm and 5.90 ns in the reference. The 1 MOhm period, compared and not fitted,
+is 0.049 % short. lin_err_pct is 2.31 % at slow (1.31 % typ, 1.67 % fast), and the model's code
+error stays within 0.05 % of the transistors' period ratio error, (T(R)/T_ref)/(R/R_ref) - 1, at all three corners at
+10 kOhm, 20 kOhm, 1 MOhm and 2 MOhm. What remains is the circuit's: a 4 ns chain delay adds about
+3·td to each period, +3.8 % at 10 kOhm, less the reference's gain error of -1.6 %. The same g is a
+partial fit for one slice: a one-off slow run of one slice at 10 kOhm (not in the bench) gave
+337.40 ns, and the model is 0.77 % long there (2.5 % with a fixed delay). That run and the 20 kOhm
+one would give one slice a g of 1.57 ns per V/us, about twice the four slices'.
