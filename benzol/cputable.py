@@ -1,10 +1,11 @@
 """CPU seconds by bench and corner from a sign-off build folder, as a Markdown table.
 
-A run folder is one that holds run.sp: BENCH/WHERE under spec/ of a whole run
-(build/signoff/benzol), of a `signoff sim` folder (build/signoff/benzol.sim.BENCH) or of a
-fault's copy (faults/NAME/run). WHERE is the corner, or the corner with _sample_N for a
-mismatch sample, and any swept settings. The time is the last "cpu_seconds = N" line of
-run.log, which each deck prints at its end; a run folder without one fails the table.
+A run folder is one that holds run.sp (a deck) or command.log.cmd (a command bench): BENCH/WHERE
+under spec/ of a whole run (build/signoff/benzol), of a `signoff sim` folder
+(build/signoff/benzol.sim.BENCH) or of a fault's copy (faults/NAME/run). WHERE is the corner, or
+the corner with _sample_N for a mismatch sample, and any swept settings. The time is the last
+"cpu_seconds = N" line of run.log (a deck) or command.log (a command bench), which each prints at
+its end; a run folder without one fails the table.
 """
 import argparse
 import json
@@ -63,12 +64,13 @@ def collect(root):
     if not root.is_dir():
         raise TableError(f"{root} is not a folder")
     table = {}
-    folders = sorted(p.parent for p in root.rglob("run.sp"))
-    if not folders:
-        raise TableError(f"{root} holds no run folder (no run.sp below it)")
-    for folder in folders:
+    decks = {p.parent for p in root.rglob("run.sp")}
+    commands = {p.parent for p in root.rglob("command.log.cmd")} - decks
+    if not decks and not commands:
+        raise TableError(f"{root} holds no run folder (no run.sp or command.log.cmd below it)")
+    for folder in sorted(decks | commands):
         group, bench, where, _ = place(folder, root)
-        seconds = cpu_seconds(folder / "run.log")
+        seconds = cpu_seconds(folder / ("run.log" if folder in decks else "command.log"))
         cell = table.setdefault((group, bench), {}).setdefault(where, [0.0, 0])
         cell[0] += seconds
         cell[1] += 1

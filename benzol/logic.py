@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -155,6 +156,8 @@ def main(argv=None):
     print(f"cases = {bench['cases']}")
     print(f"failures = {bench['failures']}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 

@@ -62,6 +62,24 @@ def test_unreadable_run_fails(case, says):
     assert "Total" not in result.stdout
 
 
+def test_command_bench_runs_count():
+    # a command bench keeps its time in command.log; the last line counts (fast: 250, not 150)
+    result = run(CASES / "command")
+    assert result.returncode == 0, result.stderr
+    table = cells(result.stdout)
+    assert table["model"] == {"typ": "200", "fast": "250", "Total": "450"}
+    assert table["logic"]["typ"] == "30"
+    assert table["ratio"]["typ"] == "100"
+    # 100 + 200 + 250 + 30.4
+    assert table["Total"]["Total"] == "580"
+
+
+def test_command_bench_without_time_fails():
+    result = run(CASES / "commandnoline")
+    assert result.returncode != 0
+    assert "command.log has no 'cpu_seconds = N' line" in result.stderr
+
+
 def test_folder_without_runs_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0

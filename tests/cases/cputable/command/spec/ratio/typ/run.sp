@@ -1,0 +1,1 @@
+* made-up run
