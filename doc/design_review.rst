@@ -23,7 +23,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - The string is wired to X for good and driven at its far end by a TM-enabled driver unit of
        sg13_hv devices; no off device sits between A and X.
      - The leak bench at fast: the current into X that changes with X shifts the 50 MOhm period by
-       -0.84 % (schematic, joined slices). The model_50m row is not shown yet (model).
+       -0.84 % (schematic, joined slices). model_50m in the sign-off run of commit 1b572ed: 1.36 % typ,
+       1.63 % slow, 1.92 % fast (model, interface current from the block runs).
    * - DR2
      - The first window opens before the reference domain leaves reset: 10 kOhm, N = 8 loses one or two
        reference edges.
@@ -86,7 +87,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - R_ref = 85 kOhm, so T_meas(1 MOhm)/T_ref >= 8 at slow.
      - ratio bench, sign-off run of commit 0503c38: T_meas(1 MOhm)/T_ref = 11.62 typ, 7.97 slow, 18.52 fast, so the N = 6 step
-       counts about 510 at slow (schematic); model_step is not shown yet (model).
+       counts about 510 at slow (schematic). model_step in the sign-off run of commit 1b572ed: 0.0981 typ,
+       0.1022 slow, 0.0996 fast (model).
    * - DR15
      - Input transmission gates pass a mid-rail level with tens of kOhm at slow, and the load on X
        changes with SL.
@@ -107,7 +109,8 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - No switch on X; the string's driver and the reference's driver of four units are sg13_hv tri-state units.
      - The leak bench at fast: hv driver off current 0.135 nA, period shift -0.84 % at 50 MOhm
-       (schematic, joined slices); the model_50m row is not shown yet.
+       (schematic, joined slices); model_50m as for DR1. The planted fault x_thin_oxide_switch, an lv
+       switch held off on X, moves the 50 MOhm code by 18.7 % at fast (model) and fails the row.
    * - DR18
      - After a time-out the late window end either stores a wrong count or is never acknowledged.
      - serious
@@ -123,7 +126,7 @@ says otherwise. "Not shown yet" names the part that will show it.
      - Thin-oxide gates on X tunnel: 8 µm² of NMOS gate draws 22 nA at fast.
      - serious
      - A small input pair in each slice, its current set by long header and footer devices.
-     - The leak bench at fast, which includes the four slices' gate current; model_50m not shown yet.
+     - The leak bench at fast, which includes the four slices' gate current; model_50m as for DR1.
    * - DR21
      - One current-limited slice is too slow at 20 kOhm (ratio 95.2 at slow).
      - serious
@@ -240,4 +243,5 @@ says otherwise. "Not shown yet" names the part that will show it.
        trigger on the chain stopped the transient").
      - runt bench, rows runt_edges and runt_margin (hold over the time the kick-back lasts at Z) at
        every corner, four slices and one, sensor slopes of 10 to 100 MOhm; planted fault
-       chain_no_hold (2 and 4 extra clock crossings at fast). Figures in the README, Results.
+       chain_no_hold (2 and 4 extra clock crossings at fast). Sign-off run of commit 1b572ed: no extra
+       crossing, margin 18.0 typ, 12.2 slow, 23.4 fast (extracted array).

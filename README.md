@@ -15,30 +15,30 @@ The threshold of each oscillator is four unit slices. A slice is a small inverte
 
 ## Status
 
-This is the first cut on transistors after its review, with the core's matched array drawn and the chain's decision held against its own kick-back (review row RV10). Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. benzol_array, the capacitors and resistors of both oscillators, is drawn, DRC clean and matched by LVS, and every bench simulates its extraction; the other blocks are still schematic. Figures marked 89da072 come from the sign-off run of that commit (`.ci/run` on a clean clone with an empty HOME, 8 cores shared with other runs), which holds the hold of RV10; the runt bench there and in `signoff sim` runs gives one clock edge per crossing at every corner, with four slices and with one, at sensor slopes of 10 to 100 MOhm and at 10 kOhm. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. The hold costs simulation time: the converter decks took about 30 % more CPU time than in the run of commit e8a83bf (pending row ci-time). `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the model, the logic bench, the flow, the watchdog, and the slices, chains, drivers and assembly of the drawn core.
+This is the first cut on transistors after its review, with the core's matched array drawn and the chain's decision held against its own kick-back (review row RV10). Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. benzol_array, the capacitors and resistors of both oscillators, is drawn, DRC clean and matched by LVS, and every bench simulates its extraction; the other blocks are still schematic. The sign-off run of commit 1b572ed (Results) holds the hold of RV10; the runt bench there and in `signoff sim` runs gives one clock edge per crossing at every corner, with four slices and with one, at sensor slopes of 10 to 100 MOhm and at 10 kOhm. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. The hold costs simulation time, which the reference's driver, now one instance of four units, pays back in the decks that run both oscillators (CPU time). The conversion logic has its watchdog, and a self-checking logic bench and a reset test in Icarus run it around the real-number model of both oscillators. The model takes its figures from block runs at each corner in the same sign-off run and meets the model rows at every corner. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the flow, the datasheet, and the slices, chains, drivers and assembly of the drawn core.
 
 ## Results
 
-Figures marked 89da072 come from the sign-off run of that commit, with the chain's hold (Status). Other figures marked extracted come from the sign-off run of commit 3b135b9, before the hold, made by `.ci/run` on a clean clone with an empty HOME (8 cores, 93 minutes beside another sign-off run). In it benzol_array is its Magic extraction (capacitance only) and every other block is schematic: transistors with estimated wire loads. Figures marked schematic name their run: the sign-off run of commit 0503c38, before the array was drawn, `signoff sim signoff/benzol.toml BENCH --corner CORNER` of the circuit of that commit, or a plain ngspice run of a bench with the kit's mismatch models. The sign-off run of commit 881fc25, where the passives had moved into benzol_array but were not yet drawn, gave every nominal figure of 0503c38 again to the printed digit (schematic), but for the settling errors at slow, 0.00025 and 0.00026 % against 0.00019 and 0.00017 %; its mismatch samples came out 127 in 8 and 128 in 12, since moving the devices reorders their mismatch draws. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
+Figures marked 1b572ed come from the sign-off run of that commit (`.ci/run` on a clean clone with an empty HOME, 70 minutes on 8 cores with nothing else running), with the chain's hold and the reference's driver as one instance of four units; the model's figures come from block runs of that run on the extracted array. Every transistor figure that it shares with the sign-off run of commit 89da072, before the driver change, came out the same to the printed digit, but for the interface current (19.07 against 19.04 uA). Figures marked 89da072 come from that commit's circuit, whose slices and chain are unchanged since. Other figures marked extracted come from the sign-off run of commit 3b135b9, before the hold, made by `.ci/run` on a clean clone with an empty HOME (8 cores, 93 minutes beside another sign-off run). In it benzol_array is its Magic extraction (capacitance only) and every other block is schematic: transistors with estimated wire loads. Figures marked schematic name their run: the sign-off run of commit 0503c38, before the array was drawn, `signoff sim signoff/benzol.toml BENCH --corner CORNER` of the circuit of that commit, or a plain ngspice run of a bench with the kit's mismatch models. The sign-off run of commit 881fc25, where the passives had moved into benzol_array but were not yet drawn, gave every nominal figure of 0503c38 again to the printed digit (schematic), but for the settling errors at slow, 0.00025 and 0.00026 % against 0.00019 and 0.00017 %; its mismatch samples came out 127 in 8 and 128 in 12, since moving the devices reorders their mismatch draws. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
 
 | Figure | Value | Run, view | Limit |
 |---|---|---|---|
-| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.83 typ, 97.62 slow, 99.11 fast | ratio, 89da072, extracted | 97 to 103 |
-| Period ratio, one slice | 97.54 typ, 95.35 slow (not met), 97.96 fast | ratio, 89da072, extracted | 97 to 103 (own row) |
-| Period offset at 20 kOhm | 6.8 ns typ, 15.2 ns slow, 4.6 ns fast | ratio, 89da072, extracted | |
-| T_meas(1 MOhm)/T_ref | 11.62 typ, 7.97 slow, 18.52 fast | ratio, 89da072, extracted | at least 6 |
-| Settling from EN, measurement, period 5 on | 0.00023 % typ, 0.00055 % slow, 0.00031 % fast | settle, 89da072, extracted | at most 1 % |
-| Settling from EN, reference, period 5 on | 0.00027 % typ, 0.00026 % slow, 0.00048 % fast | settle, 89da072, extracted | at most 1 % |
-| Highest X above VDD when EN rises with SX open | 0.000 V at each corner (X starts at VDD, and no kick follows) | settle, 89da072, extracted | at most 0.1 V (own row) |
-| Jitter estimate at 1 MOhm | 0.0337 % typ, 0.0274 % slow, 89da072, extracted; 0.0429 % fast before the hold, `signoff sim ... jitter --corner fast`, schematic | jitter | at most 0.1 % (stretch 0.05 %) |
-| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref of the block runs) | -0.46 typ (46 against 46.46), +0.13 slow (32 against 31.87), -0.08 fast (74 against 74.09) | whole, 89da072, extracted | -1 to 1 |
-| Window error, N = 2 at 1.1 MOhm | -0.11 typ, -0.05 slow, -0.48 fast | whole, 89da072, extracted | -1 to 1 |
-| PREV holds the first COUNT after the second window | yes typ, yes slow, yes fast | whole, 89da072, extracted | yes |
-| COUNT at 10 kOhm, N = 8, against 256·T_meas/T_ref of the block runs | 30 against 30.33 (error -0.33) | whole10k, typ, 89da072, extracted | error -1 to 1 |
-| Test-mode code, N = 5 | 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.70, 127.28, 127.88) | testmode, 89da072, extracted | 125.44 to 130.56 |
-| Test-mode code, 20 mismatch samples at typ | 127 in 7, 128 in 13 of 20 samples; 32·T_meas/T_ref from 127.31 to 128.18, standard deviation 0.24 | testmode, extracted | 125.44 to 130.56 |
-| Interface current at 1 MOhm, all slices, logic excluded | 19.04 uA | current, typ, extracted | at most 20 uA |
-| Interface current at 1 MOhm, one slice, logic excluded | 16.13 uA (stretch row, not met) | current, typ, extracted | at most 8 uA (stretch) |
+| Period ratio T(2 MOhm)/T(20 kOhm), four slices | 98.83 typ, 97.62 slow, 99.11 fast | ratio, 1b572ed, extracted | 97 to 103 |
+| Period ratio, one slice | 97.54 typ, 95.35 slow (not met), 97.96 fast | ratio, 1b572ed, extracted | 97 to 103 (own row) |
+| Period offset at 20 kOhm | 6.8 ns typ, 15.2 ns slow, 4.6 ns fast | ratio, 1b572ed, extracted | |
+| T_meas(1 MOhm)/T_ref | 11.62 typ, 7.97 slow, 18.52 fast | ratio, 1b572ed, extracted | at least 6 |
+| Settling from EN, measurement, period 5 on | 0.00023 % typ, 0.00055 % slow, 0.00031 % fast | settle, 1b572ed, extracted | at most 1 % |
+| Settling from EN, reference, period 5 on | 0.00027 % typ, 0.00026 % slow, 0.00048 % fast | settle, 1b572ed, extracted | at most 1 % |
+| Highest X above VDD when EN rises with SX open | 0.000 V at each corner (X starts at VDD, and no kick follows) | settle, 1b572ed, extracted | at most 0.1 V (own row) |
+| Jitter estimate at 1 MOhm | 0.0337 % typ, 0.0274 % slow, 1b572ed, extracted; 0.0429 % fast before the hold, `signoff sim ... jitter --corner fast`, schematic | jitter | at most 0.1 % (stretch 0.05 %) |
+| Window error, N = 2 at 1 MOhm (COUNT - 4·T_meas/T_ref of the block runs) | -0.46 typ (46 against 46.46), +0.13 slow (32 against 31.87), -0.08 fast (74 against 74.09) | whole, 1b572ed, extracted | -1 to 1 |
+| Window error, N = 2 at 1.1 MOhm | -0.11 typ, -0.05 slow, -0.48 fast | whole, 1b572ed, extracted | -1 to 1 |
+| PREV holds the first COUNT after the second window | yes typ, yes slow, yes fast | whole, 1b572ed, extracted | yes |
+| COUNT at 10 kOhm, N = 8, against 256·T_meas/T_ref of the block runs | 30 against 30.33 (error -0.33) | whole10k, typ, 1b572ed, extracted | error -1 to 1 |
+| Test-mode code, N = 5 | 128 typ, 127 slow, 128 fast (32·T_meas/T_ref = 127.70, 127.28, 127.88) | testmode, 1b572ed, extracted | 125.44 to 130.56 |
+| Test-mode code, 20 mismatch samples at typ | 127 in 7, 128 in 13 of 20 samples; 32·T_meas/T_ref from 127.35 to 127.97, standard deviation 0.17 | testmode, 1b572ed, extracted | 125.44 to 130.56 |
+| Interface current at 1 MOhm, all slices, logic excluded | 19.07 uA | current, typ, 1b572ed, extracted | at most 20 uA |
+| Interface current at 1 MOhm, one slice, logic excluded | 16.14 uA (stretch row, not met) | current, typ, 1b572ed, extracted | at most 8 uA (stretch) |
 | Test-mode time constants R_string·C_meas/(4·R_ref·C_ref) - 1, SX's 1 pF pin included | -0.03 % typ, -0.45 % slow, +0.49 % fast (schematic -0.03, -0.46, +0.48) | array, signoff/benzol_array.toml, extracted | -0.5 to 0.5 % (the array's row) |
 | C_meas/C_ref and R_string/(4·R_ref) | 0.9997 typ, 0.9955 slow, 1.0049 fast; 1.0000 at each corner | array, extracted | |
 | Wiring beyond the devices on xm, xr, bm, br | 200.0, 198.4, 202.0, 202.0 fF | array, extracted | |
@@ -53,9 +53,18 @@ Figures marked 89da072 come from the sign-off run of that commit, with the chain
 | Slice delay at the 10 kOhm slope, one / four slices, chain included | 4.00 / 1.72 ns typ, 7.89 / 3.69 ns slow (3.87 / 1.57 and 7.63 / 3.46 before the hold) | `signoff sim ... slice --corner typ,slow` of commit 89da072, schematic | |
 | Chain delay Y to A / Y to B | 0.53 and 0.48 / 0.59 and 0.77 ns slow (fall and rise) | `signoff sim ... chain --corner slow` of commit 89da072, schematic | |
 | A driver Ron low / high, B driver | 31.6 / 27.3 Ohm, 17.9 / 18.0 Ohm slow | `signoff sim ... chain --corner slow` of commit 89da072, schematic | 40 Ohm, 100 Ohm |
-| Extra clock crossings, sensor slopes of 10 to 100 MOhm, four slices and one | 0 at each corner (first cut's chain, planted fault chain_no_hold: 2 and 4 at fast) | runt, 89da072 (the same figures from `signoff sim`), extracted array | 0 (own row) |
+| Extra clock crossings, sensor slopes of 10 to 100 MOhm, four slices and one | 0 at each corner (first cut's chain, planted fault chain_no_hold: 2 and 4 at fast) | runt, 1b572ed (the same figures from `signoff sim`), extracted array | 0 (own row) |
 | Hold over kick-back time at Z | 18.0 typ, 12.2 slow, 23.4 fast (hold 3.3 to 3.7 ns to d at VDD/2, kick-back 0.15 to 0.30 ns, up to 52 mV) | runt, as above | at least 2 (own row) |
 | Runt bench at the ends of the range: 10 kOhm in and out of the window at fast and slow; slow at 105 C; fast at -40 C; fast at 1.08 V | no extra clock crossing; margin 31, 3879 (no kick-back), 20.5, 16.2, 20.3 | `signoff sim ... runt` of commit 89da072 with `--at`, extracted array | |
+| Model against transistors, 1 MOhm period (compared, not fitted) | 0.009 % typ, 0.049 % slow, 0.015 % fast | model, 1b572ed, model from block runs on the extracted array | at most 2 % |
+| Model code monotonic, N = 10, 200 points from 10 kOhm to 50 MOhm | yes at each corner | model, 1b572ed, model | yes |
+| Model worst code error against 2^N·R_sens/R_ref, 10 kOhm to 10 MOhm | 1.31 % typ (N = 13), 2.31 % slow (N = 13), 1.67 % fast (N = 12), each at 10 kOhm | model, 1b572ed, model | at most 3 % |
+| Model code error at 50 MOhm | 1.36 % typ (N = 10), 1.63 % slow (N = 11), 1.92 % fast (N = 10) | model, 1b572ed, model | at most 5 % |
+| Model step 1 MOhm to 1.1 MOhm, N = 6, DIFF/PREV | 0.0981 typ, 0.1022 slow, 0.0996 fast | model, 1b572ed, model | 0.095 to 0.105 |
+| Model figures: Ctot, chain delay at 10 kOhm / 2 MOhm, R_ref | 21.32 pF, 1.93 / 2.57 ns, 85.0 kOhm typ; 23.31 pF, 4.14 / 6.04 ns, 123.6 kOhm slow; 19.32 pF, 1.33 / 1.72 ns, 53.1 kOhm fast | model, 1b572ed, block runs | |
+| Logic bench failures, 12 cases | 0 | logic, 1b572ed, RTL and model in Icarus | 0 |
+| Outputs unknown after reset, four clock orders | 0 | logic, 1b572ed, RTL in Icarus | 0 |
+| Reference oscillator at the ends of the range: slow at 105 C, fast at -40 C | one CKR edge each way per period on raw points, periods 2.826 and 1.925 us, constant to 0.00001 % from the fifth | plain ngspice of the reference on the extracted array (build/work, model bench decks), commit 4e66cc8 | |
 
 The current bench leaves the logic out; its share comes with the flow's power figure. Each slice draws about 1.0 uA at 1 MOhm (all slices against one).
 
@@ -69,26 +78,32 @@ Each rising clock edge charges the kick node (5.2 pF through C2) from VDD, about
 
 ## CPU time
 
-Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 4e66cc8 (`.ci/run` on a clean clone with an empty HOME, 81 minutes on 8 cores, with Icarus runs of other work on the machine for about 40 of them; `python3 -m benzol.cputable build/signoff/benzol`); each deck prints its own CPU time at its end.
+Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 1b572ed (`.ci/run` on a clean clone with an empty HOME, 70 minutes on 8 cores with nothing else running; `python3 -m benzol.cputable build/signoff/benzol`); each deck and command bench prints its own CPU time at its end.
 
 | Bench | typ | slow | fast | typ samples | Total |
 |---|---|---|---|---|---|
-| current | 584 |  |  |  | 584 |
-| jitter | 74 | 89 |  |  | 163 |
-| ratio | 264 | 269 | 247 |  | 780 |
-| runt | 104 | 121 | 92 |  | 317 |
-| settle | 174 | 158 | 190 |  | 522 |
-| testmode | 823 | 1,084 | 751 | 18,014 (20) | 20,672 |
-| whole | 1,197 | 1,053 | 1,565 |  | 3,815 |
-| whole10k | 1,281 |  |  |  | 1,281 |
-| ratio (faults/a_driver_unsized) | 269 | 55 | 267 |  | 591 |
-| runt (faults/chain_no_hold) | 100 | 115 | 73 |  | 288 |
-| Total | 4,870 | 2,944 | 3,185 | 18,014 (20) | 29,013 |
+| current | 634 |  |  |  | 634 |
+| jitter | 92 | 83 |  |  | 175 |
+| logic | 28 |  |  |  | 28 |
+| model | 234 | 208 | 269 |  | 711 |
+| ratio | 304 | 340 | 315 |  | 959 |
+| runt | 115 | 132 | 97 |  | 344 |
+| settle | 185 | 189 | 223 |  | 597 |
+| testmode | 832 | 976 | 699 | 17,254 (20) | 19,761 |
+| whole | 1,187 | 1,033 | 1,500 |  | 3,720 |
+| whole10k | 1,232 |  |  |  | 1,232 |
+| ratio (faults/a_driver_unsized) | 310 | 59 | 282 |  | 651 |
+| runt (faults/chain_no_hold) | 101 | 113 | 70 |  | 284 |
+| logic (faults/logic_late_end_stored) | 30 |  |  |  | 30 |
+| model (faults/x_thin_oxide_switch) | 224 | 206 | 262 |  | 692 |
+| Total | 5,508 | 3,339 | 3,717 | 17,254 (20) | 29,818 |
 
-CPU seconds of 45 runs; (N): mismatch samples summed.
-Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 4,583, rebuilt 0, goals 0, faults 272.
+CPU seconds of 53 runs; (N): mismatch samples summed.
+Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 3,639, rebuilt 0, goals 0, faults 473.
 
-The chain's hold of review row RV10 costs time points at every edge and six devices in each chain. Run side by side on one machine (`signoff sim ... --corner typ`), it took the ratio deck from 298 to 316 CPU seconds (+6 %) and the test-mode deck, nominal and two mismatch samples, from 865 to 1,002 s at nominal (+14 %). The reference oscillator's four driver units are therefore one instance of benzol_hvdrv whose every device has m = 4, the same circuit with 36 fewer device evaluations at each time point; the test-mode deck then took 849 to 856 s a sample against 830 to 837 s before the hold (+2 %), run side by side. The last idle whole run before the hold, of commit e8a83bf, took 22,865 CPU seconds; this one took 29,013, of which the runt bench and its fault are 605. The bench-by-bench figures above came out 2 % (ratio) to 29 % (test-mode samples) above e8a83bf's, the most on the samples that ran while the Icarus runs shared the machine, so the whole run's cost against e8a83bf is still to be taken from an idle run (pending row ci-time).
+The model bench adds 711 CPU seconds (about 160 s of block runs and 50 to 100 s of Icarus a corner) and its fault 692; the logic bench and its fault add 58. The runt bench and its fault add 628.
+
+The chain's hold of review row RV10 costs time points at every edge and six devices in each chain. Run side by side on one machine (`signoff sim ... --corner typ`), it took the ratio deck from 298 to 316 CPU seconds (+6 %) and the test-mode deck, nominal and two mismatch samples, from 865 to 1,002 s at nominal (+14 %). The reference oscillator's four driver units are therefore one instance of benzol_hvdrv whose every device has m = 4, the same circuit with 36 fewer device evaluations at each time point; the test-mode deck then took 849 to 856 s a sample against 830 to 837 s before the hold (+2 %), run side by side. The last idle whole run before the hold, of commit e8a83bf, took 22,865 CPU seconds on the machine of that day. Its benches, run again on this machine right after the run above (`signoff sim` of e8a83bf with two mismatch samples, 8 cores, nothing else running), took 27,319: ratio 805, settle 670, jitter 169, current 690, test mode at the corners 2,576, whole 3,729, whole10k 1,200, and 874 a mismatch sample (864 and 884), counted 20 times. The same benches in the run above took 27,078 (ratio 959, settle 597, jitter 175, current 634, test mode 2,507, whole 3,720, whole10k 1,232, 863 a sample), 0.9 % less, so on one machine the hold with the reference's driver of four units costs nothing measurable in the whole run; the runt bench and its fault add 628 and the model and logic benches and their faults 1,461. Single benches vary by up to 20 % between two runs of the same deck with a different mix of runs beside them (ratio 805 against 959 here, 298 against 316 side by side).
 
 The planted fault's ratio run at slow stops early, since with the A driver unsized the oscillator gives no period there; the row fails and the fault is caught. The first cut's run took about 48,000 CPU seconds; this one is well under that, but still over the 15,000 set for a whole run and over the 8,000 for the 20 mismatch samples, so the pending row ci-time stays. Each mismatch sample is a full N = 5 conversion of about 370 us.
 
@@ -103,7 +118,8 @@ The planted fault's ratio run at slow stops early, since with the A driver unsiz
 | benzol_oscm | spice/benzol_oscm.sp | Measurement oscillator: four slices, chain, the test string's driver |
 | benzol_oscr | spice/benzol_oscr.sp | Reference oscillator: four slices always on, chain, one driver of four units (each device at m = 4) on R_ref |
 | benzol_core | spice/benzol_core.sp | Both oscillators on their array |
-| benzol_ctrl | rtl/benzol_ctrl.sv | Window control, counter and result registers (SystemVerilog) |
+| benzol_ctrl | rtl/benzol_ctrl.sv | Window control, counter, watchdog and result registers (SystemVerilog) |
+| benzol_osc | model/benzol_osc.sv | Real-number model of both oscillators for Icarus, figures from the model bench |
 
 ## Layout
 
@@ -139,7 +155,7 @@ The slices, chains, driver units and the core's assembly are not drawn yet (sign
 | OVF | out | COUNT saturated or above 2^(N+10) |
 | DVALID | out | DIFF valid: same run, same N, TM and SL, neither count with OVF |
 
-The test-mode code moves by about 1.3 % per pF at SX, so SX stays uncontacted in test mode. The watchdog for a stopped measurement clock is not in the logic yet.
+The test-mode code moves by about 1.3 % per pF at SX, so SX stays uncontacted in test mode. If the measurement clock stays quiet for 2^20 reference periods (2.6 s at typical), for example with an open sensor, the logic stores COUNT = 2^20 - 1 with OVF and toggles DONE. The late end of that window is then dropped, so the converter recovers by itself once the clock returns, without a START toggle.
 
 ## Set-up, tests and runs
 
@@ -147,13 +163,15 @@ The test-mode code moves by about 1.3 % per pF at SX, so SX stays uncontacted in
     make check
     python3 -m benzol.cputable build/signoff/benzol   # CPU seconds by bench and corner of the last sign-off run
 
-`make check` is the test command that CI runs: it builds the logic for Icarus and runs the pytest tests (the CPU table, the jitter arithmetic, the runt bench's edge count and hold margin, and the Icarus test of the logic's handshake at the clock ratios of 10 kOhm, 1 MOhm and 50 MOhm, with the first window after EN).
+`make check` is the test command that CI runs: it builds the logic for Icarus and runs the pytest tests (the CPU table, the jitter arithmetic, the runt bench's edge count and hold margin, the model bench's fits and figures, the logic bench's summary, and the Icarus test of the logic's handshake at the clock ratios of 10 kOhm, 1 MOhm and 50 MOhm, with the first window after EN).
 
     make sim CORNER=tt RSENS=1e6        # the converter on transistors; prints code, expected count and run folder
     make layout                         # draws build/layout/benzol_array.gds
     make core                           # draws the array, then DRC, LVS, extraction and its row
     make testmode CORNER=ff             # TM high, N = 5
     make tables                         # device and inverter tables, then every size with its reason
+    make model RSENS=50e6               # the model at one resistance with the committed typical figures: code and ideal ratio
+    make logic                          # the logic bench and the reset test in Icarus
 
 The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT.
 
@@ -161,7 +179,7 @@ The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, KLayout, Mag
 
 The project needs the `signoff` command, installed on the machine. CI runs `make check` and `make layout`, then `signoff run` on each configuration in `signoff/`: signoff/benzol.toml holds the specification's rows and simulates the extracted array in every bench, and signoff/benzol_array.toml judges the drawn array alone. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints.
 
-Three faults are planted, each a deliberate test bug that signoff applies to a copy. `tests/faults/a_driver_unsized.patch` leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um, and the period_ratio row must fail. `tests/faults/chain_no_hold.patch` leaves out the four devices that hold q1 after each edge, and the runt_edges row must fail. `tests/faults/array_arc_slip.patch` types the string's innermost resistor arc to unit 5 instead of unit 4, which joins the string's node s2 to R_ref's node m2, and the array's time_constant row must fail.
+Five faults are planted, each a deliberate test bug that signoff applies to a copy. `tests/faults/x_thin_oxide_switch.patch` puts a thin-oxide NMOS switch, held off, from X to ground, whose off current at fast loads a 50 MOhm sensor, and the model_50m row must fail. `tests/faults/logic_late_end_stored.patch` stores the late window end after a time-out as a result, and the logic_bench row must fail. `tests/faults/a_driver_unsized.patch` leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um, and the period_ratio row must fail. `tests/faults/chain_no_hold.patch` leaves out the four devices that hold q1 after each edge, and the runt_edges row must fail. `tests/faults/array_arc_slip.patch` types the string's innermost resistor arc to unit 5 instead of unit 4, which joins the string's node s2 to R_ref's node m2, and the array's time_constant row must fail.
 
 ## Benches
 
@@ -170,5 +188,9 @@ The benches are plain ngspice decks in `benches/`. The sensor is an ideal resist
 Every run uses the sign-off options (reltol=1e-4, Gear integration, a charge tolerance of 1e-16 C) and a step limit of 5 ns. With a 10 ns limit a step can end where Z crosses the taper's threshold; that Newton attempt runs off to NaN, and every shorter retry starts from it, since the kit's PSP103 is an OSDI model that ngspice evaluates at the last iterate and that has no voltage limiting, so the run stops with 'timestep too small'. With the default charge tolerance the periods come out up to 0.45 % short. The failure notes give the runs behind both ("Timestep too small where Z crosses the taper", "Converter decks too slow for CI: the second round").
 
 The runt deck checks that every crossing of the threshold gives exactly one clock edge at the slow slopes of a high-ohmic sensor, which the window rows at 1 MOhm and 10 kOhm cannot see. Its sensor is 200 kOhm except within 10 mV of the threshold, where it takes the value under test, so each crossing is approached at the slope of that resistance and the run stays short; a counter of CKM edges in the bench steps the value from crossing to crossing through 10, 20, 35, 50 and 100 MOhm, each with a falling and a rising crossing, with four slices and with one. The threshold comes from a first run with the plain 200 kOhm sensor. `python3 -m benzol.runt` then reads the raw time points: it counts the clock's crossings of VDD/2 against X's passes of a level VDD/5 above the threshold, one for each crossing, and for each clock edge it takes how long Z stays back across the level at which the chain had turned, against how long the hold lasts (until the chain's slow copy d of Y crosses VDD/2, which is shorter than the time the hold devices conduct). Rows of the project's own: runt_edges (extra or missing clock crossings) at most 0 and runt_margin (hold over kick-back time) at least 2.
+
+The model bench (`python3 -m benzol.model`, a command bench) first runs the blocks at the corner through the sign-off's header and netlist: the measurement oscillator at 10 kOhm, 20 kOhm, 1 MOhm and 2 MOhm with four slices and at 20 kOhm with one, the reference oscillator, and a DC sweep of the current into X against V(X) with the chain held in each half. It fits Ctot and the chain delay to the 10 kOhm, 20 kOhm and 2 MOhm periods, with the delay an empirical law td = td_0 - g·|dV/dt| at the threshold, since the chain is faster when X crosses steeply; the 1 MOhm period is only compared. The model (model/benzol_osc.sv) integrates dV/dt = ((V_A - V)/R + I_x(V))/Ctot from the kicked level to the threshold for each half period, adds the delay, and drives rtl/benzol_ctrl.sv in Icarus, which gives the codes for monotonicity (N = 10, 200 points from 10 kOhm to 50 MOhm), linearity against 2^N·R_sens/R_ref up to 10 MOhm at the largest N whose code fits 20 bits, the 50 MOhm error and the N = 6 step from 1 MOhm to 1.1 MOhm.
+
+The logic bench (`python3 -m benzol.logic`) runs a self-checking testbench around the model at its committed typical figures and the RTL: windows at 10 kOhm, 1 MOhm and 50 MOhm, N = 0 at 10 kOhm, START low in mid-window, N changed at a window start and right after DONE, TM and SL changed between windows, CKM stopped for 10 ms and past the watchdog, and saturation and recovery at 50 MOhm with N = 11. The testbench times both clocks itself and checks each count against 2^N·T_meas/T_ref within one count. The reset test counts the outputs left unknown after RST_N with either clock starting first, both or neither.
 
 The jitter deck takes T, the current and the slope at each crossing from a transient of the measurement oscillator at 1 MOhm, and the threshold and interface noise from .noise on replicas of the slices and of X with the loop through the kick opened. The replicas run from a constant supply and the oscillator from one of its own, 0 V for the DC, AC and noise analyses and ramped for the transient, so that every operating point converges at full supply; the threshold is found in the transient, where the replica's X ramps through it, and the deck prints X of the noise operating point and gives no noise figure when it is more than 10 mV off the threshold (failure notes, "Jitter at slow computed with the supply at 0 V").
