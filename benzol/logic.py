@@ -2,10 +2,11 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from benzol.model import child_cpu
 
 CASES = (
     "normal_10k_n8",
@@ -156,8 +157,7 @@ def main(argv=None):
     print(f"cases = {bench['cases']}")
     print(f"failures = {bench['failures']}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"cpu_seconds = {child_cpu():.1f}")
     return 0
 
 
