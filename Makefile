@@ -71,5 +71,17 @@ $(LAYOUT): layout/benzol_array.py
 core: $(LAYOUT)
 	signoff run signoff/benzol_array.toml
 
+# Conversion logic through the stock OpenROAD flow, with its timing and power report
+.PHONY: flow
+flow:
+	signoff sim signoff/benzol.toml flow
+	@echo "run folder: $$(ls -d build/signoff/benzol.sim.flow/spec/flow/*/)"
+
+# Datasheet from the last whole sign-off run: doc/datasheet.rst and its plots; RUN names the run's
+# commit where build/signoff/run.txt is missing
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m benzol.datasheet --run-dir build/signoff/benzol $(if $(RUN),--run $(RUN))
+
 clean:
 	rm -rf build

@@ -506,9 +506,9 @@ def run_deck(name, folder, header, netlist):
     return output
 
 
-def run_icarus(folder, params_folder, cases):
+def run_icarus(folder, params_folder, cases, name="icarus"):
     """Compile the model, its bench and the RTL with params_folder first on the include path."""
-    (folder / "model_cases.txt").write_text(cases)
+    (folder / f"{name}_cases.txt").write_text(cases)
     vvp = folder / "model.vvp"
     params_folder = Path(params_folder).resolve()
     if not (params_folder / PARAMS).is_file():
@@ -519,11 +519,11 @@ def run_icarus(folder, params_folder, cases):
     result = subprocess.run(compile_command, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog: {result.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(vvp), f"+cases={folder / 'model_cases.txt'}"],
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+cases={folder / f'{name}_cases.txt'}"],
                             cwd=folder, capture_output=True, text=True)
-    (folder / "icarus.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ModelError(f"vvp exited with {result.returncode}; see {folder / 'icarus.log'}")
+        raise ModelError(f"vvp exited with {result.returncode}; see {folder / f'{name}.log'}")
     return result.stdout
 
 
@@ -550,7 +550,8 @@ def bench():
     (folder / PARAMS).write_text(params_text(params, corner))
     before = child_cpu()
     periods_model, codes, steps = parse_icarus(run_icarus(folder, folder, cases_text(params["r_ref"])))
-    codes = refit_overflowed(codes, lambda cases: run_icarus(folder, folder, cases))
+    # A retry at a lower N keeps its own log, so that icarus.log keeps the whole sweep
+    codes = refit_overflowed(codes, lambda cases: run_icarus(folder, folder, cases, "icarus_retry"))
     icarus_cpu = child_cpu() - before
     out = figures(periods_model, codes, steps, params["r_ref"], periods["t_1m"], periods["t_10k"])
     spice_cpu = interface["cpu_seconds"] + periods["cpu_seconds"]

@@ -202,11 +202,14 @@ module benzol_ctrl (
   // A window end after a time-out is acknowledged but not stored
   assign store = end_seen && !timed_out;
 
+  // The difference follows the two registers, which change together on DONE's edge; as logic
+  // instead of a register it saves 21 flip-flops, each clocked at the reference's rate.
+  assign DIFF = {1'b0, COUNT} - {1'b0, PREV};
+
   always_ff @(posedge CKR or negedge RST_N)
     if (!RST_N) begin
       COUNT <= '0;
       PREV <= '0;
-      DIFF <= '0;
       NC <= '0;
       DONE <= 1'b0;
       OVF <= 1'b0;
@@ -215,7 +218,6 @@ module benzol_ctrl (
     end else if (r_run && store) begin
       COUNT <= result;
       PREV <= COUNT;
-      DIFF <= {1'b0, result} - {1'b0, COUNT};
       NC <= window_settings.n;
       count_settings <= window_settings;
       OVF <= over_range;
@@ -224,7 +226,6 @@ module benzol_ctrl (
     end else if (r_run && time_out) begin
       COUNT <= COUNT_MAX;
       PREV <= COUNT;
-      DIFF <= {1'b0, COUNT_MAX} - {1'b0, COUNT};
       OVF <= 1'b1;
       DVALID <= 1'b0;
       DONE <= ~DONE;

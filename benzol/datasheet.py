@@ -1,0 +1,1021 @@
+"""The datasheet, doc/datasheet.rst, and its plots from the last whole sign-off run."""
+import argparse
+import csv
+import fnmatch
+import math
+import os
+import re
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from benzol import model
+from benzol.model import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = "python3 -m benzol.datasheet"
+
+# Views of the rows whose bench is no transistor deck
+BENCH_VIEWS = {"model": "model", "logic": "RTL in Icarus", "flow": "stock OpenROAD flow, routed"}
+ROW_VIEWS = {"model_period": "model against transistor block runs",
+             "logic_bench": "RTL and model in Icarus"}
+RECORDED_VIEWS = ("schematic", "extracted", "model", "estimate", "RTL", "layout")
+STATUSES = ("met", "missed", "not measured", "measured")
+
+MODEL_KEYS = ("r_ref_kohm", "lin_n", "lin_err_pct", "n_50m", "err_50m_pct", "t_meas_1m_us",
+              "t_model_1m_us", "ctot_meas_pf")
+PERIOD_KEYS = ("t_10k", "t_20k", "t_1m", "t_2m", "t_ref", "x_min_2m", "x_max_2m")
+PERIOD_POINTS = (("t_10k", 10e3), ("t_20k", 20e3), ("t_1m", 1e6), ("t_2m", 2e6))
+FLOW_KEYS = ("violations", "drc_errors", "antenna_violations", "setup_slack_ns", "hold_slack_ns",
+             "setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns",
+             "cells", "area_um2", "logic_power_uw", "logic_current_ua", "cpu_seconds")
+# the model bench prints its errors to four digits
+AGREEMENT_PCT = 0.01
+CORE_CURRENT_ROW = "current_all_slices"
+PLOTS = {"code": "datasheet_code.png", "period": "datasheet_period.png",
+         "testmode": "datasheet_testmode.png"}
+LAYOUT_PICTURE = ROOT / "doc" / "benzol_array.png"
+
+DIAGRAM = r"""
+ sensor SD/SX --> benzol_oscm: C1, C2 (kick on B), 4 slices on X joined at Z, chain --CKM--+
+   test string 4 x Ru <-- hv driver (TM)                                                 |
+                                                                                         +--> benzol_ctrl --> COUNT, PREV, DIFF, NC,
+ R_ref 2x2 Ru <-- 4 hv drivers --> benzol_oscr: same, 4 slices always on --------CKR--+                  DONE, OVF, DVALID
+"""
+
+
+class DatasheetError(Exception):
+    """An input that is missing, garbled or out of step with the configuration."""
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    figure: str
+    low: float | None
+    high: float | None
+    unit: str
+    stretch: bool
+    corners: tuple
+    samples: int
+    values: list = field(default_factory=list)
+    netlist: str | None = None
+    status: str = ""
+    pending: bool = False
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    def limit_text(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.low is not None and self.high is not None:
+            return f"{number(self.low, 7)} to {number(self.high, 7)}{unit}"
+        if self.low is not None:
+            return f"at least {number(self.low, 7)}{unit}"
+        if self.high is not None:
+            return f"at most {number(self.high, 7)}{unit}"
+        return "no limit"
+
+    def nominal(self):
+        return [(where, value) for where, value in self.values if " sample " not in where]
+
+    def sampled(self):
+        return [(where, value) for where, value in self.values if " sample " in where]
+
+
+@dataclass
+class Config:
+    name: str
+    corners: list
+    locked: list
+    own: list
+    drawn: list
+    corner_entries: list
+
+    def rows(self):
+        return self.locked + self.own
+
+
+# Figures
+
+def number(value, digits=4):
+    if isinstance(value, str):
+        return value
+    if float(value).is_integer() and abs(value) < 1e7:
+        return str(int(value))
+    return f"{value:.{digits}g}"
+
+
+def capital(sentence):
+    return sentence[:1].upper() + sentence[1:]
+
+
+def margin(value, low, high):
+    """Distance inside the limits, negative outside; as signoff picks its worst."""
+    sides = [value - low] if low is not None else []
+    sides += [high - value] if high is not None else []
+    return min(sides, default=0.0)
+
+
+def worst(values, low, high):
+    """(where, value) nearest to or furthest past a limit; the first of equals."""
+    if not values:
+        return None
+    return min(values, key=lambda pair: margin(pair[1], low, high))
+
+
+def spread(values):
+    """(least, greatest) of the values."""
+    numbers = [value for _, value in values]
+    return min(numbers), max(numbers)
+
+
+def view(row, drawn):
+    if row.name in ROW_VIEWS:
+        return ROW_VIEWS[row.name]
+    if row.bench in BENCH_VIEWS:
+        return BENCH_VIEWS[row.bench]
+    if row.netlist == "layout":
+        return "extracted"
+    if row.netlist in (None, "schematic"):
+        if not drawn:
+            return "schematic"
+        parts = ", ".join(name.removeprefix("benzol_") for name in drawn)
+        return f"schematic, {parts} extracted"
+    raise DatasheetError(f"row {row.name}: no view for the netlist {row.netlist!r}")
+
+
+# Inputs
+
+def read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing: {what}")
+    return path.read_text(errors="replace")
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def make_rows(entries, corners, path):
+    rows = []
+    for entry in entries:
+        try:
+            rows.append(Row(name=entry["name"], about=entry.get("about", entry["name"]),
+                            figure=entry["figure"], low=entry.get("min"), high=entry.get("max"),
+                            unit=entry.get("unit", ""), stretch=bool(entry.get("stretch", False)),
+                            corners=tuple(entry.get("corners", corners)),
+                            samples=int(entry.get("samples", 0))))
+        except KeyError as error:
+            raise DatasheetError(f"{path}: a [[spec]] row without {error}") from None
+    return rows
+
+
+def read_config(path):
+    """Corners, the locked rows of the included files, the file's own rows and its drawn cells."""
+    path = Path(path)
+    data = read_toml(path)
+    includes = data.get("include", [])
+    included = [read_toml(ROOT / name) for name in ([includes] if isinstance(includes, str) else includes)]
+    corner_entries = [c for part in included + [data] for c in part.get("corner", [])]
+    corners = [corner["name"] for corner in corner_entries]
+    if not corners:
+        raise DatasheetError(f"{path}: no [[corner]]")
+    locked = [row for part in included for row in make_rows(part.get("spec", []), corners, path)]
+    own = make_rows(data.get("spec", []), corners, path)
+    drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    if data.get("library", {}).get("layout"):
+        drawn = list(data["library"].get("cells", [])) or drawn
+    names = [row.name for row in locked + own]
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"{path}: a row name twice")
+    return Config(str(data.get("name", path.stem)), corners, locked, own, drawn, corner_entries)
+
+
+def read_values(path, config):
+    """values.csv onto the configuration's rows; every line must be whole and known."""
+    text = read_text(path, "the run has no spec/values.csv; run signoff first")
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise DatasheetError(f"{path}: expected the header row,where,value,unit,netlist")
+    rows = {row.name: row for row in config.rows()}
+    for line_number, line in enumerate(lines[1:], 2):
+        where_in_file = f"{path}:{line_number}"
+        if not line:
+            continue
+        if len(line) != 5:
+            raise DatasheetError(f"{where_in_file}: expected five fields, got {line!r}")
+        name, where, text_value, unit, netlist = line
+        if name not in rows:
+            raise DatasheetError(f"{where_in_file}: {name} is in no row of the configuration")
+        row = rows[name]
+        match = re.fullmatch(r"(\w+)( sample \d+)?", where)
+        if not match or match.group(1) not in config.corners:
+            raise DatasheetError(f"{where_in_file}: {where!r} is no corner or sample of the configuration")
+        if not match.group(2) and where not in row.corners:
+            raise DatasheetError(f"{where_in_file}: {where} is not a corner of row {name}")
+        try:
+            value = float(text_value)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise DatasheetError(f"{where_in_file}: value {text_value!r} of {name} is not a number")
+        if unit != row.unit:
+            raise DatasheetError(f"{where_in_file}: unit {unit!r} of {name}, the configuration has "
+                                 f"{row.unit!r}")
+        if row.netlist not in (None, netlist):
+            raise DatasheetError(f"{where_in_file}: {name} on two netlists, {row.netlist} and {netlist}")
+        if any(where == other for other, _ in row.values):
+            raise DatasheetError(f"{where_in_file}: {name} at {where} twice")
+        row.netlist = netlist
+        row.values.append((where, value))
+
+
+def read_statuses(path, config):
+    """Status of each row from signoff's table.md, found by the row's about text."""
+    text = read_text(path, "the run has no spec/table.md")
+    found = {}
+    for line in text.splitlines()[2:]:
+        if not line.strip():
+            continue
+        cells = [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        if len(cells) != 8:
+            raise DatasheetError(f"{path}: expected eight cells in {line!r}")
+        status = cells[7].removesuffix(" (stretch)").removesuffix(" on the schematic")
+        if status not in STATUSES:
+            raise DatasheetError(f"{path}: unknown status {cells[7]!r}")
+        found[cells[0]] = status
+    for row in config.rows():
+        if row.about not in found:
+            raise DatasheetError(f"{path} has no line for row {row.name} ({row.about!r})")
+        row.status = found.pop(row.about)
+    if found:
+        raise DatasheetError(f"{path}: rows in no configuration: {', '.join(found)}")
+
+
+def read_pending(path):
+    """(key, reason) of each line; keys with a colon are rows, the others parts not built."""
+    entries = []
+    for line_number, line in enumerate(read_text(path, "the pending list").splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = re.fullmatch(r"(\S+)\s+(\S.*)", line.strip())
+        if not match:
+            raise DatasheetError(f"{path}:{line_number}: expected 'KEY  reason', got {line!r}")
+        entries.append((match.group(1), match.group(2)))
+    return entries
+
+
+def mark_pending(config, pending):
+    for row in config.rows():
+        key = f"{config.name}:spec:{row.name}"
+        row.pending = any(":" in pattern and fnmatch.fnmatchcase(key, pattern) for pattern, _ in pending)
+
+
+def read_named(path, keys, what):
+    try:
+        return model.read_figures(read_text(path, what), keys, str(path))
+    except ModelError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def read_run_name(run_dir, name):
+    """The run's commit from --run or from run.txt beside the run folder, and its date and host."""
+    path = Path(run_dir).resolve().parent / "run.txt"
+    details = {}
+    if path.is_file():
+        for line_number, line in enumerate(path.read_text().splitlines(), 1):
+            if not line.strip():
+                continue
+            key, sep, value = line.partition("=")
+            if not sep or not key.strip() or not value.strip():
+                raise DatasheetError(f"{path}:{line_number}: expected 'name = value', got {line!r}")
+            details[key.strip()] = value.strip()
+        if "commit" not in details:
+            raise DatasheetError(f"{path} names no commit")
+    name = name or details.get("commit")
+    if not name:
+        raise DatasheetError(f"the run has no name: {path} is missing, so give --run COMMIT")
+    if not re.fullmatch(r"[\w.+-]+", name):
+        raise DatasheetError(f"run name {name!r}: letters, digits and _ . + - only")
+    return name, details
+
+
+@dataclass
+class ModelCorner:
+    corner: str
+    figures: dict
+    periods: dict
+    linearity: list
+    fifty: tuple
+    sweep: list
+
+    @property
+    def r_ref(self):
+        return self.figures["r_ref_kohm"] * 1e3
+
+    def error(self, point):
+        r, n, code, _ = point
+        return model.code_error_pct(code, r, self.r_ref, n)
+
+    def linearity_worst(self):
+        return max(self.linearity, key=lambda point: abs(self.error(point)))
+
+
+def read_model(run_dir, corner):
+    """The model bench at a corner: its figures, its block periods and its codes."""
+    folder = Path(run_dir) / "spec" / "model" / corner
+    figures = read_named(folder / "command.log", MODEL_KEYS, f"the model bench at {corner}")
+    periods = read_named(folder / "periods.log", PERIOD_KEYS, f"the model's block runs at {corner}")
+    try:
+        _, codes, _ = model.parse_icarus(read_text(folder / "icarus.log", f"the model's codes at {corner}"))
+    except ModelError as error:
+        raise DatasheetError(f"{folder / 'icarus.log'}: {error}") from None
+    count = len(model.LINEARITY_POINTS)
+    log = folder / "icarus.log"
+    # a retry of the linearity points at a lower N rewrites the log without the sweep
+    if len(codes) < count + 3:
+        raise DatasheetError(f"{log}: {len(codes)} codes, expected the linearity points, 50 MOhm and "
+                             "the sweep")
+    linearity, fifty, sweep = codes[:count], codes[count], codes[count + 1:]
+    if ([r for r, *_ in linearity] != list(model.LINEARITY_POINTS)
+            or {n for _, n, *_ in linearity} != {figures["lin_n"]}):
+        raise DatasheetError(f"{log}: linearity points out of order or not at N = {figures['lin_n']:g}")
+    if fifty[0] != model.FIFTY_MEGA or fifty[1] != figures["n_50m"]:
+        raise DatasheetError(f"{log}: no 50 MOhm code at N = {figures['n_50m']:g} after the linearity points")
+    if any(n != model.MONOTONIC_N for _, n, *_ in sweep) or any(b[0] <= a[0] for a, b in zip(sweep, sweep[1:])):
+        raise DatasheetError(f"{log}: the sweep is not at N = {model.MONOTONIC_N} in rising R")
+    return ModelCorner(corner, figures, periods, linearity, fifty, sweep)
+
+
+def check_model(models, rows):
+    """The plotted errors must give the model rows' figures."""
+    for row in rows:
+        if row.figure not in ("model.lin_err_pct", "model.err_50m_pct"):
+            continue
+        for where, value in row.nominal():
+            corner = models[where]
+            point = corner.linearity_worst() if row.figure == "model.lin_err_pct" else corner.fifty
+            ours = abs(corner.error(point))
+            if abs(ours - value) > AGREEMENT_PCT:
+                raise DatasheetError(f"model at {where}: the codes give {ours:.4g} % against R_ref, "
+                                     f"row {row.name} has {value:g} %")
+
+
+def read_testmode(run_dir, rows):
+    """(where, code, 32*T_meas/T_ref or None) of each test-mode run."""
+    runs = []
+    for row in rows:
+        if row.bench != "testmode":
+            continue
+        for where, code in row.values:
+            log = Path(run_dir) / "spec" / "testmode" / where.replace(" ", "_") / "run.log"
+            lines = re.findall(r"^code_analog\s*=\s*(\S+)\s*$", read_text(log, f"test-mode run {where}"), re.M)
+            if len(lines) > 1:
+                raise DatasheetError(f"{log}: code_analog printed {len(lines)} times")
+            analog = None
+            if lines:
+                try:
+                    analog = float(lines[0])
+                except ValueError:
+                    raise DatasheetError(f"{log}: code_analog = {lines[0]!r} is not a number") from None
+            runs.append((where, code, analog))
+    if len({analog is None for *_, analog in runs}) > 1:
+        raise DatasheetError("some test-mode logs print code_analog and some do not")
+    return runs
+
+
+def read_flow(run_dir):
+    """The flow bench's figures, or None when the run has no flow bench."""
+    folder = Path(run_dir) / "spec" / "flow"
+    logs = sorted(folder.glob("command.log")) + sorted(folder.glob("*/command.log"))
+    if not logs:
+        return None
+    if len(logs) > 1:
+        raise DatasheetError(f"{folder}: more than one command.log")
+    values = {}
+    for line in read_text(logs[0], "the flow bench").splitlines():
+        name, sep, rest = line.partition("=")
+        if not sep or name.strip() not in FLOW_KEYS:
+            continue
+        if name.strip() in values:
+            raise DatasheetError(f"{logs[0]}: {name.strip()} printed twice")
+        try:
+            values[name.strip()] = float(rest)
+        except ValueError:
+            raise DatasheetError(f"{logs[0]}: {name.strip()} = {rest.strip()!r} is not a number") from None
+        if not math.isfinite(values[name.strip()]):
+            raise DatasheetError(f"{logs[0]}: {name.strip()} = {rest.strip()}")
+    if missing := [key for key in FLOW_KEYS if key not in values]:
+        raise DatasheetError(f"{logs[0]}: {', '.join(missing)} missing")
+    return values
+
+
+def read_recorded(path):
+    data = read_toml(path)
+    needs = {"pin": ("name", "direction", "levels"), "internal": ("name", "levels"),
+             "condition": ("name", "value", "unit", "source"),
+             "figure": ("section", "name", "value", "unit", "view", "run")}
+    for table, keys in needs.items():
+        for entry in data.get(table, []):
+            if set(entry) != set(keys):
+                raise DatasheetError(f"{path}: a [[{table}]] entry needs exactly {', '.join(keys)}: {entry}")
+    for entry in data.get("figure", []):
+        if entry["view"] not in RECORDED_VIEWS:
+            raise DatasheetError(f"{path}: {entry['name']}: view {entry['view']!r} is not one of "
+                                 + ", ".join(RECORDED_VIEWS))
+    if not data.get("pin"):
+        raise DatasheetError(f"{path}: no [[pin]]")
+    return data
+
+
+def ports(rtl, subcircuit):
+    """{name: (direction, width)} of benzol_ctrl's ports and benzol_core's (direction None)."""
+    found = {}
+    for direction, high, name in re.findall(r"\b(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", rtl):
+        found[name] = (direction, int(high or 0) + 1)
+    match = re.search(r"^\.subckt\s+benzol_core\s+(.*)$", subcircuit, re.M | re.I)
+    if not match or not found:
+        raise DatasheetError("no port list in rtl/benzol_ctrl.sv or spice/benzol_core.sp")
+    for net in match.group(1).split():
+        name = net.upper()
+        bus = re.fullmatch(r"([A-Z_]+?)(\d+)", name)
+        if bus and bus.group(1) in found:
+            continue
+        found.setdefault(name, (None, 1))
+    return found
+
+
+def check_pins(recorded, rtl, subcircuit):
+    """The pin table and the internal nets must be the ports of benzol_ctrl and benzol_core."""
+    design = ports(rtl, subcircuit)
+    pins = {}
+    for pin in recorded["pin"]:
+        match = re.fullmatch(r"(\w+)(?:\[(\d+):0\])?", pin["name"])
+        if not match:
+            raise DatasheetError(f"pin {pin['name']!r}: expected NAME or NAME[high:0]")
+        pins[match.group(1)] = (pin["direction"], int(match.group(2) or 0) + 1)
+    internal = {entry["name"] for entry in recorded.get("internal", [])}
+    if set(pins) | internal != set(design) or set(pins) & internal:
+        raise DatasheetError("pins and internal nets differ from the ports of benzol_ctrl and benzol_core: "
+                             f"missing {sorted(set(design) - set(pins) - internal)}, "
+                             f"extra {sorted((set(pins) | internal) - set(design))}")
+    for name, (direction, width) in pins.items():
+        rtl_direction, rtl_width = design[name]
+        if rtl_direction and (rtl_direction != direction or rtl_width != width):
+            raise DatasheetError(f"pin {name}: {direction} of {width} bits, the RTL has {rtl_direction} "
+                                 f"of {rtl_width}")
+
+
+@dataclass
+class Sheet:
+    run: str
+    details: dict
+    config: Config
+    array: Config | None
+    pending: list
+    recorded: dict
+    models: dict
+    testmode: list
+    flow: dict | None
+
+    @property
+    def run_text(self):
+        return f"sign-off run of commit {self.run}"
+
+
+def collect(run_dir, run=None, config=ROOT / "signoff" / "benzol.toml",
+            array_config=ROOT / "signoff" / "benzol_array.toml", array_dir=None,
+            pending=ROOT / "signoff" / "pending", recorded=ROOT / "doc" / "datasheet_recorded.toml"):
+    """Every input of the datasheet, read and checked."""
+    run_dir = Path(run_dir)
+    name, details = read_run_name(run_dir, run)
+    main = read_config(config)
+    read_values(run_dir / "spec" / "values.csv", main)
+    read_statuses(run_dir / "spec" / "table.md", main)
+    pending_entries = read_pending(pending)
+    mark_pending(main, pending_entries)
+
+    array = None
+    array_dir = Path(array_dir) if array_dir else run_dir.parent / "benzol_array"
+    if array_dir.is_dir():
+        array = read_config(array_config)
+        read_values(array_dir / "spec" / "values.csv", array)
+        read_statuses(array_dir / "spec" / "table.md", array)
+        mark_pending(array, pending_entries)
+
+    recorded_data = read_recorded(recorded)
+    check_pins(recorded_data, read_text(ROOT / "rtl" / "benzol_ctrl.sv", "the RTL"),
+               read_text(ROOT / "spice" / "benzol_core.sp", "the core's netlist"))
+
+    model_corners = list(dict.fromkeys(c for row in main.rows() if row.bench == "model" for c in row.corners))
+    models = {corner: read_model(run_dir, corner) for corner in model_corners}
+    check_model(models, main.rows())
+    return Sheet(name, details, main, array, pending_entries, recorded_data, models,
+                 read_testmode(run_dir, main.rows()), read_flow(run_dir))
+
+
+# reStructuredText
+
+def text(value):
+    """Plain text for a paragraph or a table cell."""
+    value = value.replace("\\", "\\\\")
+    for mark in "*`|":
+        value = value.replace(mark, "\\" + mark)
+    return re.sub(r"_(?=\W|$)", r"\\_", value)
+
+
+def literal(value):
+    return f"``{value}``"
+
+
+def heading(title, mark):
+    return [title, mark * len(title), ""]
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        if len(cells) != len(header):
+            raise DatasheetError(f"table {header[0]!r}: a row of {len(cells)} cells, header {len(header)}")
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines + [""]
+
+
+def figure(path, caption, out):
+    return [f".. figure:: {os.path.relpath(path, out)}", "", f"   {caption}", ""]
+
+
+def block_view(drawn):
+    """The view of a transistor bench's figure."""
+    return view(Row("", "", "", None, None, "", False, (), 0), drawn)
+
+
+def resistance(ohms):
+    for scale, unit in ((1e6, "MOhm"), (1e3, "kOhm")):
+        if ohms >= scale:
+            return f"{number(ohms / scale)} {unit}"
+    return f"{number(ohms)} Ohm"
+
+
+def by_corner(values, unit=""):
+    unit = f" {unit}" if unit else ""
+    return ", ".join(f"{number(value)}{unit} {corner}" for corner, value in values)
+
+
+def row_named(config, name):
+    return next((row for row in config.rows() if row.name == name), None)
+
+
+def recorded_entry(sheet, name):
+    return next((entry for entry in sheet.recorded.get("figure", []) if entry["name"] == name), None)
+
+
+def recorded_table(sheet, section):
+    rows = [[text(entry["name"]), text(f"{number(entry['value'])} {entry['unit']}".strip()), entry["view"],
+             text(entry["run"])]
+            for entry in sheet.recorded.get("figure", []) if entry["section"] == section]
+    return table(["Figure", "Value", "View", "Run"], rows) if rows else []
+
+
+def row_cells(row, corners, with_samples, run, drawn):
+    cells = [text(row.about)]
+    present = dict(row.nominal())
+    for corner in corners:
+        if corner in present:
+            cells.append(number(present[corner]))
+        elif corner in row.corners and not row.samples:
+            cells.append("not measured")
+        else:
+            cells.append("n/a")
+    if with_samples:
+        samples = row.sampled()
+        if not row.samples:
+            cells.append("n/a")
+        elif not samples:
+            cells.append("not measured")
+        else:
+            least, greatest = spread(samples)
+            count = f"{len(samples)}" if len(samples) == row.samples else f"{len(samples)} of {row.samples}"
+            at = samples[0][0].split(" sample ")[0]
+            cells.append(f"{number(least)} to {number(greatest)} in {count} at {at}")
+    found = worst(row.values, row.low, row.high)
+    cells.append(text(row.limit_text()))
+    cells.append(f"{number(found[1])} at {found[0]}" if found else "not measured")
+    cells.append(row.status + (", pending" if row.pending else ""))
+    cells.append(view(row, drawn))
+    cells.append(text(run))
+    return cells
+
+
+def rows_table(rows, config, run):
+    with_samples = any(row.samples for row in rows)
+    header = ["Row"] + config.corners + ["Mismatch samples"] * with_samples + ["Limit", "Worst", "Status",
+                                                                              "View", "Run"]
+    return table(header, [row_cells(row, config.corners, with_samples, run, config.drawn) for row in rows])
+
+
+def introduction(sheet):
+    config, run = sheet.config, sheet.run_text
+    lines = [
+        "benzol-count is a resistance-to-digital converter hard IP on IHP SG13G2 for metal-oxide gas "
+        "sensors of 10 kOhm to 50 MOhm. The sensor is connected between SD and SX. Two relaxation "
+        "oscillators of the same design run side by side. The measurement oscillator charges its "
+        "timing capacitor through the sensor, and the reference oscillator an equal capacitor through "
+        "an on-chip rhigh resistor R_ref. The conversion logic counts reference cycles during a window "
+        "of 2^N measurement periods, so COUNT is close to 2^N·R_sens/R_ref and free of the supply and "
+        "of the capacitor value. PREV keeps the count of the window before and DIFF the difference, "
+        "which lets the host cancel the sensor's baseline. With TM high the IP reads a string of four "
+        "R_ref units on chip, so a production tester gets a code near 128 at N = 5 with no sensor on "
+        "the pins.", "",
+        "In normal operation the host sets N, TM and SL, releases RST_N and holds START high. The IP "
+        "then converts back to back, and each time DONE toggles, COUNT, NC, PREV, DIFF, OVF and DVALID "
+        "hold a new result. DVALID is low when DIFF is no difference of two valid windows of the same "
+        "settings, for example for the first result after START rises. A window takes 2^N measurement "
+        "periods, so a larger N gives a finer code and a longer conversion.", ""]
+    when = ", ".join(part for part in (sheet.details.get("date"), sheet.details.get("host")) if part)
+    made = f" ({text(when)})" if when else ""
+    extracted = (f"In that run every transistor bench simulates the schematic blocks with "
+                 f"{', '.join(config.drawn)} extracted from its layout, which the tables call "
+                 f"\"{block_view(config.drawn)}\". " if config.drawn else "")
+    lines += [
+        f"Every figure names its run. The {text(run)} is ``signoff run signoff/{config.name}.toml``"
+        f"{made}. {extracted}The model's figures come from block runs at each corner of the same run. "
+        "Figures that no sign-off bench makes are kept in doc/datasheet_recorded.toml with the run "
+        "that gave each.", ""]
+    lines += heading("Block diagram", "-")
+    return lines + ["::", ""] + [f"  {line}" for line in DIAGRAM.strip("\n").splitlines()] + [""]
+
+
+def pins(sheet):
+    lines = heading("Pins", "-")
+    lines += table(["Pin", "Direction", "Levels and use"],
+                   [[text(pin["name"]), pin["direction"], text(pin["levels"])] for pin in sheet.recorded["pin"]])
+    if sheet.recorded.get("internal"):
+        names = ", ".join(entry["name"] for entry in sheet.recorded["internal"])
+        lines += [f"The analog core benzol_core and the logic benzol_ctrl are joined by {names}, which "
+                  "are not pins of the IP.", ""]
+    if sheet.models:
+        swings = ", ".join(f"{m.periods['x_min_2m']:.3f} to {m.periods['x_max_2m']:.3f} V {corner}"
+                           for corner, m in sheet.models.items())
+        lines += [f"SX swings between the kicked levels around the threshold. At 2 MOhm it runs from "
+                  f"{swings} (block runs of the model bench, {block_view(sheet.config.drawn)}, "
+                  f"{text(sheet.run_text)}).", ""]
+    return lines
+
+
+def conditions(sheet):
+    config = sheet.config
+    lines = heading("Operating conditions", "-")
+    lines += table(["Condition", "Value", "Source"],
+                   [[text(c["name"]), text(f"{c['value']} {c['unit']}".strip()), text(c["source"])]
+                    for c in sheet.recorded.get("condition", [])])
+    lines += ["The sign-off corners are these:", ""]
+    lines += table(["Corner", "Process", "VDD (V)", "Temperature (C)"],
+                   [[c["name"], c.get("process", ""), number(c.get("vdd", "")), number(c.get("temp", ""))]
+                    for c in config.corner_entries])
+    if any("res" in c for c in config.corner_entries):
+        lines += ["The slow corner also takes the kit's worst-case resistors and capacitors and the fast "
+                  "corner its best-case ones.", ""]
+    return lines
+
+
+def transfer(sheet, out, plotted):
+    run, drawn, models = text(sheet.run_text), sheet.config.drawn, sheet.models
+    lines = heading("Code against resistance", "-")
+    if not models:
+        return lines + ["The model bench is not in this run.", ""]
+    r_refs = by_corner(((c, m.r_ref / 1e3) for c, m in models.items()), "kOhm")
+    overflow = by_corner(((c, round(1024 * m.r_ref / 1e6, 1)) for c, m in models.items()), "MOhm")
+    lines += [f"The ideal code is 2^N·R_sens/R_ref. R_ref is {r_refs} (model bench, {run}). "
+              "COUNT saturates at 2^20 - 1, so N must keep 2^N·R_sens/R_ref below that. OVF is "
+              f"set above 2^(N+10), that is for R_sens above about 1024·R_ref ({overflow}).", ""]
+    if "code" in plotted:
+        lines += figure(out / PLOTS["code"],
+                        f"Model code at N = {model.MONOTONIC_N} against R_sens and its error against "
+                        "2^N·R_sens/R_ref, at each corner. The dots are the linearity points at "
+                        "the largest N that fits 20 bits, and the squares the 50 MOhm points. The "
+                        f"line is the N = {model.MONOTONIC_N} sweep, whose error at low resistance "
+                        f"is mostly the count's own step. Model, from the {run}.", out)
+    rows = []
+    for corner, m in models.items():
+        worst_point = m.linearity_worst()
+        rows.append([corner, number(round(m.r_ref / 1e3, 2)), number(worst_point[1]),
+                     f"{m.error(worst_point):+.3f} % at {resistance(worst_point[0])}",
+                     f"{m.error(m.fifty):+.3f} % (N = {m.fifty[1]})", "model", run])
+    lines += table(["Corner", "R_ref (kOhm)", "N", "Worst error, 10 kOhm to 10 MOhm",
+                    "Error at 50 MOhm", "View", "Run"], rows)
+
+    lines += heading("Measurement period", "-")
+    if "period" in plotted:
+        lines += figure(out / PLOTS["period"],
+                        "Measurement period against R_sens at each corner (block runs of the model "
+                        "bench on transistors, four slices), the reference period as a dashed line "
+                        f"and the model's period at 1 MOhm as a cross. {capital(block_view(drawn))}, "
+                        f"from the {run}.", out)
+    rows = [[corner] + [number(round(m.periods[key] * 1e6, 4)) for key, _ in PERIOD_POINTS]
+            + [number(round(m.periods["t_ref"] * 1e6, 4)), block_view(drawn), run]
+            for corner, m in models.items()]
+    return lines + table(["Corner", "10 kOhm (us)", "20 kOhm (us)", "1 MOhm (us)", "2 MOhm (us)",
+                          "T_ref (us)", "View", "Run"], rows)
+
+
+def results(sheet):
+    config, run = sheet.config, sheet.run_text
+    lines = heading("Results", "-")
+    lines += ["Each row of the specification is given at every corner with its limit and the worst "
+              "figure, the one nearest to a limit or furthest past it. The status is the one that "
+              "signoff gives (met, missed or not measured), and pending marks a row that stands on "
+              "the list of what is not met yet. A corner that the row does not set is marked n/a.", ""]
+    binding = [row for row in config.locked if not row.stretch]
+    stretch = [row for row in config.rows() if row.stretch]
+    own = [row for row in config.own if not row.stretch]
+    lines += heading("Rows of the specification", "~")
+    lines += rows_table(binding, config, run)
+    lines += heading("Stretch rows", "~")
+    lines += ["Stretch rows are printed and gate nothing.", ""]
+    lines += rows_table(stretch, config, run) if stretch else ["There are no stretch rows.", ""]
+    lines += heading("The project's own rows", "~")
+    lines += rows_table(own, config, run) if own else ["There are none.", ""]
+    lines += heading("Drawn array", "~")
+    if not sheet.array:
+        return lines + ["The array's own sign-off, signoff/benzol_array.toml, was not run in this run.", ""]
+    lines += [f"The array is also judged alone after extraction, by signoff/{sheet.array.name}.toml.", ""]
+    return lines + rows_table(sheet.array.rows(), sheet.array, run)
+
+
+def test_mode(sheet, out, plotted):
+    run, drawn = text(sheet.run_text), sheet.config.drawn
+    lines = heading("Test mode", "-")
+    lines += ["In test mode (TM high) SX and SD must stay open. The measurement oscillator then charges "
+              "through the on-chip string of four R_ref units, so the N = 5 code is near 4·2^5 = 128.", ""]
+    analog = [(where, value) for where, _, value in sheet.testmode if value is not None]
+    if analog:
+        nominal = ", ".join(f"{value:.2f} {where}" for where, value in analog if " sample " not in where)
+        samples = [value for where, value in analog if " sample " in where]
+        sentence = (f"Beside the code, each test-mode run prints 32·T_meas/T_ref from its own clocks "
+                    f"({block_view(drawn)}, {run}).")
+        if nominal:
+            sentence += f" It is {nominal}."
+        if len(samples) > 1:
+            sentence += (f" Over the {len(samples)} mismatch samples it runs from {min(samples):.2f} "
+                         f"to {max(samples):.2f} with a standard deviation of {statistics.stdev(samples):.2f}.")
+        lines += [sentence, ""]
+    elif sheet.testmode:
+        lines += ["The test-mode runs of this run print no 32·T_meas/T_ref, so only the code is given.", ""]
+    else:
+        lines += ["The test-mode bench is not in this run.", ""]
+    if "testmode" in plotted:
+        lines += figure(out / PLOTS["testmode"],
+                        "Test-mode code at N = 5 over the fixed-seed mismatch samples at typ"
+                        + (" and 32·T_meas/T_ref of the same runs" if analog else "")
+                        + f", with the limits of the specification. {capital(block_view(drawn))}, "
+                        f"from the {run}.", out)
+    lines += recorded_table(sheet, "testmode")
+    sensitivity = recorded_entry(sheet, "Test-mode code against capacitance added at SX")
+    if sensitivity:
+        lines += [f"Capacitance added at SX moves the test-mode code by about {number(sensitivity['value'])} "
+                  f"{sensitivity['unit']} ({sensitivity['view']}), since it adds to Ctot and lowers the kick "
+                  "fraction together. A tester must therefore leave SX uncontacted in test mode.", ""]
+    return lines
+
+
+def supply(sheet):
+    run, drawn = text(sheet.run_text), sheet.config.drawn
+    lines = heading("Supply current and decoupling", "-")
+    core = row_named(sheet.config, CORE_CURRENT_ROW)
+    core_value = dict(core.nominal()).get("typ") if core else None
+    rows = [["Core, both oscillators, all slices on",
+             f"{number(core_value)} uA" if core_value is not None else "not measured",
+             f"current bench on transistors ({block_view(drawn)}), sensor current excluded", run]]
+    if sheet.flow:
+        logic = sheet.flow["logic_current_ua"]
+        total = core_value + logic if core_value is not None else None
+        rows += [["Logic, benzol_ctrl", f"{number(logic)} uA",
+                  "OpenROAD's power estimate at the 1 MOhm clock rates on the routed block "
+                  f"({number(sheet.flow['logic_power_uw'])} uW)", run],
+                 ["Sum", f"{number(round(total, 3))} uA" if total is not None else "not measured",
+                  "core and logic together", run]]
+    lines += table(["Part", "Current at 1 MOhm, typ", "How", "Run"], rows)
+    if not sheet.flow:
+        lines += ["The logic's flow was not run in this run, so its power is not given and the core's "
+                  "current stands alone.", ""]
+    elif total is not None and core.high is not None:
+        side = "within" if total <= core.high else "above"
+        lines += [f"The sum is {side} the {number(core.high)} uA that the specification sets for the "
+                  "interface current.", ""]
+    lines += ["Each rising clock edge charges the kick node B from VDD within a nanosecond, and the "
+              "drive edge adds a smaller charge. The two oscillators run freely, so both kick edges can "
+              "land together, and the on-chip decoupling is set by that charge, not by the edge rate.", ""]
+    return lines + recorded_table(sheet, "supply")
+
+
+def logic(sheet):
+    run = text(sheet.run_text)
+    lines = heading("Conversion logic", "-")
+    watchdog = recorded_entry(sheet, "Watchdog time-out, CKM quiet")
+    if watchdog and sheet.models:
+        periods = watchdog["value"]
+        times = by_corner(((c, round(periods * m.periods["t_ref"], 2)) for c, m in sheet.models.items()), "s")
+        if isinstance(periods, int) and periods > 0 and periods & (periods - 1) == 0:
+            periods = f"2^{periods.bit_length() - 1}"
+        lines += [f"If CKM stays quiet for {number(periods)} reference periods, for example with an open "
+                  "sensor, the logic stores COUNT = 2^20 - 1 with OVF and toggles DONE. With T_ref of the "
+                  f"model bench's block runs that is {times} ({run}). The late end of that window is then "
+                  "dropped, so the converter recovers by itself once the clock returns.", ""]
+    lines += recorded_table(sheet, "logic")
+    if not sheet.flow:
+        return lines + ["The stock OpenROAD flow of the logic was not run in this run, so its area, timing "
+                        "and power are not given.", ""]
+    flow = sheet.flow
+    figures = (
+        ("Routing violations", number(flow["violations"])),
+        ("DRC errors", number(flow["drc_errors"])),
+        ("Antenna violations", number(flow["antenna_violations"])),
+        ("Setup slack, slow / fast, 5 % derate",
+         f"{number(flow['setup_slack_slow_ns'])} / {number(flow['setup_slack_fast_ns'])} ns"),
+        ("Hold slack, slow / fast, 5 % derate",
+         f"{number(flow['hold_slack_slow_ns'])} / {number(flow['hold_slack_fast_ns'])} ns"),
+        ("Cells", number(flow["cells"])),
+        ("Area", f"{number(flow['area_um2'])} um^2"),
+        ("Power at the 1 MOhm clock rates", f"{number(flow['logic_power_uw'])} uW"),
+        ("CPU time of the flow", f"{number(flow['cpu_seconds'])} s"))
+    return lines + table(["Figure", "Value", "View", "Run"],
+                         [[name, text(value), BENCH_VIEWS["flow"], run] for name, value in figures])
+
+
+def layout(sheet, out):
+    lines = heading("Layout", "-")
+    lines += ["benzol_array holds the capacitors and resistors of both oscillators. The sixteen 2.5 pF "
+              "units form a 4 x 4 Latin square inside a ring of dummies, and the eight resistor units "
+              "lie in one row below it with the test string and R_ref interdigitated. The picture is "
+              "made by ``python3 layout/benzol_array.py --png FILE`` from build/layout/benzol_array.gds.", ""]
+    lines += [f".. image:: {os.path.relpath(LAYOUT_PICTURE, out)}", "   :width: 400px", ""]
+    return lines + recorded_table(sheet, "layout")
+
+
+def not_yet(sheet):
+    rows = [[literal(key), text(reason)] for key, reason in sheet.pending if ":" in key]
+    parts = [[literal(key), text(reason)] for key, reason in sheet.pending if ":" not in key]
+    lines = heading("Not yet met or built", "-")
+    lines += ["These lines stand on the pending list, signoff/pending, at the time of this datasheet.", ""]
+    lines += heading("Rows not met", "~")
+    lines += table(["Row", "State"], rows) if rows else ["None.", ""]
+    lines += heading("Parts not built", "~")
+    return lines + (table(["Part", "State"], parts) if parts else ["None.", ""])
+
+
+def render(sheet, out, plotted):
+    """The datasheet's text; plotted names the plots that were drawn into out."""
+    lines = [f".. Generated by `make datasheet` from `{GENERATOR}`; do not edit by hand.",
+             f".. Figures from the {sheet.run_text}; recorded figures from doc/datasheet_recorded.toml.", ""]
+    lines += ["=" * 22, "benzol-count datasheet", "=" * 22, ""]
+    lines += introduction(sheet)
+    lines += pins(sheet)
+    lines += conditions(sheet)
+    lines += transfer(sheet, out, plotted)
+    lines += results(sheet)
+    lines += test_mode(sheet, out, plotted)
+    lines += supply(sheet)
+    lines += logic(sheet)
+    lines += layout(sheet, out)
+    lines += not_yet(sheet)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# Plots
+
+def plot_code(sheet, path):
+    import matplotlib.pyplot as plt
+    figure_, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100)
+    for corner, m in sheet.models.items():
+        r = [point[0] for point in m.sweep]
+        line, = top.loglog(r, [point[2] for point in m.sweep], label=corner)
+        colour = line.get_color()
+        bottom.semilogx(r, [m.error(point) for point in m.sweep], color=colour, linewidth=0.8)
+        bottom.plot([point[0] for point in m.linearity], [m.error(point) for point in m.linearity], "o",
+                    color=colour, markersize=3.5)
+        bottom.plot([m.fifty[0]], [m.error(m.fifty)], "s", color=colour, markersize=4)
+    for row in sheet.config.rows():
+        if row.figure == "model.lin_err_pct" and row.high is not None:
+            bottom.hlines([-row.high, row.high], 10e3, 10e6, colors="grey", linestyles="dashed", linewidth=0.8)
+        if row.figure == "model.err_50m_pct" and row.high is not None:
+            bottom.hlines([-row.high, row.high], 10e6, 50e6, colors="grey", linestyles="dotted", linewidth=0.8)
+    top.set_ylabel(f"code, N = {model.MONOTONIC_N}")
+    bottom.set_ylabel("error (%)")
+    bottom.set_xlabel("R_sens (Ohm)")
+    top.legend(fontsize=8)
+    top.set_title(f"Model, {sheet.run_text}", fontsize=9)
+    for axes in (top, bottom):
+        axes.grid(True, which="major", linewidth=0.4)
+    save(figure_, path)
+
+
+def plot_period(sheet, path):
+    import matplotlib.pyplot as plt
+    figure_, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner, m in sheet.models.items():
+        r = [ohms for _, ohms in PERIOD_POINTS]
+        line, = axes.loglog(r, [m.periods[key] * 1e6 for key, _ in PERIOD_POINTS], "o-", label=corner,
+                            markersize=4)
+        colour = line.get_color()
+        axes.axhline(m.periods["t_ref"] * 1e6, color=colour, linestyle="dashed", linewidth=0.8)
+        axes.plot([1e6], [m.figures["t_model_1m_us"]], "x", color=colour, markersize=8)
+    axes.set_xlabel("R_sens (Ohm)")
+    axes.set_ylabel("period (us)")
+    axes.set_title(f"Block runs, {block_view(sheet.config.drawn)}, {sheet.run_text}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, which="major", linewidth=0.4)
+    save(figure_, path)
+
+
+def plot_testmode(sheet, path):
+    import matplotlib.pyplot as plt
+    from matplotlib.ticker import MaxNLocator
+    samples = [(int(where.split(" sample ")[1]), code, analog) for where, code, analog in sheet.testmode
+               if " sample " in where]
+    figure_, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axes.plot([s for s, _, _ in samples], [code for _, code, _ in samples], "o", label="code")
+    if samples and samples[0][2] is not None:
+        axes.plot([s for s, _, _ in samples], [analog for *_, analog in samples], "x",
+                  label="32·T_meas/T_ref")
+    limits = [row for row in sheet.config.rows() if row.bench == "testmode" and row.samples]
+    for row in limits:
+        for bar in (row.low, row.high):
+            if bar is not None:
+                axes.axhline(bar, color="grey", linestyle="dashed", linewidth=0.8)
+                axes.annotate(number(bar, 7), (0.01, bar), xycoords=("axes fraction", "data"), fontsize=8,
+                              va="bottom")
+        if row.low is not None and row.high is not None:
+            axes.set_ylim(row.low - 0.5, row.high + 0.5)
+    axes.axhline(128, color="grey", linestyle="dotted", linewidth=0.8)
+    axes.xaxis.set_major_locator(MaxNLocator(integer=True))
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("N = 5 code")
+    axes.set_title(f"Test mode, typ, {block_view(sheet.config.drawn)}, {sheet.run_text}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.4)
+    save(figure_, path)
+
+
+def save(figure_, path):
+    import matplotlib.pyplot as plt
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=100, metadata={"Software": None})
+    plt.close(figure_)
+
+
+def draw(sheet, out):
+    """The plots that the run's figures allow; their names."""
+    import matplotlib
+    matplotlib.use("Agg")
+    drawn = []
+    if sheet.models:
+        plot_code(sheet, out / PLOTS["code"])
+        plot_period(sheet, out / PLOTS["period"])
+        drawn += ["code", "period"]
+    if any(" sample " in where for where, *_ in sheet.testmode):
+        plot_testmode(sheet, out / PLOTS["testmode"])
+        drawn.append("testmode")
+    return drawn
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run-dir", default="build/signoff/benzol", help="the whole sign-off run's folder")
+    parser.add_argument("--out", default="doc", help="folder for datasheet.rst and its plots")
+    parser.add_argument("--run", help="the run's commit, when the run folder has no run.txt beside it")
+    parser.add_argument("--config", default=ROOT / "signoff" / "benzol.toml")
+    parser.add_argument("--array-config", default=ROOT / "signoff" / "benzol_array.toml")
+    parser.add_argument("--array-dir", help="the array's sign-off run; default benzol_array beside --run-dir")
+    parser.add_argument("--pending", default=ROOT / "signoff" / "pending")
+    parser.add_argument("--recorded", default=ROOT / "doc" / "datasheet_recorded.toml")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        sheet = collect(args.run_dir, args.run, args.config, args.array_config, args.array_dir,
+                        args.pending, args.recorded)
+        out.mkdir(parents=True, exist_ok=True)
+        plotted = draw(sheet, out)
+        (out / "datasheet.rst").write_text(render(sheet, out, plotted))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: {out / 'datasheet.rst'} from the {sheet.run_text}; plots {', '.join(PLOTS[p] for p in plotted) or 'none'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

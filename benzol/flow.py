@@ -1,0 +1,174 @@
+"""Routing violations, worst slacks and power of the conversion logic through the stock OpenROAD flow."""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from benzol.model import ModelError, child_cpu, read_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "benzol_ctrl.sdc"
+REPORT = ROOT / "flow" / "report.tcl"
+POWER_BENCH = ROOT / "benches" / "logic" / "benzol_power_tb.sv"
+DESIGN = "ihp-sg13g2/benzol_ctrl/base"
+VDD = 1.2
+
+# The whole flow takes about five CPU minutes on one core; far past that it hangs
+FLOW_SECONDS = 3600
+REPORT_SECONDS = 600
+
+TIMING_KEYS = ("setup_slack_s", "hold_slack_s", "max_slew_violations", "max_capacitance_violations",
+               "max_fanout_violations")
+POWER_KEYS = ("power_w", "power_internal_w", "power_switching_w", "power_leakage_w")
+ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets",
+              "detailedroute__antenna__violating__pins")
+FINISH_KEYS = ("finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell")
+SIGNAL_CORNERS = ("slow", "fast")
+SETUP_WARNING = re.compile(r"^Warning: There (is|are) \d+ .*$", re.M)
+
+
+class FlowError(Exception):
+    pass
+
+
+def metrics(path, keys):
+    """The named numbers of one of the flow's metrics files."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise FlowError(f"{path}: {error}") from None
+    values = {}
+    for key in keys:
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise FlowError(f"{path}: {key} missing or not a number")
+        values[key] = value
+    return values
+
+
+def worst(values, pick):
+    """The worst of the corners' values and its corner: pick is min for slacks, max for counts."""
+    corner = pick(values, key=lambda name: values[name])
+    return values[corner], corner
+
+
+def timing_figures(corners):
+    """Figures of the slow and fast sessions of the report script: slacks in seconds."""
+    figures = {}
+    for name in SIGNAL_CORNERS:
+        if name not in corners:
+            raise FlowError(f"no timing report at the {name} corner")
+    setup = {name: corners[name]["setup_slack_s"] * 1e9 for name in SIGNAL_CORNERS}
+    hold = {name: corners[name]["hold_slack_s"] * 1e9 for name in SIGNAL_CORNERS}
+    for name in SIGNAL_CORNERS:
+        figures[f"setup_slack_{name}_ns"] = setup[name]
+        figures[f"hold_slack_{name}_ns"] = hold[name]
+    figures["setup_slack_ns"], figures["setup_corner"] = worst(setup, min)
+    figures["hold_slack_ns"], figures["hold_corner"] = worst(hold, min)
+    electrical = {name: sum(int(corners[name][key]) for key in TIMING_KEYS[2:]) for name in SIGNAL_CORNERS}
+    figures["electrical_violations"], _ = worst(electrical, max)
+    return figures
+
+
+def constraint_warnings(text):
+    """check_setup's warnings (unconstrained endpoints, ports without delays, loops, clocks missing)."""
+    return [match.group(0) for match in SETUP_WARNING.finditer(text)]
+
+
+def route_figures(route):
+    drc = int(route["detailedroute__route__drc_errors"])
+    antenna = int(route["detailedroute__antenna__violating__nets"]) + int(
+        route["detailedroute__antenna__violating__pins"])
+    return {"drc_errors": drc, "antenna_violations": antenna}
+
+
+def run(command, log, seconds, **options):
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, timeout=seconds, **options)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"{command[0]} ran past {seconds} s (log {log})") from None
+    except OSError as error:
+        raise FlowError(f"{command[0]}: {error}") from None
+    if result.returncode != 0:
+        raise FlowError(f"{command[0]} failed with {result.returncode} (log {log})")
+    return Path(log).read_text(errors="replace")
+
+
+def main(argv=None):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/flow")).resolve()
+    flow_home = os.environ.get("FLOW_HOME", "")
+    try:
+        if not flow_home or not Path(flow_home, "Makefile").is_file():
+            raise FlowError(f"no OpenROAD-flow-scripts at FLOW_HOME={flow_home!r}")
+        for tool in ("make", "openroad", "yosys", "iverilog", "vvp"):
+            if not shutil.which(tool):
+                raise FlowError(f"{tool} is not on PATH")
+        folder.mkdir(parents=True, exist_ok=True)
+        work = folder / "orfs"
+        if work.exists():
+            shutil.rmtree(work)
+
+        # Stock flow, one thread so that every run routes alike; abc hangs on a long TMPDIR
+        environment = dict(os.environ, TMPDIR="/tmp")
+        run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1"],
+            folder / "flow.log", FLOW_SECONDS, env=environment)
+        results = work / "results" / DESIGN
+        logs = work / "logs" / DESIGN
+        figures = route_figures(metrics(logs / "5_2_route.json", ROUTE_KEYS))
+        finish = metrics(logs / "6_report.json", FINISH_KEYS)
+
+        # Gate-level activity at the 1 MOhm clock rates, zero delay
+        cells = Path(flow_home) / "platforms" / "ihp-sg13g2" / "verilog" / "sg13g2_stdcell.v"
+        run(["iverilog", "-g2012", "-o", str(folder / "power.vvp"), str(POWER_BENCH),
+             str(results / "6_final.v"), str(cells)], folder / "power_build.log", REPORT_SECONDS)
+        text = run(["vvp", "-n", str(folder / "power.vvp")], folder / "power_sim.log", REPORT_SECONDS, cwd=folder)
+        activity = read_figures(text, ("results", "count"), "gate-level run")
+        if activity["results"] < 5:
+            raise FlowError(f"gate-level run: {activity['results']:.0f} results in the recording, 5 expected")
+
+        # One corner a session: slow and fast for timing, typical for power
+        corners = {}
+        for corner in (*SIGNAL_CORNERS, "typ"):
+            environment = dict(os.environ, BENZOL_RESULTS=str(results), BENZOL_CORNER=corner, BENZOL_SDC=str(SDC),
+                               BENZOL_VCD=str(folder / "power.vcd"))
+            text = run(["openroad", "-exit", "-no_init", str(REPORT)], folder / f"report_{corner}.log",
+                       REPORT_SECONDS, env=environment)
+            corners[corner] = read_figures(text, POWER_KEYS if corner == "typ" else TIMING_KEYS,
+                                           f"report at {corner}")
+            if corner != "typ" and (warnings := constraint_warnings(text)):
+                raise FlowError(f"check_setup at {corner}: {'; '.join(warnings)} (report_{corner}.log)")
+        figures.update(timing_figures(corners))
+    except (FlowError, ModelError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+
+    power = corners["typ"]
+    figures["violations"] = figures["drc_errors"] + figures["antenna_violations"] + figures["electrical_violations"]
+    print(f"drc_errors = {figures['drc_errors']}")
+    print(f"antenna_violations = {figures['antenna_violations']}")
+    print(f"electrical_violations = {figures['electrical_violations']}")
+    print(f"violations = {figures['violations']}")
+    for name in SIGNAL_CORNERS:
+        print(f"setup_slack_{name}_ns = {figures[f'setup_slack_{name}_ns']:.4f}")
+        print(f"hold_slack_{name}_ns = {figures[f'hold_slack_{name}_ns']:.4f}")
+    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    print(f"worst setup at {figures['setup_corner']}, worst hold at {figures['hold_corner']}")
+    print(f"cells = {finish['finish__design__instance__count__stdcell']:.0f}")
+    print(f"area_um2 = {finish['finish__design__instance__area__stdcell']:.1f}")
+    print(f"logic_power_uw = {power['power_w'] * 1e6:.4f}")
+    print(f"logic_internal_uw = {power['power_internal_w'] * 1e6:.4f}")
+    print(f"logic_switching_uw = {power['power_switching_w'] * 1e6:.4f}")
+    print(f"logic_leakage_uw = {power['power_leakage_w'] * 1e6:.4f}")
+    print(f"logic_current_ua = {power['power_w'] / VDD * 1e6:.4f}")
+    print(f"cpu_seconds = {child_cpu():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
