@@ -37,9 +37,10 @@ rsm sm 0 1
 rsx sx 0 1
 .endif
 
-* Sensor pins
+* Sensor pins; cpin_sx moves the SX load for the pin-load runs of the test mode
+.param cpin_sx=1p
 .if (part != 2)
-csx sx 0 1p
+csx sx 0 {cpin_sx}
 csd sd 0 1p
 .endif
 

@@ -744,6 +744,9 @@ def results(sheet):
     own = [row for row in config.own if not row.stretch]
     lines += heading("Rows of the specification", "~")
     lines += rows_table(binding, config, run)
+    lines += ["The jitter rows are the estimate from .noise that the specification defines. It leaves "
+              "out that each kick carries the crossing's noise into the next half period, which raises "
+              "the true jitter by about a third.", ""]
     lines += heading("Stretch rows", "~")
     lines += ["Stretch rows are printed and gate nothing.", ""]
     lines += rows_table(stretch, config, run) if stretch else ["There are no stretch rows.", ""]
@@ -804,8 +807,9 @@ def supply(sheet):
         logic = sheet.flow["logic_current_ua"]
         total = core_value + logic if core_value is not None else None
         rows += [["Logic, benzol_ctrl", f"{number(logic)} uA",
-                  "OpenROAD's power estimate at the 1 MOhm clock rates on the routed block "
-                  f"({number(sheet.flow['logic_power_uw'])} uW)", run],
+                  "OpenROAD's report_power on the routed block at typical "
+                  f"({number(sheet.flow['logic_power_uw'])} uW), with the activity of a zero-delay "
+                  "gate-level run at the 1 MOhm clock rates", run],
                  ["Sum", f"{number(round(total, 3))} uA" if total is not None else "not measured",
                   "core and logic together", run]]
     lines += table(["Part", "Current at 1 MOhm, typ", "How", "Run"], rows)

@@ -1,4 +1,5 @@
-"""Routing violations, worst slacks and power of the conversion logic through the stock OpenROAD flow."""
+"""Routing violations, worst slacks, the logic bench on the routed netlist and the power of the conversion logic
+through the stock OpenROAD flow."""
 import json
 import os
 import re
@@ -7,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benzol.logic import BENCH as LOGIC_BENCH, parse_bench
 from benzol.model import ModelError, child_cpu, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,6 +16,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "benzol_ctrl.sdc"
 REPORT = ROOT / "flow" / "report.tcl"
 POWER_BENCH = ROOT / "benches" / "logic" / "benzol_power_tb.sv"
+MODEL = ROOT / "model"
 DESIGN = "ihp-sg13g2/benzol_ctrl/base"
 VDD = 1.2
 
@@ -122,8 +125,20 @@ def main(argv=None):
         figures = route_figures(metrics(logs / "5_2_route.json", ROUTE_KEYS))
         finish = metrics(logs / "6_report.json", FINISH_KEYS)
 
-        # Gate-level activity at the 1 MOhm clock rates, zero delay
+        # The logic bench's cases on the routed netlist, zero delay
         cells = Path(flow_home) / "platforms" / "ihp-sg13g2" / "verilog" / "sg13g2_stdcell.v"
+        run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(folder / "netlist.vvp"), str(ROOT / LOGIC_BENCH),
+             str(MODEL / "benzol_osc.sv"), str(results / "6_final.v"), str(cells)], folder / "netlist_build.log",
+            REPORT_SECONDS)
+        text = run(["vvp", "-n", str(folder / "netlist.vvp")], folder / "netlist_sim.log", REPORT_SECONDS, cwd=folder)
+        try:
+            netlist = parse_bench(text)
+        except ValueError as error:
+            raise FlowError(f"logic bench on the routed netlist: {error}") from None
+        if netlist["failures"]:
+            raise FlowError(f"logic bench on the routed netlist fails {' '.join(netlist['failed'])}")
+
+        # Gate-level activity at the 1 MOhm clock rates, zero delay
         run(["iverilog", "-g2012", "-o", str(folder / "power.vvp"), str(POWER_BENCH),
              str(results / "6_final.v"), str(cells)], folder / "power_build.log", REPORT_SECONDS)
         text = run(["vvp", "-n", str(folder / "power.vvp")], folder / "power_sim.log", REPORT_SECONDS, cwd=folder)
@@ -159,6 +174,8 @@ def main(argv=None):
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"worst setup at {figures['setup_corner']}, worst hold at {figures['hold_corner']}")
+    print(f"netlist_cases = {netlist['cases']}")
+    print(f"netlist_failures = {netlist['failures']}")
     print(f"cells = {finish['finish__design__instance__count__stdcell']:.0f}")
     print(f"area_um2 = {finish['finish__design__instance__area__stdcell']:.1f}")
     print(f"logic_power_uw = {power['power_w'] * 1e6:.4f}")

@@ -259,7 +259,7 @@ def test_flow_present_puts_the_logic_beside_the_core(run_copy):
     text = sheet_text(run_copy)
     logic = row_of(text, "Logic, benzol_ctrl")
     assert logic["Current at 1 MOhm, typ"] == "0.3 uA"
-    assert "OpenROAD's power estimate at the 1 MOhm clock rates on the routed block" in logic["How"]
+    assert "OpenROAD's report_power on the routed block at typical" in logic["How"]
     assert row_of(text, "Core, both oscillators")["How"].startswith("current bench on transistors")
     assert row_of(text, "Sum")["Current at 1 MOhm, typ"] == "19.3 uA"
     assert "within the 20 uA" in text

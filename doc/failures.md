@@ -482,3 +482,22 @@ error stays within 0.05 % of the transistors' period ratio error, (T(R)/T_ref)/(
 partial fit for one slice: a one-off slow run of one slice at 10 kOhm (not in the bench) gave
 337.40 ns, and the model is 0.77 % long there (2.5 % with a fixed delay). That run and the 20 kOhm
 one would give one slice a g of 1.57 ns per V/us, about twice the four slices'.
+
+## Flow: clock-tree root over the kit's fanout limit
+The first run of the stock flow (flow/config.mk with CTS_BUF_DISTANCE = 100 um) routed clean and met
+timing, but the final report listed two fanout violations: clkbuf_0_CKM and clkbuf_0_CKR each drove
+16 buffers against the Liberty limit of 8. Cause: the block is about 240 um across, so the H-tree's
+branches are shorter than the buffer distance and the tree put no buffer between the root and the
+sixteen leaf clusters. Fix: CTS_BUF_DISTANCE = 40 um, which adds a level; both roots then drive 4.
+The tree also took sg13g2_buf_16 for its sinks, sized for GHz clocks; with CTS_BUF_LIST =
+sg13g2_buf_2 sg13g2_buf_4 the clock tree's power at the 1 MOhm rates fell from 1.83 to 0.88 uW
+(OpenROAD's report_power at typical, inputs static) and no slew limit was reached.
+
+## Flow: asynchronous inputs left nine endpoints unconstrained
+The first SDC bounded START, RST_N, N, TM and SL with set_max_delay alone. check_setup in the flow
+bench's report then listed ten inputs without an input delay, EN without an output delay and nine
+unconstrained endpoints (EN and the first settings flops), so the slack figures left those paths out.
+Cause: OpenSTA starts no path at a port that has no input delay, whatever set_max_delay says. Fix:
+the inputs get an input delay of 0 on CKM and EN an output delay of 0 on CKM, so the one-period bound
+and the false hold path apply to them; check_setup is clean, and the flow bench now fails when
+check_setup reports anything.
