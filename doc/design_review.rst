@@ -3,8 +3,9 @@ Design review
 
 The plan of benzol-count went through two review rounds before any circuit was drawn, and the first
 cut on transistors went through a third (RV1 to RV7), the drawn array added RV9, and a fourth round
-on the drawn array and the joined slices found RV10. The table keeps every serious finding with its
-failing case, the fix now in the design, and the bench, row or recorded run that shows it. Figures are from the schematic (transistors with estimated wire loads) unless a row
+on the drawn array and the joined slices found RV10. The table keeps every finding with its
+failing case, the fix now in the design, and the bench, row or recorded run that shows it, or says
+plainly that nothing shows it yet and why. Figures are from the schematic (transistors with estimated wire loads) unless a row
 says otherwise. "Not shown yet" names the part that will show it.
 
 .. list-table::
@@ -61,7 +62,10 @@ says otherwise. "Not shown yet" names the part that will show it.
      - serious
      - Every bench keeps the 1 pF pin load that the reference's dummy replicates; the datasheet states
        the sensitivity and that SX stays uncontacted in test mode.
-     - testmode bench with 1 pF at each pin; the recorded runs at 0.5 pF and 1.5 pF are not made yet.
+     - testmode bench with 1 pF at each pin. Recorded runs at typ with 0.5 and 1.5 pF at SX
+       (`signoff sim ... testmode --at cpin_sx=...` of commit 25f30ed, extracted array): 32·T_meas/T_ref
+       126.87 and 128.50 against 127.70 at 1 pF, code 127 and 129, so 1.28 % per pF; the datasheet
+       states it.
    * - DR8
      - N sampled as four unsynchronised bits: a change from 7 to 8 reads 15.
      - serious
@@ -89,6 +93,27 @@ says otherwise. "Not shown yet" names the part that will show it.
      - ratio bench, sign-off run of commit 0503c38: T_meas(1 MOhm)/T_ref = 11.62 typ, 7.97 slow, 18.52 fast, so the N = 6 step
        counts about 510 at slow (schematic). model_step in the sign-off run of commit 1b572ed: 0.0981 typ,
        0.1022 slow, 0.0996 fast (model).
+   * - DR12
+     - Eight 10 pF halves do not fit the core's area.
+     - minor
+     - Four halves of four 2.5 pF units each with a dummy ring, core at most 0.06 mm².
+     - Not shown for the core, which is not assembled yet (pending row layout-core). The drawn array
+       holds all sixteen units and the resistors in 192.48 x 253.54 um, 0.049 mm² (make layout;
+       datasheet, Layout).
+   * - DR13
+     - The jitter factor was 20 % low: σT/T = 2.11·σv/VDD with two crossings.
+     - minor
+     - σv at most 0.3 mV with four slices at slow; the datasheet says that the estimate leaves out
+       the noise each kick carries into the next half period.
+     - jitter rows, sign-off run of commit 1b572ed: 0.0337 % typ, 0.0274 % slow (estimate from
+       .noise, extracted array); datasheet, Results.
+   * - DR14
+     - The crossbar's peak and average targets disagreed.
+     - minor
+     - At most 0.5 uA average a slice at 1 MOhm.
+     - Not met as planned: the current bench prints the slices' share, slice_each_ua = 0.98 uA a
+       slice at typ (19.07 uA with four, 16.14 with one), sign-off run of commit 1b572ed; the
+       interface row holds at 19.07 against 20 uA, and the one-slice stretch row is missed.
    * - DR15
      - Input transmission gates pass a mid-rail level with tens of kOhm at slow, and the load on X
        changes with SL.

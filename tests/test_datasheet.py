@@ -368,7 +368,7 @@ def test_real_configuration_and_recorded_file():
 def test_recorded_view_must_be_known(tmp_path):
     path = tmp_path / "recorded.toml"
     text = (ROOT / "doc" / "datasheet_recorded.toml").read_text()
-    path.write_text(text.replace('view = "estimate"', 'view = "guess"'))
+    path.write_text(text.replace('view = "schematic"', 'view = "guess"', 1))
     with pytest.raises(DatasheetError, match="guess"):
         datasheet.read_recorded(path)
 

@@ -13,11 +13,44 @@ Two relaxation oscillators of the same design run side by side. The measurement 
 
 The threshold of each oscillator is four unit slices. A slice is a small inverter on X between a long header and footer that limit its current; the four outputs are joined at the node Z, where every slice's current is already limited, so the slices trip at the average of their thresholds instead of driving each other. The restoring taper that turns Z into clean edges sits in the chain, after the join. After each edge the chain holds its decision for 4 to 10 ns: with a sensor of tens of MOhm, X moves only about 1 mV/us at the threshold, and the chain's own kick-back would otherwise turn the taper back and give the logic an extra clock edge. SL[2:0] power slices 1 to 3 of the measurement oscillator; the reference has all four on.
 
-## Status
-
-This is the first cut on transistors after its review, with the core's matched array drawn and the chain's decision held against its own kick-back (review row RV10). Every block is a hand-written SPICE subcircuit on the kit's devices, the conversion logic runs beside them in ngspice through d_cosim and Icarus, and the benches of the specification's rows are written. benzol_array, the capacitors and resistors of both oscillators, is drawn, DRC clean and matched by LVS, and every bench simulates its extraction; the other blocks are still schematic. The sign-off run of commit 1b572ed (Results) holds the hold of RV10; the runt bench there and in `signoff sim` runs gives one clock edge per crossing at every corner, with four slices and with one, at sensor slopes of 10 to 100 MOhm and at 10 kOhm. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. The hold costs simulation time, which the reference's driver, now one instance of four units, pays back in the decks that run both oscillators (CPU time). The conversion logic has its watchdog, and a self-checking logic bench and a reset test in Icarus run it around the real-number model of both oscillators. The model takes its figures from block runs at each corner in the same sign-off run and meets the model rows at every corner. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the flow, the datasheet, and the slices, chains, drivers and assembly of the drawn core.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions and every figure of the specification at each corner with its view and run; `make datasheet` rebuilds it and its plots from the last whole sign-off run.
 
 ## Results
+
+Worst figure of each row of the specification over its corners, from the sign-off run of commit 1b572ed (`.ci/run` on a clean clone with an empty HOME), and for the flow rows from `signoff sim signoff/benzol.toml flow` of commit 25f30ed. Transistor rows simulate the schematic blocks with the drawn array extracted; the model rows run the real-number model fitted to block runs of the same run; the flow rows come from the stock OpenROAD flow on the routed logic.
+
+| Row | Worst (corner) | Limit | View | Status |
+|---|---|---|---|---|
+| Period ratio T(2 MOhm)/T(20 kOhm), transistors | 97.619 (slow) | at least 97, at most 103 | schematic, array extracted | met |
+| T_meas(1 MOhm)/T_ref, transistors | 7.9671 (slow) | at least 6 | schematic, array extracted | met |
+| N=2 count at 1 MOhm minus 4*T_meas/T_ref | -0.46248 (typ) | at least -1, at most 1 | schematic, array extracted | met |
+| N=2 count at 1.1 MOhm minus 4*T_meas/T_ref | -0.48151 (fast) | at least -1, at most 1 | schematic, array extracted | met |
+| Register holds the first count after the second window (1 = yes) | 1 (typ) | at least 1 | schematic, array extracted | met |
+| N=8 count at 10 kOhm minus 256*T_meas/T_ref | -0.33236 (typ) | at least -1, at most 1 | schematic, array extracted | met |
+| N=5 test-mode code, within 2% of 128 | 127 (slow) | at least 125.44, at most 130.56 | schematic, array extracted | met |
+| N=5 test-mode code over 20 fixed-seed mismatch samples | 127 (typ sample 1) | at least 125.44, at most 130.56 | schematic, array extracted | met |
+| Interface current at 1 MOhm, all slices on, sensor current excluded | 19.068 uA (typ) | at most 20 | schematic, array extracted | met |
+| Period jitter at 1 MOhm from interface noise, .noise estimate | 0.03365 % (typ) | at most 0.1 | schematic, array extracted | met |
+| Measurement oscillator: worst error of period 5 onwards, 10 kOhm and 1 MOhm | 0.00055477 % (slow) | at most 1 | schematic, array extracted | met |
+| Reference oscillator: worst error of period 5 onwards | 0.00047992 % (fast) | at most 1 | schematic, array extracted | met |
+| Model against transistors, measurement period at 1 MOhm | 0.04873 % (slow) | at most 2 | model | met |
+| Code monotonic from 10 kOhm to 50 MOhm (1 = yes) | 1 (typ) | at least 1 | model | met |
+| Worst code error against the ideal ratio, 10 kOhm to 10 MOhm | 2.312 % (slow) | at most 3 | model | met |
+| Code error against the ideal ratio at 50 MOhm | 1.921 % (fast) | at most 5 | model | met |
+| Cancelled difference over baseline, 1 MOhm to 1.1 MOhm at N = 6 | 0.10216 (slow) | at least 0.095, at most 0.105 | model | met |
+| Self-checking logic bench around the model, failures | 0 | at most 0 | RTL in Icarus | met |
+| Outputs unknown after reset in Icarus | 0 | at most 0 | RTL in Icarus | met |
+| Routing violations of the stock OpenROAD flow | 0 | at most 0 | flow, routed | met |
+| Worst setup slack, slow and fast corners, 5% derate | 196.52 ns (slow) | at least 0 | flow, routed | met |
+| Worst hold slack, slow and fast corners, 5% derate | 0.1011 ns (fast) | at least 0 | flow, routed | met |
+
+The current row covers the analog interface. The logic adds 2.65 uA at the same clock rates (OpenROAD's report_power on the routed block at typical, with the switching activity of a zero-delay gate-level run), so the IP draws about 21.7 uA at 1 MOhm in all.
+
+## Status
+
+This is the first cut on transistors after its review, with the core's matched array drawn, the chain's decision held against its own kick-back (review row RV10) and the conversion logic placed and routed by the stock OpenROAD flow. Every block is a hand-written SPICE subcircuit on the kit's devices, and the conversion logic runs beside them in ngspice through d_cosim and Icarus. benzol_array, the capacitors and resistors of both oscillators, is drawn, DRC clean and matched by LVS, and every bench simulates its extraction; the other blocks are still schematic. A self-checking logic bench and a reset test run the logic around the real-number model of both oscillators, whose figures come from block runs at each corner in the same sign-off run. The flow bench routes the logic with no violation, times it at the slow and fast corners with a 5 % derate, runs the logic bench again on the routed netlist and takes the logic's power. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the slices, chains, drivers and assembly of the drawn core, and a whole run that is still over its CPU target.
+
+## Design figures
 
 Figures marked 1b572ed come from the sign-off run of that commit (`.ci/run` on a clean clone with an empty HOME, 70 minutes on 8 cores with nothing else running), with the chain's hold and the reference's driver as one instance of four units; the model's figures come from block runs of that run on the extracted array. Every transistor figure that it shares with the sign-off run of commit 89da072, before the driver change, came out the same to the printed digit, but for the interface current (19.07 against 19.04 uA). Figures marked 89da072 come from that commit's circuit, whose slices and chain are unchanged since. Other figures marked extracted come from the sign-off run of commit 3b135b9, before the hold, made by `.ci/run` on a clean clone with an empty HOME (8 cores, 93 minutes beside another sign-off run). In it benzol_array is its Magic extraction (capacitance only) and every other block is schematic: transistors with estimated wire loads. Figures marked schematic name their run: the sign-off run of commit 0503c38, before the array was drawn, `signoff sim signoff/benzol.toml BENCH --corner CORNER` of the circuit of that commit, or a plain ngspice run of a bench with the kit's mismatch models. The sign-off run of commit 881fc25, where the passives had moved into benzol_array but were not yet drawn, gave every nominal figure of 0503c38 again to the printed digit (schematic), but for the settling errors at slow, 0.00025 and 0.00026 % against 0.00019 and 0.00017 %; its mismatch samples came out 127 in 8 and 128 in 12, since moving the devices reorders their mismatch draws. Figures of the last whole `signoff run` are in `build/signoff/benzol/report.json` and `spec/table.md` beside it after `.ci/run`.
 
@@ -66,7 +99,7 @@ Figures marked 1b572ed come from the sign-off run of that commit (`.ci/run` on a
 | Outputs unknown after reset, four clock orders | 0 | logic, 1b572ed, RTL in Icarus | 0 |
 | Reference oscillator at the ends of the range: slow at 105 C, fast at -40 C | one CKR edge each way per period on raw points, periods 2.826 and 1.925 us, constant to 0.00001 % from the fifth | plain ngspice of the reference on the extracted array (build/work, model bench decks), commit 4e66cc8 | |
 
-The current bench leaves the logic out; its share comes with the flow's power figure. Each slice draws about 1.0 uA at 1 MOhm (all slices against one).
+The current bench leaves the logic out; the flow bench gives the logic's share (Conversion logic). Each slice draws about 1.0 uA at 1 MOhm (all slices against one).
 
 ## Slices under mismatch
 
@@ -120,6 +153,7 @@ The planted fault's ratio run at slow stops early, since with the A driver unsiz
 | benzol_core | spice/benzol_core.sp | Both oscillators on their array |
 | benzol_ctrl | rtl/benzol_ctrl.sv | Window control, counter, watchdog and result registers (SystemVerilog) |
 | benzol_osc | model/benzol_osc.sv | Real-number model of both oscillators for Icarus, figures from the model bench |
+| flow | flow/config.mk, flow/benzol_ctrl.sdc, flow/report.tcl | benzol_ctrl through the stock OpenROAD flow: settings, constraints, and the timing and power report of the routed block |
 
 ## Layout
 
@@ -134,6 +168,12 @@ The eight Ru units lie side by side in one row below the capacitors, D S R R S S
 Extracted, each X carries about 197 fF of wiring and each B about 202 fF, with no capacitance between the two oscillators' X or B nets. The array's row holds the test-mode time constants R_string·C_meas/(4·R_ref·C_ref) to ±0.5 %, the share of the test-mode code's 2 % budget that the array may take. Its planted fault, `tests/faults/array_arc_slip.patch`, types one arc of the resistor wiring to the wrong unit.
 
 The slices, chains, driver units and the core's assembly are not drawn yet (signoff/pending); their wiring is still estimated in benzol_oscm and benzol_oscr.
+
+## Conversion logic
+
+rtl/benzol_ctrl.sv goes through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2) by `flow/config.mk`; the flow bench (`python3 -m benzol.flow`, a command bench, `make flow`) runs it on one thread, then times the routed block in one OpenROAD session for each corner and reads its power. The constraints (flow/benzol_ctrl.sdc) take both clocks faster than they ever run: CKM at 200 ns, against 261 ns at 10 kOhm and fast, and CKR at 1 us, against 1.389 us at fast (the model bench's block runs, sign-off run of commit 1b572ed). The two clocks are unrelated, and every crossing passes a toggle synchroniser or a settings word that stays still through a window, so each keeps a bound of one CKM period and no hold check; the asynchronous control inputs are bounded the same way. Every path carries a 5 % derate, early and late, on cells and nets. The flow repairs the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and fast_1p32V_m40C), with a hold margin of 0.1 ns, tracks on the cells' grid and clock-tree settings that keep every buffer within the Liberty's fanout of 8 (failure notes, "Flow: clock-tree root over the kit's fanout limit").
+
+The bench prints the detailed router's DRC count, antenna violations and the slew, capacitance and fanout violations at either corner as violations, and the worst setup and hold slack of the two corners, each taken with that corner's Liberty alone on the flow's extracted parasitics. It fails when check_setup finds an unconstrained path. It then runs the logic bench's twelve cases on the routed netlist with the kit's cell models (zero delay), and takes the power at typical with both clocks at their 1 MOhm rates (T_meas 28.49 us, T_ref 2.452 us) from the switching activity of a zero-delay gate-level run of back-to-back N = 6 conversions (benches/logic/benzol_power_tb.sv). Most of that power is the flip-flops' clock pins at the reference's rate; DIFF is therefore logic on COUNT and PREV instead of a register, which saved 21 flip-flops. The logic bench normally runs at the model's committed typical figures. Run at the slow and fast figures of the model bench (sign-off run of commit 1b572ed) on the routed netlist, it passes eleven cases at slow and all twelve at fast; at slow, saturation_50m_n11 is no saturation, since 50 MOhm against R_ref = 123.6 kOhm at N = 11 counts 814,878, under 2^20, and the RTL gives the same count and the same verdict. Gating the clock of the result registers, which change once a window, could save much of the rest; it is not done, since the platform lists its clock-gate cells as not to be used.
 
 ## Ports
 
@@ -155,11 +195,11 @@ The slices, chains, driver units and the core's assembly are not drawn yet (sign
 | OVF | out | COUNT saturated or above 2^(N+10) |
 | DVALID | out | DIFF valid: same run, same N, TM and SL, neither count with OVF |
 
-The test-mode code moves by about 1.3 % per pF at SX, so SX stays uncontacted in test mode. If the measurement clock stays quiet for 2^20 reference periods (2.6 s at typical), for example with an open sensor, the logic stores COUNT = 2^20 - 1 with OVF and toggles DONE. The late end of that window is then dropped, so the converter recovers by itself once the clock returns, without a START toggle.
+The test-mode code moves by 1.28 % per pF at SX (testmode bench at typ with 0.5 and 1.5 pF at SX, `signoff sim ... testmode --at cpin_sx=...` of commit 25f30ed: 32·T_meas/T_ref 126.87 and 128.50 against 127.70 at 1 pF), so SX stays uncontacted in test mode. If the measurement clock stays quiet for 2^20 reference periods (2.6 s at typical), for example with an open sensor, the logic stores COUNT = 2^20 - 1 with OVF and toggles DONE. The late end of that window is then dropped, so the converter recovers by itself once the clock returns, without a START toggle.
 
 ## Set-up, tests and runs
 
-    python3 -m pip install pytest numpy scipy gdstk klayout
+    python3 -m pip install pytest numpy scipy gdstk klayout matplotlib docutils
     make check
     python3 -m benzol.cputable build/signoff/benzol   # CPU seconds by bench and corner of the last sign-off run
 
@@ -172,12 +212,14 @@ The test-mode code moves by about 1.3 % per pF at SX, so SX stays uncontacted in
     make tables                         # device and inverter tables, then every size with its reason
     make model RSENS=50e6               # the model at one resistance with the committed typical figures: code and ideal ratio
     make logic                          # the logic bench and the reset test in Icarus
+    make flow                           # the logic through the stock OpenROAD flow: violations, slacks, power
+    make datasheet                      # doc/datasheet.rst and its plots from build/signoff/benzol (RUN=COMMIT without build/signoff/run.txt)
 
-The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT.
+The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT. matplotlib draws the datasheet's plots, and docutils reads the datasheet in its tests.
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the machine. CI runs `make check` and `make layout`, then `signoff run` on each configuration in `signoff/`: signoff/benzol.toml holds the specification's rows and simulates the extracted array in every bench, and signoff/benzol_array.toml judges the drawn array alone. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs the `signoff` command, installed on the machine. CI runs `make check` and `make layout`, then `signoff run` on each configuration in `signoff/`: signoff/benzol.toml holds the specification's rows and simulates the extracted array in every bench, and signoff/benzol_array.toml judges the drawn array alone. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints. CI writes the commit it runs into build/signoff/run.txt before the sign-off and builds the datasheet from the run after it.
 
 Five faults are planted, each a deliberate test bug that signoff applies to a copy. `tests/faults/x_thin_oxide_switch.patch` puts a thin-oxide NMOS switch, held off, from X to ground, whose off current at fast loads a 50 MOhm sensor, and the model_50m row must fail. `tests/faults/logic_late_end_stored.patch` stores the late window end after a time-out as a result, and the logic_bench row must fail. `tests/faults/a_driver_unsized.patch` leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um, and the period_ratio row must fail. `tests/faults/chain_no_hold.patch` leaves out the four devices that hold q1 after each edge, and the runt_edges row must fail. `tests/faults/array_arc_slip.patch` types the string's innermost resistor arc to unit 5 instead of unit 4, which joins the string's node s2 to R_ref's node m2, and the array's time_constant row must fail.
 
