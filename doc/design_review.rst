@@ -6,7 +6,9 @@ cut on transistors went through a third (RV1 to RV7), the drawn array added RV9,
 on the drawn array and the joined slices found RV10. The table keeps every finding with its
 failing case, the fix now in the design, and the bench, row or recorded run that shows it, or says
 plainly that nothing shows it yet and why. Figures are from the schematic (transistors with estimated wire loads) unless a row
-says otherwise. "Not shown yet" names the part that will show it.
+says otherwise. "Not shown yet" names the part that will show it. The logic bench's cases named
+below also pass on the routed netlist of the stock OpenROAD flow (flow bench, sign-off run of
+commit 0e8aa1a).
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the opera
 
 ## Results
 
-Worst figure of each row of the specification over its corners, from the sign-off run of commit 1b572ed (`.ci/run` on a clean clone with an empty HOME), and for the flow rows from `signoff sim signoff/benzol.toml flow` of commit 25f30ed. Transistor rows simulate the schematic blocks with the drawn array extracted; the model rows run the real-number model fitted to block runs of the same run; the flow rows come from the stock OpenROAD flow on the routed logic.
+Worst figure of each row of the specification over its corners, from the sign-off run of commit 0e8aa1a (`.ci/run` on a clean clone with an empty HOME, 65 minutes on 8 cores with nothing else running, rc 0). The run ended SIGNOFF OPEN for benzol, whose one failure, the project's own one-slice ratio at slow, is on the pending list, and SIGNOFF PASS for benzol_array; all five planted faults were caught. Transistor rows simulate the schematic blocks with the drawn array extracted; the model rows run the real-number model fitted to block runs of the same run; the flow rows come from the stock OpenROAD flow on the routed logic.
 
 | Row | Worst (corner) | Limit | View | Status |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ Worst figure of each row of the specification over its corners, from the sign-of
 | Worst setup slack, slow and fast corners, 5% derate | 196.52 ns (slow) | at least 0 | flow, routed | met |
 | Worst hold slack, slow and fast corners, 5% derate | 0.1011 ns (fast) | at least 0 | flow, routed | met |
 
-The current row covers the analog interface. The logic adds 2.65 uA at the same clock rates (OpenROAD's report_power on the routed block at typical, with the switching activity of a zero-delay gate-level run), so the IP draws about 21.7 uA at 1 MOhm in all.
+The current row covers the analog interface. The logic adds 2.65 uA at the same clock rates: 3.18 uW from OpenROAD's report_power on the routed block at typical, with the switching activity of a zero-delay gate-level run (flow bench of the same run). So the IP draws about 21.7 uA at 1 MOhm in all.
 
 ## Status
 
@@ -111,30 +111,33 @@ Each rising clock edge charges the kick node (5.2 pF through C2) from VDD, about
 
 ## CPU time
 
-Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 1b572ed (`.ci/run` on a clean clone with an empty HOME, 70 minutes on 8 cores with nothing else running; `python3 -m benzol.cputable build/signoff/benzol`); each deck and command bench prints its own CPU time at its end.
+Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 0e8aa1a (`.ci/run` on a clean clone with an empty HOME, 65 minutes on 8 cores with nothing else running; `python3 -m benzol.cputable build/signoff/benzol`); each deck and command bench prints its own CPU time at its end.
 
 | Bench | typ | slow | fast | typ samples | Total |
 |---|---|---|---|---|---|
-| current | 634 |  |  |  | 634 |
-| jitter | 92 | 83 |  |  | 175 |
-| logic | 28 |  |  |  | 28 |
-| model | 234 | 208 | 269 |  | 711 |
-| ratio | 304 | 340 | 315 |  | 959 |
-| runt | 115 | 132 | 97 |  | 344 |
-| settle | 185 | 189 | 223 |  | 597 |
-| testmode | 832 | 976 | 699 | 17,254 (20) | 19,761 |
-| whole | 1,187 | 1,033 | 1,500 |  | 3,720 |
-| whole10k | 1,232 |  |  |  | 1,232 |
-| ratio (faults/a_driver_unsized) | 310 | 59 | 282 |  | 651 |
-| runt (faults/chain_no_hold) | 101 | 113 | 70 |  | 284 |
-| logic (faults/logic_late_end_stored) | 30 |  |  |  | 30 |
-| model (faults/x_thin_oxide_switch) | 224 | 206 | 262 |  | 692 |
-| Total | 5,508 | 3,339 | 3,717 | 17,254 (20) | 29,818 |
+| current | 620 |  |  |  | 620 |
+| flow | 319 |  |  |  | 319 |
+| jitter | 82 | 93 |  |  | 175 |
+| logic | 30 |  |  |  | 30 |
+| model | 226 | 211 | 265 |  | 702 |
+| ratio | 267 | 280 | 266 |  | 813 |
+| runt | 114 | 132 | 107 |  | 353 |
+| settle | 174 | 167 | 208 |  | 549 |
+| testmode | 733 | 898 | 623 | 15,836 (20) | 18,090 |
+| whole | 1,069 | 914 | 1,500 |  | 3,483 |
+| whole10k | 1,113 |  |  |  | 1,113 |
+| ratio (faults/a_driver_unsized) | 265 | 50 | 256 |  | 571 |
+| runt (faults/chain_no_hold) | 96 | 114 | 64 |  | 274 |
+| logic (faults/logic_late_end_stored) | 27 |  |  |  | 27 |
+| model (faults/x_thin_oxide_switch) | 200 | 189 | 224 |  | 613 |
+| Total | 5,335 | 3,048 | 3,513 | 15,836 (20) | 27,732 |
 
-CPU seconds of 53 runs; (N): mismatch samples summed.
-Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 3,639, rebuilt 0, goals 0, faults 473.
+CPU seconds of 54 runs; (N): mismatch samples summed.
+Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 3,435, rebuilt 0, goals 0, faults 418.
 
-The model bench adds 711 CPU seconds (about 160 s of block runs and 50 to 100 s of Icarus a corner) and its fault 692; the logic bench and its fault add 58. The runt bench and its fault add 628.
+The flow bench adds 319 CPU seconds: the stock flow on one thread, the logic bench on the routed netlist (about 120 s in Icarus), and the report sessions. Its circuits unchanged, the run of commit 0e8aa1a took 27,732 CPU seconds against 29,818 for commit 1b572ed on the same machine a day earlier, and every transistor and model figure came out the same to the printed digit.
+
+In the sign-off run of commit 1b572ed the model bench took 711 CPU seconds (about 160 s of block runs and 50 to 100 s of Icarus a corner) and its fault 692, the logic bench and its fault 58, and the runt bench and its fault 628.
 
 The chain's hold of review row RV10 costs time points at every edge and six devices in each chain. Run side by side on one machine (`signoff sim ... --corner typ`), it took the ratio deck from 298 to 316 CPU seconds (+6 %) and the test-mode deck, nominal and two mismatch samples, from 865 to 1,002 s at nominal (+14 %). The reference oscillator's four driver units are therefore one instance of benzol_hvdrv whose every device has m = 4, the same circuit with 36 fewer device evaluations at each time point; the test-mode deck then took 849 to 856 s a sample against 830 to 837 s before the hold (+2 %), run side by side. The last idle whole run before the hold, of commit e8a83bf, took 22,865 CPU seconds on the machine of that day. Its benches, run again on this machine right after the run above (`signoff sim` of e8a83bf with two mismatch samples, 8 cores, nothing else running), took 27,319: ratio 805, settle 670, jitter 169, current 690, test mode at the corners 2,576, whole 3,729, whole10k 1,200, and 874 a mismatch sample (864 and 884), counted 20 times. The same benches in the run above took 27,078 (ratio 959, settle 597, jitter 175, current 634, test mode 2,507, whole 3,720, whole10k 1,232, 863 a sample), 0.9 % less, so on one machine the hold with the reference's driver of four units costs nothing measurable in the whole run; the runt bench and its fault add 628 and the model and logic benches and their faults 1,461. Single benches vary by up to 20 % between two runs of the same deck with a different mix of runs beside them (ratio 805 against 959 here, 298 against 316 side by side).
 
@@ -173,7 +176,7 @@ The slices, chains, driver units and the core's assembly are not drawn yet (sign
 
 rtl/benzol_ctrl.sv goes through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2) by `flow/config.mk`; the flow bench (`python3 -m benzol.flow`, a command bench, `make flow`) runs it on one thread, then times the routed block in one OpenROAD session for each corner and reads its power. The constraints (flow/benzol_ctrl.sdc) take both clocks faster than they ever run: CKM at 200 ns, against 261 ns at 10 kOhm and fast, and CKR at 1 us, against 1.389 us at fast (the model bench's block runs, sign-off run of commit 1b572ed). The two clocks are unrelated, and every crossing passes a toggle synchroniser or a settings word that stays still through a window, so each keeps a bound of one CKM period and no hold check; the asynchronous control inputs are bounded the same way. Every path carries a 5 % derate, early and late, on cells and nets. The flow repairs the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and fast_1p32V_m40C), with a hold margin of 0.1 ns, tracks on the cells' grid and clock-tree settings that keep every buffer within the Liberty's fanout of 8 (failure notes, "Flow: clock-tree root over the kit's fanout limit").
 
-The bench prints the detailed router's DRC count, antenna violations and the slew, capacitance and fanout violations at either corner as violations, and the worst setup and hold slack of the two corners, each taken with that corner's Liberty alone on the flow's extracted parasitics. It fails when check_setup finds an unconstrained path. It then runs the logic bench's twelve cases on the routed netlist with the kit's cell models (zero delay), and takes the power at typical with both clocks at their 1 MOhm rates (T_meas 28.49 us, T_ref 2.452 us) from the switching activity of a zero-delay gate-level run of back-to-back N = 6 conversions (benches/logic/benzol_power_tb.sv). Most of that power is the flip-flops' clock pins at the reference's rate; DIFF is therefore logic on COUNT and PREV instead of a register, which saved 21 flip-flops. The logic bench normally runs at the model's committed typical figures. Run at the slow and fast figures of the model bench (sign-off run of commit 1b572ed) on the routed netlist, it passes eleven cases at slow and all twelve at fast; at slow, saturation_50m_n11 is no saturation, since 50 MOhm against R_ref = 123.6 kOhm at N = 11 counts 814,878, under 2^20, and the RTL gives the same count and the same verdict. Gating the clock of the result registers, which change once a window, could save much of the rest; it is not done, since the platform lists its clock-gate cells as not to be used.
+The bench prints the detailed router's DRC count, antenna violations and the slew, capacitance and fanout violations at either corner as violations, and the worst setup and hold slack of the two corners, each taken with that corner's Liberty alone on the flow's extracted parasitics. It fails when check_setup finds an unconstrained path. It then runs the logic bench's twelve cases on the routed netlist with the kit's cell models (zero delay), and takes the power at typical with both clocks at their 1 MOhm rates (T_meas 28.49 us, T_ref 2.452 us) from the switching activity of a zero-delay gate-level run of back-to-back N = 6 conversions (benches/logic/benzol_power_tb.sv). Most of that power is the flip-flops' clock pins at the reference's rate; DIFF is therefore logic on COUNT and PREV instead of a register, which saved 21 flip-flops. In the power run's own waveform (zero delay, read on its raw time points), DONE toggles on a rising CKR edge every 790 reference periods, COUNT settles at 743 for N = 6 (64·T_meas/T_ref = 743.4) and PREV and DIFF change on the same edges as COUNT, with no step between them. The logic bench normally runs at the model's committed typical figures. Run at the slow and fast figures of the model bench (sign-off run of commit 1b572ed) on the routed netlist, it passes eleven cases at slow and all twelve at fast; at slow, saturation_50m_n11 is no saturation, since 50 MOhm against R_ref = 123.6 kOhm at N = 11 counts 814,878, under 2^20, and the RTL gives the same count and the same verdict. Gating the clock of the result registers, which change once a window, could save much of the rest; it is not done, since the platform lists its clock-gate cells as not to be used.
 
 ## Ports
 
