@@ -176,7 +176,7 @@ The slices, chains, driver units and the core's assembly are not drawn yet (sign
 
 rtl/benzol_ctrl.sv goes through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2) by `flow/config.mk`; the flow bench (`python3 -m benzol.flow`, a command bench, `make flow`) runs it on one thread, then times the routed block in one OpenROAD session for each corner and reads its power. The constraints (flow/benzol_ctrl.sdc) take both clocks faster than they ever run: CKM at 200 ns, against 261 ns at 10 kOhm and fast, and CKR at 1 us, against 1.389 us at fast (the model bench's block runs, sign-off run of commit 1b572ed). The two clocks are unrelated, and every crossing passes a toggle synchroniser or a settings word that stays still through a window, so each keeps a bound of one CKM period and no hold check; the asynchronous control inputs are bounded the same way. Every path carries a 5 % derate, early and late, on cells and nets. The flow repairs the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and fast_1p32V_m40C), with a hold margin of 0.1 ns, tracks on the cells' grid and clock-tree settings that keep every buffer within the Liberty's fanout of 8 (failure notes, "Flow: clock-tree root over the kit's fanout limit").
 
-The bench prints the detailed router's DRC count, antenna violations and the slew, capacitance and fanout violations at either corner as violations, and the worst setup and hold slack of the two corners, each taken with that corner's Liberty alone on the flow's extracted parasitics. It fails when check_setup finds an unconstrained path. It then runs the logic bench's twelve cases on the routed netlist with the kit's cell models (zero delay), and takes the power at typical with both clocks at their 1 MOhm rates (T_meas 28.49 us, T_ref 2.452 us) from the switching activity of a zero-delay gate-level run of back-to-back N = 6 conversions (benches/logic/benzol_power_tb.sv). Most of that power is the flip-flops' clock pins at the reference's rate; DIFF is therefore logic on COUNT and PREV instead of a register, which saved 21 flip-flops. In the power run's own waveform (zero delay, read on its raw time points), DONE toggles on a rising CKR edge every 790 reference periods, COUNT settles at 743 for N = 6 (64·T_meas/T_ref = 743.4) and PREV and DIFF change on the same edges as COUNT, with no step between them. The logic bench normally runs at the model's committed typical figures. Run at the slow and fast figures of the model bench (sign-off run of commit 1b572ed) on the routed netlist, it passes eleven cases at slow and all twelve at fast; at slow, saturation_50m_n11 is no saturation, since 50 MOhm against R_ref = 123.6 kOhm at N = 11 counts 814,878, under 2^20, and the RTL gives the same count and the same verdict. Gating the clock of the result registers, which change once a window, could save much of the rest; it is not done, since the platform lists its clock-gate cells as not to be used.
+The bench prints the detailed router's DRC count, antenna violations and the slew, capacitance and fanout violations at either corner as violations, and the worst setup and hold slack of the two corners, each taken with that corner's Liberty alone on the flow's extracted parasitics. It fails when check_setup finds an unconstrained path. It then runs the logic bench's twelve cases on the routed netlist with the kit's cell models (zero delay), and takes the power at typical with both clocks at their 1 MOhm rates (T_meas 28.49 us, T_ref 2.452 us) from the switching activity of a zero-delay gate-level run of back-to-back N = 6 conversions (benches/logic/benzol_power_tb.sv). Most of that power is the flip-flops' clock pins at the reference's rate; DIFF is therefore logic on COUNT and PREV instead of a register, which saved 21 flip-flops. In the power run's own waveform (zero delay, read on its raw time points), DONE toggles on a rising CKR edge every 790 reference periods, COUNT settles at 743 for N = 6 (64·T_meas/T_ref = 743.5) and PREV and DIFF change on the same edges as COUNT, with no step between them. The logic bench normally runs at the model's committed typical figures. Run at the slow and fast figures of the model bench (sign-off run of commit 1b572ed) on the routed netlist, it passes eleven cases at slow and all twelve at fast; at slow, saturation_50m_n11 is no saturation, since 50 MOhm against R_ref = 123.6 kOhm at N = 11 counts 814,878, under 2^20, and the RTL gives the same count and the same verdict. Gating the clock of the result registers, which change once a window, could save much of the rest; it is not done, since the platform lists its clock-gate cells as not to be used.
 
 ## Ports
 
