@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benzol.logic import BENCH as LOGIC_BENCH, parse_bench
+from benzol.logic import BENCH as LOGIC_BENCH, parse_bench, simulate
 from benzol.model import ModelError, child_cpu, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,22 +126,21 @@ def main(argv=None):
         finish = metrics(logs / "6_report.json", FINISH_KEYS)
 
         # The logic bench's cases on the routed netlist, zero delay
-        cells = Path(flow_home) / "platforms" / "ihp-sg13g2" / "verilog" / "sg13g2_stdcell.v"
-        run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(folder / "netlist.vvp"), str(ROOT / LOGIC_BENCH),
-             str(MODEL / "benzol_osc.sv"), str(results / "6_final.v"), str(cells)], folder / "netlist_build.log",
-            REPORT_SECONDS)
-        text = run(["vvp", "-n", str(folder / "netlist.vvp")], folder / "netlist_sim.log", REPORT_SECONDS, cwd=folder)
+        netlist_sources = [results / "6_final.v", Path(flow_home) / "platforms" / "ihp-sg13g2" / "verilog" /
+                           "sg13g2_stdcell.v"]
         try:
-            netlist = parse_bench(text)
-        except ValueError as error:
+            netlist = parse_bench(simulate("netlist", [ROOT / LOGIC_BENCH, MODEL / "benzol_osc.sv", *netlist_sources],
+                                           [MODEL], folder))
+        except (OSError, ValueError, RuntimeError) as error:
             raise FlowError(f"logic bench on the routed netlist: {error}") from None
         if netlist["failures"]:
             raise FlowError(f"logic bench on the routed netlist fails {' '.join(netlist['failed'])}")
 
         # Gate-level activity at the 1 MOhm clock rates, zero delay
-        run(["iverilog", "-g2012", "-o", str(folder / "power.vvp"), str(POWER_BENCH),
-             str(results / "6_final.v"), str(cells)], folder / "power_build.log", REPORT_SECONDS)
-        text = run(["vvp", "-n", str(folder / "power.vvp")], folder / "power_sim.log", REPORT_SECONDS, cwd=folder)
+        try:
+            text = simulate("power", [POWER_BENCH, *netlist_sources], [], folder)
+        except (OSError, RuntimeError) as error:
+            raise FlowError(f"gate-level run: {error}") from None
         activity = read_figures(text, ("results", "count"), "gate-level run")
         if activity["results"] < 5:
             raise FlowError(f"gate-level run: {activity['results']:.0f} results in the recording, 5 expected")

@@ -116,7 +116,7 @@ def parse_reset(text):
 
 
 def simulate(name, sources, includes, folder):
-    """Compile and run one bench in Icarus; its log is NAME.log in folder."""
+    """Compile and run one bench in Icarus, in folder, where its log is NAME.log."""
     for source in sources:
         if not Path(source).is_file():
             raise FileNotFoundError(f"{source} is missing")
@@ -128,7 +128,8 @@ def simulate(name, sources, includes, folder):
     if compiled.returncode != 0:
         raise RuntimeError(f"{name}: iverilog failed:\n{compiled.stderr}")
     try:
-        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=RUN_SECONDS)
+        run = subprocess.run(["vvp", "-n", str(image.resolve())], capture_output=True, text=True, timeout=RUN_SECONDS,
+                             cwd=folder)
     except subprocess.TimeoutExpired:
         raise RuntimeError(f"{name}: still running after {RUN_SECONDS} s") from None
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
