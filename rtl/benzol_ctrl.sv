@@ -2,9 +2,12 @@
 // We count reference cycles (CKR) during a window of 2^N measurement periods (CKM). The CKM side opens
 // and closes each window and sends its start and end to the CKR side as two toggles; the CKR side counts
 // the reference edges between them, stores the result and toggles an acknowledge back, which lets the
-// next window open. If CKM goes quiet for 2^20 reference periods, the CKR side stores a saturated count
-// with OVF and drops the late window end, so the converter recovers by itself. EN low stops both
-// oscillators and clears both domains, but keeps the last result.
+// next window open. A window in which TM or SL changes is void and is acknowledged without a store, and
+// a measurement period that stalls for thousands of reference periods sets OVF. If CKM goes quiet for
+// 2^20 reference periods, the CKR side stores a saturated count with OVF and drops the late window end,
+// so the converter recovers by itself. EN low stops both oscillators and clears both domains, but keeps
+// the last result. The logic's current counts against the interface's, so only the counter's first
+// stage and the synchronisers see every CKR edge; the rest run on clocks gated from CKR.
 `timescale 1ns / 1ps
 
 module benzol_ctrl (
@@ -45,58 +48,39 @@ module benzol_ctrl (
   assign m_run = m_reset_q[1];
   assign r_run = r_reset_q[1];
 
-  // Settings that travel with each window: N, TM and SL
+  // Settings that travel with each window: N, and the mode (TM and SL), whose change voids a window
   typedef struct packed {
     logic [3:0] n;
     logic       tm;
     logic [2:0] sl;
   } settings_t;
 
-  // Reference warm-up
-  logic [3:0] warm_count;
-  logic ready;
-
-  always_ff @(posedge CKR or negedge r_run)
-    if (!r_run) begin
-      warm_count <= '0;
-      ready <= 1'b0;
-    end else if (!ready) begin
-      warm_count <= warm_count + 4'd1;
-      ready <= (warm_count == WARM_PERIODS - 1);
-    end
-
-  // Measurement side: skip, open, close, wait
+  // Measurement side: open, close (or void), wait
   typedef enum logic [1:0] {
-    SKIP,
     IDLE,
     WINDOW,
+    VOID_END,
     WAIT_ACK
   } window_state_t;
 
-  // Measurement periods skipped after the reset synchroniser, before the first window may open.
-  // Settle bench at typ, slow and fast (schematic, slices joined at Z): period 1 after EN, the half
-  // period from X near ground, is 50 % to 54 % short; from period 2 on every period is within
-  // 0.016 % of the final one at 10 kOhm, 1 MOhm and the reference. Settled here means under 0.05 %,
-  // where one period moves an N = 2 window at 1 MOhm (T_meas/T_ref up to 18.5) by a hundredth of a
-  // count; the test-mode row's 2 % is far looser. The synchroniser's two edges already keep period 1
-  // out, and READY's two flops keep the first window off edges 1 to 4: it opens at edge 5 at the
-  // earliest (6 with nonzero settings), so nothing more is skipped.
-  localparam int SKIP_PERIODS = 0;
-  localparam window_state_t FIRST_STATE = (SKIP_PERIODS == 0) ? IDLE : SKIP;
-
+  // Nothing is skipped after EN. Settle bench at typ, slow and fast (schematic, slices joined at Z):
+  // period 1 after EN, the half period from X near ground, is 50 % to 54 % short; from period 2 on
+  // every period is within 0.016 % of the final one at 10 kOhm, 1 MOhm and the reference. The
+  // synchroniser's two edges already keep period 1 out, and READY's two flops keep the first window
+  // off edges 1 to 4: it opens at edge 5 at the earliest (6 with nonzero settings).
   window_state_t state;
-  logic [3:0] skip_count;
   logic [15:0] period_count;
   logic [1:0] ready_q;
   logic [2:0] ack_q;
   settings_t settings_q1, settings_q2, settings_q3;
   settings_t window_settings;
-  logic start_toggle, end_toggle;
-  logic ack_seen, settings_agree;
-  logic ack_toggle;
+  logic start_toggle, end_toggle, void_end;
+  logic ack_seen, settings_agree, mode_changed;
+  logic ready, ack_toggle;
 
   assign ack_seen = ack_q[2] ^ ack_q[1];
   assign settings_agree = (settings_q2 == settings_q3);
+  assign mode_changed = settings_agree && ({settings_q2.tm, settings_q2.sl} != {window_settings.tm, window_settings.sl});
 
   always_ff @(posedge CKM or negedge m_run)
     if (!m_run) begin
@@ -113,20 +97,18 @@ module benzol_ctrl (
       settings_q3 <= settings_q2;
     end
 
+  // A mode change ends the window as void: void_end is set a CKM period before the end toggle and
+  // held until the acknowledge, so the CKR side reads it settled when it sees the end.
   always_ff @(posedge CKM or negedge m_run)
     if (!m_run) begin
-      state <= FIRST_STATE;
-      skip_count <= '0;
+      state <= IDLE;
       period_count <= '0;
       window_settings <= '0;
       start_toggle <= 1'b0;
       end_toggle <= 1'b0;
+      void_end <= 1'b0;
     end else begin
       case (state)
-        SKIP: begin
-          skip_count <= skip_count + 4'd1;
-          if (skip_count == SKIP_PERIODS - 1) state <= IDLE;
-        end
         // N is taken only when two successive samples agree
         IDLE:
         if (ready_q[1] && settings_agree) begin
@@ -137,76 +119,193 @@ module benzol_ctrl (
         end
         WINDOW: begin
           period_count <= period_count + 16'd1;
-          if (period_count == (16'd1 << window_settings.n) - 16'd1) begin
+          if (mode_changed) begin
+            void_end <= 1'b1;
+            state <= VOID_END;
+          end else if (period_count == (16'd1 << window_settings.n) - 16'd1) begin
             end_toggle <= ~end_toggle;
             state <= WAIT_ACK;
           end
         end
-        WAIT_ACK: if (ack_seen) state <= IDLE;
-        default: state <= FIRST_STATE;
+        VOID_END: begin
+          end_toggle <= ~end_toggle;
+          state <= WAIT_ACK;
+        end
+        WAIT_ACK:
+        if (ack_seen) begin
+          void_end <= 1'b0;
+          state <= IDLE;
+        end
+        default: state <= IDLE;
       endcase
     end
 
-  // Reference side: window events, the counter and the watchdog
-  logic [2:0] start_q, end_q;
-  logic start_seen, end_seen;
-  logic counting, first_result, timed_out, time_out;
-  logic [19:0] count;
-  logic [19:0] result;
+  // Alive toggles: one changes every measurement period of a window, the other every 32. The first
+  // alone aliases where T_meas is T_ref/2 or T_ref/4 (about 43 and 21 kOhm at typ), where it flips
+  // an even number of times between two CKR edges; the second then changes every 16 or 8 CKR periods.
+  logic alive, alive_32;
 
-  assign start_seen = start_q[2] ^ start_q[1];
-  assign end_seen = end_q[2] ^ end_q[1];
+  assign alive = period_count[0];
+  assign alive_32 = period_count[5];
 
-  // A window shorter than one reference period has both events on one edge and counts zero
-  assign result = start_seen ? 20'd0 : (count == COUNT_MAX) ? COUNT_MAX : count + 20'd1;
+  // Reference side: synchronisers, clocked by every CKR edge
+  logic [1:0] start_q, end_q, alive_q, alive_32_q, mismatch_q;
+  logic start_last, end_last, alive_last, alive_32_last;
+  logic start_seen, end_seen, clear, alive_changed;
+  logic live_mismatch;
 
-  // The counter runs between events too, so it doubles as the watchdog: it saturates 2^20 - 1 edges
-  // after the last event, and the next edge without one is the time-out.
-  assign time_out = (count == COUNT_MAX) && !timed_out && !start_seen && !end_seen;
+  assign start_seen = start_q[1] ^ start_last;
+  assign end_seen = end_q[1] ^ end_last;
+  assign clear = start_seen | end_seen;
+  assign alive_changed = (alive_q[1] ^ alive_last) | (alive_32_q[1] ^ alive_32_last);
+
+  // The live mode against the window's: the window's settings stay still from its start until the
+  // acknowledge, so only the pins move here, and the comparison is sampled like any asynchronous pin
+  assign live_mismatch = ({TM, SL} != {window_settings.tm, window_settings.sl});
 
   always_ff @(posedge CKR or negedge r_run)
     if (!r_run) begin
       start_q <= '0;
       end_q <= '0;
+      alive_q <= '0;
+      alive_32_q <= '0;
+      mismatch_q <= '0;
+      alive_last <= 1'b0;
+      alive_32_last <= 1'b0;
+    end else begin
+      start_q <= {start_q[0], start_toggle};
+      end_q <= {end_q[0], end_toggle};
+      alive_q <= {alive_q[0], alive};
+      alive_32_q <= {alive_32_q[0], alive_32};
+      mismatch_q <= {mismatch_q[0], live_mismatch};
+      alive_last <= alive_q[1];
+      alive_32_last <= alive_32_q[1];
+    end
+
+  // Counter: the first four bits on CKR, the upper sixteen on a clock that ticks on the first
+  // stage's carry and on a clear. It runs between events too, so it doubles as the watchdog and as
+  // the warm-up count, and it saturates at 2^20 - 1.
+  logic [3:0] count_low;
+  logic [15:0] count_high;
+  logic [19:0] count;
+  logic saturated, carry, tick;
+
+  assign count = {count_high, count_low};
+  assign saturated = (count == COUNT_MAX);
+  assign carry = (&count_low) && !saturated && !clear;
+  // bit 11 is about to change: 2048 CKR periods since the last tick
+  assign tick = carry && (&count_high[6:0]);
+
+  always_ff @(posedge CKR or negedge r_run)
+    if (!r_run) count_low <= '0;
+    else if (clear) count_low <= '0;
+    else if (!saturated) count_low <= count_low + 4'd1;
+
+  // Reference warm-up: READY after the first WARM_PERIODS edges of the counter
+  always_ff @(posedge CKR or negedge r_run)
+    if (!r_run) ready <= 1'b0;
+    else if (count_low == 4'(WARM_PERIODS - 1)) ready <= 1'b1;
+
+  // Gated clocks: each enable changes on the falling CKR edge, while CKR is low, so CKR & enable has
+  // no glitch, and it holds the condition that the next rising edge acts on
+  logic count_enable, event_enable, time_out;
+  logic count_clock, event_clock;
+
+  always_ff @(negedge CKR or negedge r_run)
+    if (!r_run) begin
+      count_enable <= 1'b0;
+      event_enable <= 1'b0;
+    end else begin
+      count_enable <= clear | carry;
+      event_enable <= clear | time_out;
+    end
+
+  assign count_clock = CKR & count_enable;
+  assign event_clock = CKR & event_enable;
+
+  // Stall: neither alive toggle changed between two ticks, so the period in progress has lasted 2,049
+  // to 4,096 CKR periods, over twice the longest one in range (943 at 50 MOhm and fast)
+  logic alive_seen, stalled;
+
+  always_ff @(posedge CKR or negedge r_run)
+    if (!r_run) alive_seen <= 1'b0;
+    else if (clear || tick) alive_seen <= alive_changed;
+    else if (alive_changed) alive_seen <= 1'b1;
+
+  always_ff @(posedge count_clock or negedge r_run)
+    if (!r_run) begin
+      count_high <= '0;
+      stalled <= 1'b0;
+    end else if (clear) begin
+      count_high <= '0;
+      stalled <= 1'b0;
+    end else begin
+      count_high <= count_high + 16'd1;
+      if (tick && !alive_seen && !alive_changed) stalled <= 1'b1;
+    end
+
+  // Mode changes seen on this side since the window's start, sampled on the same edges as the end
+  // toggle: this covers a change in the last periods, which the CKM side sees three or four periods
+  // late, or a change just before the start that the window's settings missed
+  logic mode_sticky, window_void;
+
+  always_ff @(posedge CKR or negedge r_run)
+    if (!r_run) mode_sticky <= 1'b0;
+    else if (start_seen) mode_sticky <= mismatch_q[1];
+    else if (mismatch_q[1]) mode_sticky <= 1'b1;
+
+  assign window_void = void_end || mismatch_q[1] || (mode_sticky && !start_seen);
+
+  // Window events: on a clock that ticks on a start, an end or the time-out
+  logic counting, first_result, timed_out;
+  logic [19:0] result;
+
+  // A window shorter than one reference period has both events on one edge and counts zero
+  assign result = start_seen ? 20'd0 : saturated ? COUNT_MAX : count + 20'd1;
+
+  // The edge after the counter saturated with no event is the time-out
+  assign time_out = saturated && !timed_out && !clear;
+
+  logic store;
+
+  // A window end after a time-out, or of a void window, is acknowledged but not stored
+  assign store = end_seen && !timed_out && !window_void;
+
+  always_ff @(posedge event_clock or negedge r_run)
+    if (!r_run) begin
+      start_last <= 1'b0;
+      end_last <= 1'b0;
       counting <= 1'b0;
       timed_out <= 1'b0;
-      count <= '0;
       ack_toggle <= 1'b0;
       first_result <= 1'b1;
     end else begin
-      start_q <= {start_q[1:0], start_toggle};
-      end_q <= {end_q[1:0], end_toggle};
+      start_last <= start_q[1];
+      end_last <= end_q[1];
       if (end_seen) begin
         counting <= 1'b0;
         timed_out <= 1'b0;
-        count <= '0;
         ack_toggle <= ~ack_toggle;
-        first_result <= 1'b0;
       end else if (start_seen) begin
         counting <= 1'b1;
         timed_out <= 1'b0;
-        count <= '0;
-      end else begin
-        if (count != COUNT_MAX) count <= count + 20'd1;
-        if (time_out) timed_out <= 1'b1;
-      end
+      end else if (time_out) timed_out <= 1'b1;
+      if (store || time_out) first_result <= 1'b0;
     end
 
   // Results, kept through EN low
   settings_t count_settings;
-  logic over_range, store;
+  logic over_range;
 
   // The largest count in range is 2^N * 943, so a count above 2^(N+10) means CKM stopped for a while
-  assign over_range = (result == COUNT_MAX) || ({6'd0, result} > (26'd1 << (window_settings.n + 5'd10)));
-
-  // A window end after a time-out is acknowledged but not stored
-  assign store = end_seen && !timed_out;
+  assign over_range = (result == COUNT_MAX) || ({6'd0, result} > (26'd1 << (window_settings.n + 5'd10)))
+                      || stalled;
 
   // The difference follows the two registers, which change together on DONE's edge; as logic
-  // instead of a register it saves 21 flip-flops, each clocked at the reference's rate.
+  // instead of a register it saves 21 flip-flops.
   assign DIFF = {1'b0, COUNT} - {1'b0, PREV};
 
-  always_ff @(posedge CKR or negedge RST_N)
+  always_ff @(posedge event_clock or negedge RST_N)
     if (!RST_N) begin
       COUNT <= '0;
       PREV <= '0;
