@@ -21,14 +21,35 @@ CASES = (
     "ckm_stopped_watchdog",
     "ckm_stopped_between_windows",
     "saturation_50m_n11",
+    "settings_1m_n0",
+    "settings_1m_n2",
+    "settings_1m_n4",
+    "settings_10k_n0",
+    "settings_10k_n2",
+    "settings_10k_n4",
+    "sl_at_window_start_10k",
+    "sl_at_window_start_21k",
+    "stall_mid_window_n10",
+    "stall_mid_window_n15",
+    "stall_last_period_n9",
+    "stall_last_period_n10",
+    "steady_ref_4_meas_n14",
+    "steady_ref_4_meas_n15",
+    "steady_ref_2_meas_n14",
+    "steady_ref_2_meas_n15",
+    "steady_meas_4_ref_n14",
+    "steady_meas_2_ref_n14",
+    "steady_10k_n15",
+    "steady_meas_943_ref_n10",
 )
 ORDERS = ("ckm_first", "ckr_first", "both", "neither")
 OUTPUTS = ("EN", "COUNT", "PREV", "DIFF", "NC", "DONE", "OVF", "DVALID")
 RTL = "rtl/benzol_ctrl.sv"
 BENCH = "benches/logic/benzol_logic_tb.sv"
 RESET_BENCH = "benches/logic/benzol_reset_tb.sv"
-# The bench takes about 20 s of CPU; a run past this is a hang
-RUN_SECONDS = 900
+# The bench takes about 80 s of CPU on the RTL and about 270 s on the routed netlist; a run past this is
+# a hang
+RUN_SECONDS = 1800
 
 CASE_LINE = re.compile(r"^case (\S+): (\S+)$")
 SUMMARY_LINE = re.compile(r"^(cases|failures) = (\S+)$")

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -9,7 +10,7 @@ import pytest
 from benzol import logic
 
 ROOT = Path(__file__).resolve().parents[1]
-FAILED = ("start_low_mid_window", "saturation_50m_n11")
+FAILED = ("start_low_mid_window", "saturation_50m_n11", "settings_10k_n4", "stall_mid_window_n15")
 
 
 def bench_log(verdicts=None, cases=None, failures=None):
@@ -36,9 +37,19 @@ def reset_log(listed=None, reported=None):
 
 def test_bench_known_answer():
     result = logic.parse_bench(bench_log())
-    assert result["cases"] == len(logic.CASES) == 12
-    assert result["failures"] == 2
+    assert result["cases"] == len(logic.CASES) == 32
+    assert result["failures"] == 4
     assert result["failed"] == list(FAILED)
+
+
+def test_bench_case_names_unique():
+    assert len(set(logic.CASES)) == len(logic.CASES)
+
+
+def test_bench_cases_match_the_testbench():
+    # every case the testbench opens is listed, in its order, and nothing else
+    text = (ROOT / logic.BENCH).read_text()
+    assert tuple(re.findall(r'begin_case\("(\w+)"\)', text)) == logic.CASES
 
 
 def test_bench_all_pass():
@@ -49,12 +60,17 @@ def test_bench_all_pass():
 @pytest.mark.parametrize("text", [
     "",
     bench_log().replace("case n0_10k: pass\n", ""),
-    bench_log().replace("failures = 2\n", ""),
-    bench_log().replace("cases = 12\n", ""),
+    bench_log().replace("case stall_last_period_n9: pass\n", ""),
+    bench_log().replace("failures = 4\n", ""),
+    bench_log().replace("cases = 32\n", ""),
     bench_log(failures=0),
-    bench_log(cases=11),
+    bench_log(failures=3),
+    bench_log(cases=31),
+    bench_log().replace("case settings_10k_n4: FAIL", "case settings_10k_n4: fail"),
+    bench_log() + "case steady_10k_n15: pass\n",
+    bench_log() + "case steady_10k_n16: pass\n",
     bench_log().replace("case n0_10k: pass", "case n0_10k: passed"),
-    bench_log().replace("failures = 2", "failures = two"),
+    bench_log().replace("failures = 4", "failures = four"),
     bench_log() + "case n0_10k: pass\n",
     bench_log() + "case n0_1k: pass\n",
 ])
