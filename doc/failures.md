@@ -501,3 +501,31 @@ Cause: OpenSTA starts no path at a port that has no input delay, whatever set_ma
 the inputs get an input delay of 0 on CKM and EN an output delay of 0 on CKM, so the one-period bound
 and the false hold path apply to them; check_setup is clean, and the flow bench now fails when
 check_setup reports anything.
+
+## Logic bench: settings changes and stalls on the logic before revision 6
+The logic bench's revision 6 cases were run on the conversion logic of commit aa8a105 (RTL and the
+committed typical model in Icarus). The twelve settings and
+stall cases failed there and the eight steady ones passed, as review rows RV12 and RV14 predict. At
+1 MOhm, N = 4, TM raised half a period before a window's last edge gave COUNT 182 with DVALID high,
+where the clean counts are 185.8 (TM low) and 63.2 (TM high). SL changed as late kept the old
+setting's count with DVALID high. A 1 s stop of CKM in mid-window at N = 10 stored COUNT 419,661 with
+OVF low and DVALID high, and at N = 9 in the last period COUNT 413,714, under the range limit of
+2^19. Cause: the settings were taken at the window start only, and OVF came from the count's range,
+which reaches the counter's end from N = 10 up. Fix: the logic of commit d839e72, on which all 32
+cases pass. A copy of it whose CKR side watches only the toggle of every period set OVF on every
+window of steady_ref_4_meas_n14 and steady_ref_2_meas_n15 (COUNT 4096 and 16,384), so those cases
+catch review row P4. The planted fault logic_mode_sticky_dropped fails settings_1m_n0,
+settings_1m_n2 and settings_10k_n2.
+
+## Logic bench: the model's measurement clock stopped for good after an open sensor
+The first placement of the 1 s stop opened the sensor while CKM was low, in a rising half, at 1 MOhm.
+No CKM edge came during the second, and none after the sensor was back (model of commit aa8a105,
+committed typical figures). Cause: the bench's open value, 1e13 Ohm, is above the model's open limit
+of 1e12 Ohm, to which the model clamps its resistance. Its wait test `r_sens == r` then never holds,
+so every event wakes the measurement side, stale alarms included. One woke it 7 ns before the
+crossing that the leakage alone brings after 0.48 s, and left X at the threshold with no time to
+reach it. The relaxation that followed carried X to 0.65 V, above the threshold in a rising half,
+where the model again finds no crossing. With the sensor at exactly 1e12 Ohm the same stop gave one
+edge after 0.48 s and a clean restart. Fix in the bench: the stop comes while CKM is high, where X
+falls and the leakage holds it above the threshold, and the bench checks that CKM gives no edge in
+the stop. The model is not changed by this.
