@@ -2,6 +2,12 @@
 .include $ROOT/spice/benzol_oscm.sp
 .csparam vddc={vdd}
 .options sparse
+* Every operating point here fails plain Newton and is found by gmin stepping, so noopiter skips the
+* first try. At slow (-40 C) the stepping's last solve, with gmin removed, needs 200 to 250 Newton
+* iterations (itl1, 100 by default; it failed at 200 and completed at 250): with the default the
+* transient's operating point fell back to a transient one, which left stack nodes held by leakage
+* alone up to 0.19 V off (failure notes, "Jitter at slow computed with the supply at 0 V").
+.options noopiter itl1=500
 
 * .noise needs a fixed operating point at the crossing, so the loop through the kick is
 * opened: X is rebuilt here around four slices with C2 on a quiet rail and the sensor as a
