@@ -347,12 +347,32 @@ the supply's ramp is still at 0 V, so the noise analyses at slow had been made o
 circuit. The replicas alone converge directly at full supply (X = Z = 0.5293 V); what fails is the
 measurement oscillator held at full supply with EN low. Fix: the oscillator has a supply of its own,
 0 V in the DC, AC and noise analyses and ramped in the transient, and the replicas run from a
-constant supply; every operating point of the deck now converges without the fallback, and the deck
+constant supply; the noise analyses' operating points then converged without the fallback (the
+transient's did not at slow: next paragraph), and the deck
 prints X of the noise operating point and gives no noise figure when it is more than 10 mV from the
 threshold. Jitter at slow: 0.0259 % (sigma_v 0.133 mV, S_i 19.9 fA^2/Hz) where the unpowered point
 had given 0.0491 % (0.252 mV, 15.8 fA^2/Hz); typ and fast unchanged at 0.0321 % and 0.0429 %
 (signoff sim of the jitter deck at each corner). Whether earlier figures at slow (0.0097 % for the
 first cut) came from such an operating point was not checked.
+
+The first analysis, the transient's operating point (oscillator at 0 V, replicas at full supply,
+KLU), still converged at slow only by the transient fallback, after gmin and source stepping failed
+(run log of `signoff sim signoff/benzol.toml jitter --corner slow`, commit aa8a105, schematic with the
+array extracted). Against the same point converged (plain ngspice of that run's deck, an op under the
+sparse solver, not committed), the fallback left 5 of 282 nodes off by 0.5 mV or more, no latch or
+logic level among them: the replica's low-pass f (1.4 mV against 1.08 V; 1 GOhm into 1 F, and it feeds
+nothing while the transient holds the loop's gain at 0), the stack node xh of the release latch in
+both replica chains (-0.3 against 193 mV) and xn and xp of the interface replica's hv driver (295 and
+1.5 against 205 and 55 mV), all held by leakage alone. The stepping's last solve, with gmin removed,
+needs 200 to 250 Newton iterations there, over ngspice's limit of 100. Fix: the deck sets noopiter
+(plain Newton failed first at every corner) and itl1 = 500 (commit d2e54d2); all its operating points
+converge by gmin stepping at typ and slow, and the op alone at fast and at 25 points of -55 to -20 C
+and 1.04 to 1.12 V around slow, where the old deck had fallen back at 5. Typ: every figure the same.
+Slow: jitter 0.02739 % and sigma_v 0.1406 mV the same, the threshold 0.529124 to 0.529135 V (X ramps 31
+uV in one 5 ns step, and the transient took other time points from its other start), and with it
+S_i 20.99 to 20.98 fA^2/Hz and tr, xf1, xf2 and ifv in their last digit (`signoff sim` of the jitter
+deck, typ and slow, before and after). CPU seconds, the two decks side by side in plain ngspice, twice:
+80 and 80 before, 83 and 75 after at slow (1,700 op iterations fewer), 67 against 66 at typ.
 
 ## Resistor row drawn with the string's units together
 The first drawing of benzol_array placed the Ru row as D S S R R R R S S D, because no
