@@ -25,13 +25,17 @@ FLOW_SECONDS = 3600
 REPORT_SECONDS = 600
 
 TIMING_KEYS = ("setup_slack_s", "hold_slack_s", "max_slew_violations", "max_capacitance_violations",
-               "max_fanout_violations")
+               "max_fanout_violations", "unclocked_endpoints", "unconstrained_endpoints")
+ELECTRICAL_KEYS = TIMING_KEYS[2:5]
+ENDPOINT_KEYS = TIMING_KEYS[5:]
 POWER_KEYS = ("power_w", "power_internal_w", "power_switching_w", "power_leakage_w")
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets",
               "detailedroute__antenna__violating__pins")
 FINISH_KEYS = ("finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell")
 SIGNAL_CORNERS = ("slow", "fast")
 SETUP_WARNING = re.compile(r"^Warning: There (is|are) \d+ .*$", re.M)
+# check_setup's lists that the report counts as figures of their own instead of failing on them
+COUNTED_WARNING = re.compile(r"unclocked register/latch pin|unconstrained endpoint")
 
 
 class FlowError(Exception):
@@ -72,14 +76,17 @@ def timing_figures(corners):
         figures[f"hold_slack_{name}_ns"] = hold[name]
     figures["setup_slack_ns"], figures["setup_corner"] = worst(setup, min)
     figures["hold_slack_ns"], figures["hold_corner"] = worst(hold, min)
-    electrical = {name: sum(int(corners[name][key]) for key in TIMING_KEYS[2:]) for name in SIGNAL_CORNERS}
+    electrical = {name: sum(int(corners[name][key]) for key in ELECTRICAL_KEYS) for name in SIGNAL_CORNERS}
     figures["electrical_violations"], _ = worst(electrical, max)
+    for key in ENDPOINT_KEYS:
+        figures[key], _ = worst({name: int(corners[name][key]) for name in SIGNAL_CORNERS}, max)
     return figures
 
 
 def constraint_warnings(text):
-    """check_setup's warnings (unconstrained endpoints, ports without delays, loops, clocks missing)."""
-    return [match.group(0) for match in SETUP_WARNING.finditer(text)]
+    """check_setup's warnings (ports without delays, loops, clocks missing), but for the unclocked pins and
+    unconstrained endpoints, which the report counts."""
+    return [match.group(0) for match in SETUP_WARNING.finditer(text) if not COUNTED_WARNING.search(match.group(0))]
 
 
 def route_figures(route):
@@ -173,6 +180,8 @@ def main(argv=None):
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"worst setup at {figures['setup_corner']}, worst hold at {figures['hold_corner']}")
+    print(f"unclocked_endpoints = {figures['unclocked_endpoints']}")
+    print(f"unconstrained_endpoints = {figures['unconstrained_endpoints']}")
     print(f"netlist_cases = {netlist['cases']}")
     print(f"netlist_failures = {netlist['failures']}")
     print(f"cells = {finish['finish__design__instance__count__stdcell']:.0f}")

@@ -6,6 +6,9 @@
 set clk_period 200
 create_clock -name CKM -period $clk_period [get_ports CKM]
 create_clock -name CKR -period 1000 [get_ports CKR]
+# The counter's upper stages and the window events run on CKR through an AND gate with an enable from a
+# falling-edge flop, so they are CKR itself, neither divided nor generated: the gates' clock-gating
+# checks and the half-period paths to the enable flops are timed with the rest.
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 

@@ -24,7 +24,12 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 40
 
 # Clocks of a few hundred kHz: small tree buffers, which the flow would otherwise take as buf_16
-export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
+
+# The gated clocks' trees are left later than CKR's own: delay buffers and dummy loads to balance
+# them would run at the reference's rate, and the hold repair pads the few data paths instead
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list "$(CTS_BUF_LIST)" -no_insertion_delay -dont_use_dummy_load
 
 # Tracks on the cells' grid (site 0.48 wide, rows 9 x 0.42 high); the platform's miss it
 export MAKE_TRACKS = $(BENZOL_FLOW)/make_tracks.tcl

@@ -7,6 +7,15 @@ set libs [dict create \
   typ $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib]
 set corner $::env(BENZOL_CORNER)
 
+# Register and latch pins without a clock, or endpoints without a constraint: check_setup's lists
+proc timing_objects {no_clock unconstrained} {
+  set count 0
+  foreach error [sta::check_timing_cmd 0 0 0 $no_clock $unconstrained 0 0] {
+    incr count [expr {[llength $error] - 1}]
+  }
+  return $count
+}
+
 read_liberty [dict get $libs $corner]
 read_db $::env(BENZOL_RESULTS)/6_final.odb
 read_spef $::env(BENZOL_RESULTS)/6_final.spef
@@ -28,6 +37,8 @@ if { $corner eq "typ" } {
   puts "power_leakage_w = [lindex $power 2]"
 } else {
   check_setup -verbose
+  puts "unclocked_endpoints = [timing_objects 1 0]"
+  puts "unconstrained_endpoints = [timing_objects 0 1]"
   puts "setup_slack_s = [sta::worst_slack_cmd max]"
   puts "hold_slack_s = [sta::worst_slack_cmd min]"
   puts "max_slew_violations = [sta::max_slew_violation_count]"

@@ -140,24 +140,24 @@ module benzol_ctrl (
       endcase
     end
 
-  // Alive toggles: one changes every measurement period of a window, the other every 32. The first
-  // alone aliases where T_meas is T_ref/2 or T_ref/4 (about 43 and 21 kOhm at typ), where it flips
-  // an even number of times between two CKR edges; the second then changes every 16 or 8 CKR periods.
-  logic alive, alive_32;
+  // Alive toggles, changing every 1, 16 and 512 measurement periods of a window. The CKR side samples
+  // them every 16 reference periods, where a level shorter than 16 could be missed: the first is seen
+  // for T_meas of 16 to 2048 reference periods, the second for 1 to 128 and the third for 1/32 to 4,
+  // which covers 10 kOhm (T_meas/T_ref 0.085 at slow) to 50 MOhm (943 at fast). A per-period toggle
+  // sampled on every CKR edge would alias where T_meas is T_ref/2 or T_ref/4 anyway.
+  logic [2:0] alive;
 
-  assign alive = period_count[0];
-  assign alive_32 = period_count[5];
+  assign alive = {period_count[9], period_count[4], period_count[0]};
 
   // Reference side: synchronisers, clocked by every CKR edge
-  logic [1:0] start_q, end_q, alive_q, alive_32_q, mismatch_q;
-  logic start_last, end_last, alive_last, alive_32_last;
-  logic start_seen, end_seen, clear, alive_changed;
+  logic [1:0] start_q, end_q, mismatch_q;
+  logic start_last, end_last;
+  logic start_seen, end_seen, clear;
   logic live_mismatch;
 
   assign start_seen = start_q[1] ^ start_last;
   assign end_seen = end_q[1] ^ end_last;
   assign clear = start_seen | end_seen;
-  assign alive_changed = (alive_q[1] ^ alive_last) | (alive_32_q[1] ^ alive_32_last);
 
   // The live mode against the window's: the window's settings stay still from its start until the
   // acknowledge, so only the pins move here, and the comparison is sampled like any asynchronous pin
@@ -167,19 +167,11 @@ module benzol_ctrl (
     if (!r_run) begin
       start_q <= '0;
       end_q <= '0;
-      alive_q <= '0;
-      alive_32_q <= '0;
       mismatch_q <= '0;
-      alive_last <= 1'b0;
-      alive_32_last <= 1'b0;
     end else begin
       start_q <= {start_q[0], start_toggle};
       end_q <= {end_q[0], end_toggle};
-      alive_q <= {alive_q[0], alive};
-      alive_32_q <= {alive_32_q[0], alive_32};
       mismatch_q <= {mismatch_q[0], live_mismatch};
-      alive_last <= alive_q[1];
-      alive_32_last <= alive_32_q[1];
     end
 
   // Counter: the first four bits on CKR, the upper sixteen on a clock that ticks on the first
@@ -188,27 +180,25 @@ module benzol_ctrl (
   logic [3:0] count_low;
   logic [15:0] count_high;
   logic [19:0] count;
-  logic saturated, carry, tick;
+  logic saturated, carry, tick, warm_end;
 
   assign count = {count_high, count_low};
   assign saturated = (count == COUNT_MAX);
   assign carry = (&count_low) && !saturated && !clear;
   // bit 11 is about to change: 2048 CKR periods since the last tick
   assign tick = carry && (&count_high[6:0]);
+  // READY after the first WARM_PERIODS edges
+  assign warm_end = !ready && (count_low == 4'(WARM_PERIODS - 1));
 
   always_ff @(posedge CKR or negedge r_run)
     if (!r_run) count_low <= '0;
     else if (clear) count_low <= '0;
     else if (!saturated) count_low <= count_low + 4'd1;
 
-  // Reference warm-up: READY after the first WARM_PERIODS edges of the counter
-  always_ff @(posedge CKR or negedge r_run)
-    if (!r_run) ready <= 1'b0;
-    else if (count_low == 4'(WARM_PERIODS - 1)) ready <= 1'b1;
-
   // Gated clocks: each enable changes on the falling CKR edge, while CKR is low, so CKR & enable has
-  // no glitch, and it holds the condition that the next rising edge acts on
-  logic count_enable, event_enable, time_out;
+  // no glitch, and it holds the condition that the next rising edge acts on. The count clock ticks
+  // about every 16 CKR periods, the event clock a few times a window.
+  logic count_enable, event_enable, time_out, mode_sticky;
   logic count_clock, event_clock;
 
   always_ff @(negedge CKR or negedge r_run)
@@ -216,43 +206,51 @@ module benzol_ctrl (
       count_enable <= 1'b0;
       event_enable <= 1'b0;
     end else begin
-      count_enable <= clear | carry;
-      event_enable <= clear | time_out;
+      count_enable <= clear | carry | warm_end;
+      event_enable <= clear | time_out | (mismatch_q[1] & !mode_sticky);
     end
 
   assign count_clock = CKR & count_enable;
   assign event_clock = CKR & event_enable;
 
-  // Stall: neither alive toggle changed between two ticks, so the period in progress has lasted 2,049
-  // to 4,096 CKR periods, over twice the longest one in range (943 at 50 MOhm and fast)
-  logic alive_seen, stalled;
+  // Alive toggles, sampled on the count clock; a stall is a window in which none has changed between
+  // two ticks, so the period in progress has lasted about 2,048 to 4,096 CKR periods (on the count
+  // clock's grid of 16), over twice the longest one in range (943 at 50 MOhm and fast)
+  logic [2:0] alive_q0, alive_q1, alive_last;
+  logic alive_changed, alive_seen, stalled;
 
-  always_ff @(posedge CKR or negedge r_run)
-    if (!r_run) alive_seen <= 1'b0;
-    else if (clear || tick) alive_seen <= alive_changed;
-    else if (alive_changed) alive_seen <= 1'b1;
+  assign alive_changed = |(alive_q1 ^ alive_last);
 
   always_ff @(posedge count_clock or negedge r_run)
     if (!r_run) begin
       count_high <= '0;
-      stalled <= 1'b0;
-    end else if (clear) begin
-      count_high <= '0;
+      ready <= 1'b0;
+      alive_q0 <= '0;
+      alive_q1 <= '0;
+      alive_last <= '0;
+      alive_seen <= 1'b0;
       stalled <= 1'b0;
     end else begin
-      count_high <= count_high + 16'd1;
-      if (tick && !alive_seen && !alive_changed) stalled <= 1'b1;
+      if (warm_end) ready <= 1'b1;
+      alive_q0 <= alive;
+      alive_q1 <= alive_q0;
+      alive_last <= alive_q1;
+      if (clear || tick) alive_seen <= alive_changed;
+      else if (alive_changed) alive_seen <= 1'b1;
+      if (clear) begin
+        count_high <= '0;
+        stalled <= 1'b0;
+      end else if (carry) begin
+        count_high <= count_high + 16'd1;
+        if (tick && !alive_seen && !alive_changed) stalled <= 1'b1;
+      end
     end
 
   // Mode changes seen on this side since the window's start, sampled on the same edges as the end
   // toggle: this covers a change in the last periods, which the CKM side sees three or four periods
-  // late, or a change just before the start that the window's settings missed
-  logic mode_sticky, window_void;
-
-  always_ff @(posedge CKR or negedge r_run)
-    if (!r_run) mode_sticky <= 1'b0;
-    else if (start_seen) mode_sticky <= mismatch_q[1];
-    else if (mismatch_q[1]) mode_sticky <= 1'b1;
+  // late, or a change just before the start that the window's settings missed. The sticky bit is on
+  // the event clock, which also ticks when a mismatch first appears.
+  logic window_void;
 
   assign window_void = void_end || mismatch_q[1] || (mode_sticky && !start_seen);
 
@@ -273,6 +271,7 @@ module benzol_ctrl (
 
   always_ff @(posedge event_clock or negedge r_run)
     if (!r_run) begin
+      mode_sticky <= 1'b0;
       start_last <= 1'b0;
       end_last <= 1'b0;
       counting <= 1'b0;
@@ -280,6 +279,8 @@ module benzol_ctrl (
       ack_toggle <= 1'b0;
       first_result <= 1'b1;
     end else begin
+      if (start_seen) mode_sticky <= mismatch_q[1];
+      else if (mismatch_q[1]) mode_sticky <= 1'b1;
       start_last <= start_q[1];
       end_last <= end_q[1];
       if (end_seen) begin

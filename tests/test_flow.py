@@ -9,9 +9,10 @@ from benzol.model import ModelError, read_figures
 CASES = Path(__file__).parent / "cases" / "flow"
 
 
-def timing(setup_s, hold_s, slew=0, capacitance=0, fanout=0):
+def timing(setup_s, hold_s, slew=0, capacitance=0, fanout=0, unclocked=0, unconstrained=0):
     return {"setup_slack_s": setup_s, "hold_slack_s": hold_s, "max_slew_violations": slew,
-            "max_capacitance_violations": capacitance, "max_fanout_violations": fanout}
+            "max_capacitance_violations": capacitance, "max_fanout_violations": fanout,
+            "unclocked_endpoints": unclocked, "unconstrained_endpoints": unconstrained}
 
 
 # Routing metrics
@@ -49,11 +50,21 @@ def test_report_bad_output_fails(name):
         read_figures((CASES / name).read_text(), flow.TIMING_KEYS, name)
 
 
-def test_unconstrained_paths_are_found():
-    warnings = flow.constraint_warnings((CASES / "report_unconstrained.log").read_text())
-    assert len(warnings) == 2
-    assert "unconstrained endpoints" in warnings[1]
+def test_missing_delays_fail_and_unconstrained_endpoints_are_counted():
+    text = (CASES / "report_unconstrained.log").read_text()
+    warnings = flow.constraint_warnings(text)
+    assert warnings == ["Warning: There is 1 output port missing set_output_delay."]
+    figures = flow.timing_figures({"slow": read_figures(text, flow.TIMING_KEYS, "slow"), "fast": timing(1e-7, 1e-10)})
+    assert (figures["unconstrained_endpoints"], figures["unclocked_endpoints"]) == (9, 0)
     assert flow.constraint_warnings((CASES / "report_slow.log").read_text()) == []
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_endpoint_counts_worst_corner(slow_first):
+    slow, fast = timing(1e-7, 1e-10, unclocked=3), timing(1e-7, 1e-10, unclocked=1, unconstrained=2)
+    corners = {"slow": slow, "fast": fast} if slow_first else {"fast": fast, "slow": slow}
+    figures = flow.timing_figures(corners)
+    assert (figures["unclocked_endpoints"], figures["unconstrained_endpoints"]) == (3, 2)
 
 
 # Worst of the two corners, in both orders
