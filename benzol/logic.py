@@ -44,6 +44,12 @@ CASES = (
 )
 ORDERS = ("ckm_first", "ckr_first", "both", "neither")
 OUTPUTS = ("EN", "COUNT", "PREV", "DIFF", "NC", "DONE", "OVF", "DVALID")
+# Registers of benzol_ctrl that the reset test watches beside the outputs
+REGISTERS = ("m_reset_q", "r_reset_q", "ready_q", "ack_q", "settings_q1", "settings_q2", "settings_q3",
+             "window_settings", "state", "period_count", "start_toggle", "end_toggle", "void_end", "start_q",
+             "end_q", "mismatch_q", "count_low", "count_high", "ready", "count_enable", "event_enable",
+             "alive_q0", "alive_q1", "alive_last", "alive_seen", "stalled", "mode_sticky", "start_last",
+             "end_last", "counting", "timed_out", "ack_toggle", "first_result", "count_settings")
 RTL = "rtl/benzol_ctrl.sv"
 BENCH = "benches/logic/benzol_logic_tb.sv"
 RESET_BENCH = "benches/logic/benzol_reset_tb.sv"
@@ -99,7 +105,7 @@ def parse_bench(text):
 
 
 def parse_reset(text):
-    """Outputs unknown in any clock order; every order exactly once, and the bench's count agrees."""
+    """Outputs and registers unknown in any clock order; every order exactly once, and the bench's count agrees."""
     unknown = {}
     reported = None
     for line in text.splitlines():
@@ -116,8 +122,8 @@ def parse_reset(text):
             if not names and listed.strip() != "none":
                 raise ValueError(f"clock order {order}: nothing listed")
             for name in names:
-                if name not in OUTPUTS:
-                    raise ValueError(f"clock order {order}: unknown output {name!r}")
+                if name not in OUTPUTS + REGISTERS:
+                    raise ValueError(f"clock order {order}: unknown output or register {name!r}")
             unknown[order] = set(names)
             continue
         match = UNKNOWNS_LINE.match(line)
@@ -132,7 +138,7 @@ def parse_reset(text):
         raise ValueError("no 'reset_unknowns = N' line: the reset test did not finish")
     outputs = set().union(*unknown.values())
     if reported != len(outputs):
-        raise ValueError(f"the reset test reports {reported} unknown outputs, its order lines {len(outputs)}")
+        raise ValueError(f"the reset test reports {reported} unknown outputs and registers, its order lines {len(outputs)}")
     return {"reset_unknowns": len(outputs), "orders": unknown}
 
 

@@ -141,3 +141,9 @@ def test_broken_bench_fails(tmp_path):
     assert run.returncode != 0
     assert "failures =" not in run.stdout
     assert "iverilog failed" in run.stderr
+
+
+def test_reset_registers_are_known_names():
+    listed = {order: "none" for order in logic.ORDERS}
+    listed["both"] = "mode_sticky count_high"
+    assert logic.parse_reset(reset_log(listed, 2))["orders"]["both"] == {"mode_sticky", "count_high"}

@@ -1,4 +1,4 @@
-// Reset test of benzol_ctrl: outputs unknown after RST_N in four clock orders.
+// Reset test of benzol_ctrl: outputs and registers unknown after RST_N in four clock orders.
 `timescale 1ns / 1ps
 
 // One power-up: every input unknown, RST_N low, START high, RST_N released; CKM and CKR start at their
@@ -7,7 +7,7 @@ module benzol_reset_order #(
     parameter real CKM_START = -1.0,
     parameter real CKR_START = -1.0
 ) (
-    output logic [7:0] unknown
+    output logic [41:0] unknown
 );
 
   localparam real CKM_HALF = 140.0;
@@ -37,9 +37,18 @@ module benzol_reset_order #(
   end
 
   // X and Z by reduction, as Icarus 13 gets $isunknown of a concatenation wrong
-  function automatic logic [7:0] unknown_outputs();
+  function automatic logic [41:0] unknown_outputs();
     return {(^EN) === 1'bx, (^COUNT) === 1'bx, (^PREV) === 1'bx, (^DIFF) === 1'bx,
-            (^NC) === 1'bx, (^DONE) === 1'bx, (^OVF) === 1'bx, (^DVALID) === 1'bx};
+            (^NC) === 1'bx, (^DONE) === 1'bx, (^OVF) === 1'bx, (^DVALID) === 1'bx,
+            (^ctrl.m_reset_q) === 1'bx, (^ctrl.r_reset_q) === 1'bx, (^ctrl.ready_q) === 1'bx, (^ctrl.ack_q) === 1'bx,
+            (^ctrl.settings_q1) === 1'bx, (^ctrl.settings_q2) === 1'bx, (^ctrl.settings_q3) === 1'bx, (^ctrl.window_settings) === 1'bx,
+            (^ctrl.state) === 1'bx, (^ctrl.period_count) === 1'bx, (^ctrl.start_toggle) === 1'bx, (^ctrl.end_toggle) === 1'bx,
+            (^ctrl.void_end) === 1'bx, (^ctrl.start_q) === 1'bx, (^ctrl.end_q) === 1'bx, (^ctrl.mismatch_q) === 1'bx,
+            (^ctrl.count_low) === 1'bx, (^ctrl.count_high) === 1'bx, (^ctrl.ready) === 1'bx, (^ctrl.count_enable) === 1'bx,
+            (^ctrl.event_enable) === 1'bx, (^ctrl.alive_q0) === 1'bx, (^ctrl.alive_q1) === 1'bx, (^ctrl.alive_last) === 1'bx,
+            (^ctrl.alive_seen) === 1'bx, (^ctrl.stalled) === 1'bx, (^ctrl.mode_sticky) === 1'bx, (^ctrl.start_last) === 1'bx,
+            (^ctrl.end_last) === 1'bx, (^ctrl.counting) === 1'bx, (^ctrl.timed_out) === 1'bx, (^ctrl.ack_toggle) === 1'bx,
+            (^ctrl.first_result) === 1'bx, (^ctrl.count_settings) === 1'bx};
   endfunction
 
   initial begin
@@ -76,7 +85,41 @@ module benzol_reset_tb;
       4: return "NC";
       5: return "DONE";
       6: return "OVF";
-      default: return "DVALID";
+      7: return "DVALID";
+      8: return "m_reset_q";
+      9: return "r_reset_q";
+      10: return "ready_q";
+      11: return "ack_q";
+      12: return "settings_q1";
+      13: return "settings_q2";
+      14: return "settings_q3";
+      15: return "window_settings";
+      16: return "state";
+      17: return "period_count";
+      18: return "start_toggle";
+      19: return "end_toggle";
+      20: return "void_end";
+      21: return "start_q";
+      22: return "end_q";
+      23: return "mismatch_q";
+      24: return "count_low";
+      25: return "count_high";
+      26: return "ready";
+      27: return "count_enable";
+      28: return "event_enable";
+      29: return "alive_q0";
+      30: return "alive_q1";
+      31: return "alive_last";
+      32: return "alive_seen";
+      33: return "stalled";
+      34: return "mode_sticky";
+      35: return "start_last";
+      36: return "end_last";
+      37: return "counting";
+      38: return "timed_out";
+      39: return "ack_toggle";
+      40: return "first_result";
+      default: return "count_settings";
     endcase
   endfunction
 
@@ -89,7 +132,9 @@ module benzol_reset_tb;
     endcase
   endfunction
 
-  logic [7:0] unknown[ORDERS];
+  localparam int WATCHED = 42;
+
+  logic [WATCHED-1:0] unknown[ORDERS];
 
   benzol_reset_order #(.CKM_START(500.0), .CKR_START(40000.0)) ckm_first (.unknown(unknown[0]));
   benzol_reset_order #(.CKM_START(40000.0), .CKR_START(500.0)) ckr_first (.unknown(unknown[1]));
@@ -97,21 +142,21 @@ module benzol_reset_tb;
   benzol_reset_order neither (.unknown(unknown[3]));
 
   initial begin
-    logic [7:0] any;
+    logic [WATCHED-1:0] any;
     string listed;
     int total;
     #210000;
     any = '0;
     for (int order = 0; order < ORDERS; order++) begin
       listed = "";
-      for (int bit_index = 0; bit_index < 8; bit_index++)
-        if (unknown[order][7-bit_index] !== 1'b0) listed = {listed, " ", output_name(bit_index)};
+      for (int bit_index = 0; bit_index < WATCHED; bit_index++)
+        if (unknown[order][WATCHED-1-bit_index] !== 1'b0) listed = {listed, " ", output_name(bit_index)};
       if (listed == "") listed = " none";
       $display("reset %s:%s", order_name(order), listed);
       any |= unknown[order];
     end
     total = 0;
-    for (int bit_index = 0; bit_index < 8; bit_index++) if (any[bit_index] !== 1'b0) total++;
+    for (int bit_index = 0; bit_index < WATCHED; bit_index++) if (any[bit_index] !== 1'b0) total++;
     $display("reset_unknowns = %0d", total);
     $finish;
   end
