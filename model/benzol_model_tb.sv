@@ -2,22 +2,26 @@
 //   code R N        one conversion from START: prints "code R N COUNT OVF"
 //   step R1 R2 N    windows at R1, then R2 from a DONE on: prints "step R1 R2 N COUNT PREV DIFF DVALID"
 //   period R        the model's measurement period: prints "period R T_NS"
+// +sl=S sets SL[2:0] for every case (default 7, four slices); C_SENS the sensor's capacitance.
 `timescale 1ns / 1ps
 
-module benzol_model_tb;
+module benzol_model_tb #(
+    parameter real C_SENS = 0.0
+);
   logic ckm, ckr, rst_n, start, en, done, ovf, dvalid;
   logic [3:0] n = 4'd0, nc;
   logic [19:0] count, prev;
   logic [20:0] diff;
+  logic [2:0] sl = 3'b111;
   real r_sens = 1e6;
 
-  benzol_osc osc (.en(en), .tm(1'b0), .sl(3'b111), .r_sens(r_sens), .ckm(ckm), .ckr(ckr));
-  benzol_ctrl ctrl (.CKM(ckm), .CKR(ckr), .RST_N(rst_n), .START(start), .N(n), .TM(1'b0), .SL(3'b111),
+  benzol_osc #(.C_SENS(C_SENS)) osc (.en(en), .tm(1'b0), .sl(sl), .r_sens(r_sens), .ckm(ckm), .ckr(ckr));
+  benzol_ctrl ctrl (.CKM(ckm), .CKR(ckr), .RST_N(rst_n), .START(start), .N(n), .TM(1'b0), .SL(sl),
                     .EN(en), .COUNT(count), .PREV(prev), .DIFF(diff), .NC(nc), .DONE(done),
                     .OVF(ovf), .DVALID(dvalid));
 
   string cases, kind;
-  int file, fields, window;
+  int file, fields, window, slices;
   real r1, r2;
   realtime edge3, edge4;
 
@@ -40,6 +44,13 @@ module benzol_model_tb;
     if (!$value$plusargs("cases=%s", cases)) begin
       $display("error: no +cases=FILE");
       $finish;
+    end
+    if ($value$plusargs("sl=%d", slices)) begin
+      if (slices < 0 || slices > 7) begin
+        $display("error: +sl=%0d is not three bits", slices);
+        $finish;
+      end
+      sl = slices[2:0];
     end
     file = $fopen(cases, "r");
     if (file == 0) begin

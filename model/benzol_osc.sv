@@ -2,11 +2,14 @@
 // Each half period is the time for X to go from its kicked level to the threshold under
 // dV/dt = ((V_A - V)/R + I_x(V))/Ctot, plus the chain delay, which is shorter the steeper X
 // crosses the threshold; the kick then moves X by k*VDD.
-// The figures (Ctot, k, threshold, delay law, I_x(V), R_ref) come from benzol_osc_params.svh,
-// which the model bench writes from block runs at each corner.
+// The figures (Ctot, k, threshold, delay laws, I_x(V), R_ref) come from benzol_osc_params.svh,
+// which the model bench writes from block runs at each corner. C_SENS is the sensor's own
+// capacitance from SD to SX.
 `timescale 1ns / 1ps
 
-module benzol_osc (
+module benzol_osc #(
+    parameter real C_SENS = 0.0
+) (
     input  logic       en,
     input  logic       tm,
     input  logic [2:0] sl,
@@ -88,20 +91,47 @@ module benzol_osc (
     return (r_sens > 0.0 && r_sens < R_OPEN) ? r_sens : R_OPEN;
   endfunction
 
+  // Capacitance at X and kick with Cs across the sensor. Between the edges A rests on a rail, so
+  // Cs is one more capacitor at X. At the crossing B steps by VDD one way and A by VDD the other,
+  // so X gets (C2 - Cs)*VDD over Ctot + Cs, with C2 = k*Ctot:
+  //   Ctot' = Ctot + Cs,  k' = (k*Ctot - Cs) / (Ctot + Cs)
+  // Test mode runs with the sensor pins open, so without Cs.
+  function automatic real capacitance(input bit meas);
+    if (!meas) return CTOT_REF;
+    return tm ? CTOT_MEAS : CTOT_MEAS + C_SENS;
+  endfunction
+
+  function automatic real kick(input bit meas);
+    if (!meas) return K_REF;
+    return tm ? K_MEAS : (K_MEAS * CTOT_MEAS - C_SENS) / (CTOT_MEAS + C_SENS);
+  endfunction
+
   // Chain delay from the threshold crossing to the kick in the half with drive v_a:
   //   td = td_0 - g * |dV/dt at the threshold|, dV/dt = I_x(VTH) / Ctot.
-  // An empirical law, fitted to three block runs of four slices (10 kOhm, 20 kOhm, 2 MOhm); the
-  // one-slice td_0 comes from a 20 kOhm run with the same g, and the measurement side's td_0 is
-  // linear in the number of slices between the two. The reference takes the four slices' law.
-  // Held at zero where it would go negative (a few kOhm, below the fitted range).
+  // An empirical law, fitted with Ctot to three block runs of four slices (10 kOhm, 20 kOhm,
+  // 2 MOhm) and for one slice to its own 10 kOhm and 20 kOhm runs. With n slices on, td_0 and g
+  // each lie between the two laws at the share (4/n - 1)/3 of the one-slice excess (1, 1/3, 1/9,
+  // 0): the slices join at Z, whose capacitance does not change with SL, and n of them charge it
+  // with n times one slice's limited current. Block runs of two and three slices (10 kOhm,
+  // 20 kOhm, 100 kOhm) gave shares of the one-slice period excess of 0.35 and 0.12 at typical,
+  // 0.35 to 0.38 and 0.12 to 0.13 at slow.
+  // The reference takes the four slices' law. Held at zero where it would go negative (a few
+  // kOhm, below the fitted range).
   function automatic real delay(input bit meas, input real v_a, input real r, input real vth,
                                 input real ctot);
-    real td_0, slope, td;
+    real td_0, g, share, slope, td;
     int slices;
-    slices = 1 + sl[0] + sl[1] + sl[2];
-    td_0 = meas ? TD0_MEAS_ONE + (TD0_MEAS_FOUR - TD0_MEAS_ONE) * (slices - 1) / 3.0 : TD0_REF;
+    if (meas) begin
+      slices = 1 + sl[0] + sl[1] + sl[2];
+      share = (4.0 / slices - 1.0) / 3.0;
+      td_0 = TD0_MEAS_FOUR + share * (TD0_MEAS_ONE - TD0_MEAS_FOUR);
+      g = TD_PER_SLOPE_FOUR + share * (TD_PER_SLOPE_ONE - TD_PER_SLOPE_FOUR);
+    end else begin
+      td_0 = TD0_REF;
+      g = TD_PER_SLOPE_REF;
+    end
     slope = x_current(meas, vth, v_a, r) / ctot;
-    td = td_0 - TD_PER_SLOPE * (slope < 0.0 ? -slope : slope);
+    td = td_0 - g * (slope < 0.0 ? -slope : slope);
     return td > 0.0 ? td : 0.0;
   endfunction
 
@@ -111,12 +141,11 @@ module benzol_osc (
   // period was cut short) is ignored.
   for (genvar side = 0; side < 2; side++) begin : oscillator
     localparam bit meas = side;
-    localparam real CTOT = meas ? CTOT_MEAS : CTOT_REF;
-    localparam real K = meas ? K_MEAS : K_REF;
     localparam real VTH = meas ? VTH_MEAS : VTH_REF;
     logic high = 1'b0;
     int alarm = 0, number = 0;
     real v = 0.0, v_a, r, td, td_rise, td_fall, t, t_start, elapsed, rise_delay, fall_delay;
+    real ctot = meas ? CTOT_MEAS : CTOT_REF, k = meas ? K_MEAS : K_REF;
     longint rise_delay_ps, fall_delay_ps, start_ps;
     logic [3:0] setting;
     bit crossed, refresh = 1'b1;
@@ -150,19 +179,21 @@ module benzol_osc (
     initial forever begin
       if (!en) begin
         // EN low holds A and B low: B falls and kicks X down, then X relaxes through its resistor
-        if (high) v -= K * VDD;
+        if (high) v -= k * VDD;
         high = 1'b0;
         t_start = $realtime;
         @(posedge en);
-        v = x_after(meas, v, 0.0, resistance(meas), CTOT, ($realtime - t_start) / SECOND);
+        ctot = capacitance(meas);
+        k = kick(meas);
+        v = x_after(meas, v, 0.0, resistance(meas), ctot, ($realtime - t_start) / SECOND);
         refresh = 1'b1;
         // X above the threshold (a sensor opened while running): the slices see it high, so A
         // is low and X falls; B stays low until X has been below the threshold once, so this
         // crossing gives no kick
         if (v > VTH) begin
           r = resistance(meas);
-          td = delay(meas, 0.0, r, VTH, CTOT);
-          t = time_to_threshold(meas, v, VTH, 0.0, r, CTOT);
+          td = delay(meas, 0.0, r, VTH, ctot);
+          t = time_to_threshold(meas, v, VTH, 0.0, r, ctot);
           elapsed = (t + td) * SECOND;
           if (t >= 0.0) begin
             fork
@@ -170,15 +201,18 @@ module benzol_osc (
               @(negedge en);
             join_any
             disable fork;
-            if (en) v = VTH + x_current(meas, VTH, 0.0, r) / CTOT * td;
+            if (en) v = VTH + x_current(meas, VTH, 0.0, r) / ctot * td;
           end
         end
       end
-      // resistor and delays, again only after a change: this loop runs once a half period
+      // resistor, capacitance and delays, again only after a change: this loop runs once a half
+      // period
       if (refresh) begin
         r = resistance(meas);
-        td_rise = delay(meas, VDD, r, VTH, CTOT);
-        td_fall = delay(meas, 0.0, r, VTH, CTOT);
+        ctot = capacitance(meas);
+        k = kick(meas);
+        td_rise = delay(meas, VDD, r, VTH, ctot);
+        td_fall = delay(meas, 0.0, r, VTH, ctot);
         refresh = 1'b0;
       end
       v_a = high ? 0.0 : VDD;
@@ -186,20 +220,20 @@ module benzol_osc (
       if (!high && rise_t >= 0.0 && v == rise_v0 && r == rise_r && td == rise_td) t = rise_t;
       else if (high && fall_t >= 0.0 && v == fall_v0 && r == fall_r && td == fall_td) t = fall_t;
       else begin
-        t = time_to_threshold(meas, v, VTH, v_a, r, CTOT);
+        t = time_to_threshold(meas, v, VTH, v_a, r, ctot);
         if (!high) begin
           rise_v0 = v;
           rise_r = r;
           rise_td = td;
           rise_t = t;
           // X runs on past the threshold for the delay, then the kick moves it by k*VDD
-          rise_v_next = VTH + x_current(meas, VTH, v_a, r) / CTOT * td + K * VDD;
+          rise_v_next = VTH + x_current(meas, VTH, v_a, r) / ctot * td + k * VDD;
         end else begin
           fall_v0 = v;
           fall_r = r;
           fall_td = td;
           fall_t = t;
-          fall_v_next = VTH + x_current(meas, VTH, v_a, r) / CTOT * td - K * VDD;
+          fall_v_next = VTH + x_current(meas, VTH, v_a, r) / ctot * td - k * VDD;
         end
       end
       // Settled: both half periods known, each ending where the other starts. This short loop,
@@ -231,11 +265,11 @@ module benzol_osc (
           end
           // X where EN fell, the kick down as B falls, then A low until EN rose or until now
           t_start = $realtime - (high ? fall_delay : rise_delay);
-          v = x_after(meas, high ? fall_v0 : rise_v0, high ? 0.0 : VDD, r, CTOT,
+          v = x_after(meas, high ? fall_v0 : rise_v0, high ? 0.0 : VDD, r, ctot,
                       (en_fell_at - t_start) / SECOND);
-          if (high) v -= K * VDD;
+          if (high) v -= k * VDD;
           high = 1'b0;
-          v = x_after(meas, v, 0.0, r, CTOT,
+          v = x_after(meas, v, 0.0, r, ctot,
                       ((en && en_rose_at > en_fell_at ? en_rose_at : $realtime) - en_fell_at) / SECOND);
           refresh = 1'b1;
           continue;
@@ -279,7 +313,7 @@ module benzol_osc (
       if (crossed) begin
         v = high ? fall_v_next : rise_v_next;
         high = !high;
-      end else v = x_after(meas, v, v_a, r, CTOT, elapsed);
+      end else v = x_after(meas, v, v_a, r, ctot, elapsed);
     end
   end
 

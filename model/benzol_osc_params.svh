@@ -7,11 +7,13 @@ localparam real K_MEAS = 0.473534;
 localparam real K_REF = 0.473534;
 localparam real CTOT_MEAS = 2.1314578e-11;
 localparam real CTOT_REF = 2.1527363e-11;
-// chain delay td = td_0 - TD_PER_SLOPE * |dV/dt of X at the threshold|, seconds and V/s
+// chain delay td = TD0 - TD_PER_SLOPE * |dV/dt of X at the threshold|, seconds and V/s
 localparam real TD0_MEAS_FOUR = 2.5733475e-09;
-localparam real TD0_MEAS_ONE = 5.1331862e-09;
+localparam real TD_PER_SLOPE_FOUR = 2.27741e-16;
+localparam real TD0_MEAS_ONE = 5.4066554e-09;
+localparam real TD_PER_SLOPE_ONE = 4.2159284e-16;
 localparam real TD0_REF = 2.5733475e-09;
-localparam real TD_PER_SLOPE = 2.27741e-16;
+localparam real TD_PER_SLOPE_REF = 2.27741e-16;
 localparam real R_REF = 85007;
 // test string: four units, R_ref's 2x2 being one unit; its hv driver's resistance left out
 localparam real R_TEST = 340028;

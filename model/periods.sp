@@ -1,5 +1,6 @@
 * Model bench, block runs: measurement periods at 10 kOhm, 20 kOhm and 2 MOhm (four slices) for the
-* fit, 20 kOhm with one slice for the one-slice delay, 1 MOhm for the comparison, and the reference
+* fit, 10 kOhm and 20 kOhm with one slice for the one-slice delay law, 1 MOhm for the comparison,
+* and the reference
 
 .include $ROOT/spice/benzol_oscm.sp
 .include $ROOT/spice/benzol_oscr.sp
@@ -50,6 +51,11 @@ xarray sx bm sm xr br fr 0 benzol_array
 * one, so the slow runs measure rise 2 to rise 3 and stop just after it; the 10 kOhm and 20 kOhm
 * runs and the reference, which cost little, average rises 3 to 9, 3 to 7 and 3 to 5 (T_ref is
 * 3.9 us at slow).
+* One slice needs its own delay law (td_0 and g), which its two steep runs fix: the delay is a
+* share of the period worth fitting only at the low end, and 10 kOhm against 20 kOhm halves the
+* slope. Ctot is the four-slice fit's, since every slice input stays on X whatever SL is. The
+* one-slice 10 kOhm run averages rises 3 to 6 and stops about a period later (from the one-slice
+* 20 kOhm period), 11 CPU seconds at typical; rises 3 to 9 gave a period 1 ps shorter.
 * Steps are held to 5 ns, the project's setting for these oscillators. Each figure is -1 when
 * its run did not give it.
 .control
@@ -57,6 +63,7 @@ set num_threads=1
 let t10k = -1
 let t20k = -1
 let t20k_one = -1
+let t10k_one = -1
 let t1m = -1
 let t2m = -1
 let tref = -1
@@ -129,6 +136,19 @@ if p > 0
   let t20k_one = p / 4
 end
 
+* one slice, 10 kOhm
+if t20k_one > 0
+  alter rsens = 10k
+  save v(ckm)
+  let tstop = t_upc + 3.4 * t20k_one
+  tran 2n $&tstop 0 2n
+  let p = -1
+  meas tran p trig v(ckm) val=$&half rise=3 targ v(ckm) val=$&half rise=6
+  if p > 0
+    let t10k_one = p / 3
+  end
+end
+
 * reference alone
 alterparam oscm_on=0
 alterparam oscr_on=1
@@ -144,6 +164,7 @@ end
 echo "t_10k = $&t10k"
 echo "t_20k = $&t20k"
 echo "t_20k_one = $&t20k_one"
+echo "t_10k_one = $&t10k_one"
 echo "t_1m = $&t1m"
 echo "t_2m = $&t2m"
 echo "t_ref = $&tref"

@@ -37,6 +37,7 @@ def test_figures_missing_or_garbled_fail(text):
 PERIODS_TEXT = """t_10k = 3.2446e-07
 t_20k = 6.393e-07
 t_20k_one = 6.55e-07
+t_10k_one = 3.374e-07
 t_1m = 3.12284e-05
 t_2m = 6.24e-05
 t_ref = 3.9e-06
@@ -58,6 +59,53 @@ def test_periods_without_the_10k_run_fail(line):
     # the 10 kOhm run missing from the deck's output, its mark of a failed measure, or empty
     with pytest.raises(ModelError):
         model.read_figures(PERIODS_TEXT.replace("t_10k = 3.2446e-07\n", line), model.PERIOD_KEYS, "deck")
+
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+def recorded_typical():
+    """The block runs' output of the model bench at typ (signoff sim, commit of the one-slice law)."""
+    periods = model.read_figures((CASES / "periods_typ.log").read_text(), model.PERIOD_KEYS, "deck")
+    interface = model.read_figures((CASES / "interface_typ.log").read_text(), model.INTERFACE_KEYS,
+                                   "deck")
+    sweeps = {"rise": model.read_sweep(CASES / "interface_rise_typ.txt"),
+              "fall": model.read_sweep(CASES / "interface_fall_typ.txt")}
+    return periods, interface, sweeps
+
+
+def test_recorded_typical_fit():
+    # the figures that the bench printed from these runs, to their printed digits
+    periods, interface, sweeps = recorded_typical()
+    assert periods["t_10k_one"] == pytest.approx(2.97516e-07)
+    assert periods["t_20k_one"] == pytest.approx(5.84083e-07)
+    p = model.fit(periods, interface, 1.2, sweeps)
+    assert f"{p['ctot'] * 1e12:.5g}" == "21.315"
+    assert f"{p['td_0'] * 1e9:.4g}" == "2.573"
+    assert f"{p['g'] * 1e15:.4g}" == "0.2277"
+    assert f"{p['td_0_one'] * 1e9:.4g}" == "5.407"
+    assert f"{p['g_one'] * 1e15:.4g}" == "0.4216"
+    assert f"{p['ctot_ref'] * 1e12:.5g}" == "21.527"
+    # one slice's own g, about twice the four slices'
+    assert 1.5 < p["g_one"] / p["g"] < 2.5
+    # the model's one-slice 10 kOhm code error is the transistors' period ratio error, +3.13 %
+    ratio = periods["t_10k_one"] / periods["t_ref"] * interface["r_ref"] / 10e3 - 1
+    assert model.ratio_error_pct(p, 10e3, slices=1) == pytest.approx(100 * ratio, abs=0.01)
+    assert model.ratio_error_pct(p, 10e3, slices=1) == pytest.approx(3.13, abs=0.01)
+
+
+@pytest.mark.parametrize("line", ["", "t_10k_one = -1\n", "t_10k_one = 2.97516E-07x\n"])
+def test_recorded_typical_without_the_one_slice_10k_run_fails(line):
+    text = (CASES / "periods_typ.log").read_text().replace("t_10k_one = 2.97516E-07\n", line)
+    with pytest.raises(ModelError):
+        model.read_figures(text, model.PERIOD_KEYS, "deck")
+
+
+def test_recorded_typical_one_slice_runs_swapped_fail():
+    periods, interface, sweeps = recorded_typical()
+    periods["t_10k_one"], periods["t_20k_one"] = periods["t_20k_one"], periods["t_10k_one"]
+    with pytest.raises(ModelError):
+        model.fit(periods, interface, 1.2, sweeps)
 
 
 def test_sweep_known(tmp_path):
@@ -194,8 +242,8 @@ def test_fit_factor_two():
     # the 10 kOhm run doubled: now longer than the 20 kOhm one
     with pytest.raises(ModelError):
         model.fit_measurement(oscillator, synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16, (2, 1, 1)))
-    # the 20 kOhm run doubled: its only fit has a delay of hundreds of ns, which Newton's method
-    # from a fixed delay does not reach; it fails
+    # the 20 kOhm run doubled: its only fit has a delay of hundreds of ns, a third of the half
+    # period, which is no chain's; it fails
     with pytest.raises(ModelError):
         model.fit_measurement(oscillator, synthetic_runs(oscillator, 23.3e-12, 6e-9, 6e-16, (1, 2, 1)))
 
@@ -228,15 +276,144 @@ def test_fit_negative_delay_fails():
         model.fit_measurement(oscillator, ((runs[0][0], runs[0][1] - 40e-9),) + runs[1:])
 
 
-def test_fit_capacitance_and_delay_known():
+def test_fit_capacitance_known():
     oscillator = Oscillator(1.2, 0.56, K)
     t = oscillator.period(85e3, 21.5e-12, 6e-9, 6e-16)
     assert model.fit_capacitance(oscillator, 85e3, t, 6e-9, 6e-16) == pytest.approx(21.5e-12, rel=1e-9)
-    assert model.fit_delay(oscillator, 85e3, t, 21.5e-12, 6e-16) == pytest.approx(6e-9, rel=1e-6)
     # a fixed delay as before
     t = oscillator.period(85e3, 21.5e-12, 2e-9)
     assert model.fit_capacitance(oscillator, 85e3, t, 2e-9, 0.0) == pytest.approx(21.5e-12, rel=1e-9)
-    assert model.fit_delay(oscillator, 85e3, t, 21.5e-12, 0.0) == pytest.approx(2e-9, rel=1e-6)
+
+
+# the one-slice delay law
+
+def one_slice_runs(oscillator, ctot, td_0, g, scale=(1, 1)):
+    return tuple((r, factor * oscillator.period(r, ctot, td_0, g)) for r, factor in zip((10e3, 20e3), scale))
+
+
+def test_delay_law_fit_recovers_known_figures():
+    # the figures of the one slice at slow: td_0 7.9 ns, g 1.57 ns per V/us
+    oscillator = ramp_oscillator(1e-9, 0.3e-9)
+    runs = one_slice_runs(oscillator, 23.3e-12, 7.9e-9, 1.57e-15)
+    td_0, g = model.fit_delay_law(oscillator, runs, 23.3e-12)
+    assert td_0 == pytest.approx(7.9e-9, rel=1e-6)
+    assert g == pytest.approx(1.57e-15, rel=1e-5)
+    # a fixed delay comes back as one
+    td_0, g = model.fit_delay_law(oscillator, one_slice_runs(oscillator, 23.3e-12, 3e-9, 0.0), 23.3e-12)
+    assert td_0 == pytest.approx(3e-9, rel=1e-6)
+    assert abs(g) < 1e-21
+
+
+def test_delay_law_fit_slope_sign_and_factor_two():
+    oscillator = ramp_oscillator(0.0)
+    # a delay that grows with the slope gives g below zero, the other way round
+    td_0, g = model.fit_delay_law(oscillator, one_slice_runs(oscillator, 21.3e-12, 5e-9, -3e-16), 21.3e-12)
+    assert g == pytest.approx(-3e-16, rel=1e-5)
+    # twice the delay law's figures from runs made with them, not the law itself
+    law = (10e-9, 2 * 1.57e-15)
+    runs = one_slice_runs(oscillator, 21.3e-12, *law)
+    assert model.fit_delay_law(oscillator, runs, 21.3e-12) == pytest.approx(law, rel=1e-5)
+    # the wrong capacitance: half of the runs' leaves far more delay than a chain has
+    with pytest.raises(ModelError):
+        model.fit_delay_law(oscillator, one_slice_runs(oscillator, 21.3e-12, 7.9e-9, 1.57e-15), 10.65e-12)
+
+
+def test_delay_law_fit_bad_runs_fail():
+    oscillator = ramp_oscillator(0.0)
+    runs = one_slice_runs(oscillator, 21.3e-12, 7.9e-9, 1.57e-15)
+    # swapped periods, swapped runs, a run missing, a run too many
+    with pytest.raises(ModelError):
+        model.fit_delay_law(oscillator, ((runs[0][0], runs[1][1]), (runs[1][0], runs[0][1])), 21.3e-12)
+    with pytest.raises(ModelError):
+        model.fit_delay_law(oscillator, runs[::-1], 21.3e-12)
+    with pytest.raises(ModelError):
+        model.fit_delay_law(oscillator, runs[:1], 21.3e-12)
+    with pytest.raises(ModelError):
+        model.fit_delay_law(oscillator, runs + ((2e6, 2.9e-5),), 21.3e-12)
+    # a 10 kOhm period 20 ns short needs a delay below zero there
+    with pytest.raises(ModelError):
+        model.fit_delay_law(oscillator, ((runs[0][0], runs[0][1] - 20e-9), runs[1]), 21.3e-12)
+
+
+def test_slice_share():
+    assert [model.slice_share(n) for n in (1, 2, 3, 4)] == pytest.approx([1, 1 / 3, 1 / 9, 0])
+    for slices in (0, 5):
+        with pytest.raises(ModelError):
+            model.slice_share(slices)
+    p = params(0.0)
+    assert model.delay_law(p, 4) == (p["td_0"], p["g"])
+    assert model.delay_law(p, 1) == pytest.approx((p["td_0_one"], p["g_one"]))
+    assert model.delay_law(p, 2) == pytest.approx((p["td_0"] + (p["td_0_one"] - p["td_0"]) / 3,
+                                                   p["g"] + (p["g_one"] - p["g"]) / 3))
+
+
+# the sensor's own capacitance
+
+def test_sensor_capacitance_known():
+    # threshold at VDD/2, no delay, no interface current: T = 2 ln(1 + 2k') R Ctot' with
+    # Ctot' = Ctot + Cs and k' = (k Ctot - Cs)/(Ctot + Cs)
+    oscillator = Oscillator(1.2, 0.6, 0.4735)
+    loaded, ctot = model.sensor_capacitance(oscillator, 21.3e-12, 3e-12)
+    assert ctot == pytest.approx(24.3e-12)
+    assert loaded.k == pytest.approx((0.4735 * 21.3 - 3) / 24.3)
+    period = loaded.period(1e6, ctot, 0.0)
+    assert period == pytest.approx(2 * math.log(1 + 2 * loaded.k) * 1e6 * 24.3e-12, rel=1e-7)
+    # the period falls, by about a fifth at 3 pF (the transistors: -21.4 % at 1 MOhm, typical);
+    # a capacitance to ground instead (a larger Ctot, the same C2) would lengthen it
+    base = oscillator.period(1e6, 21.3e-12, 0.0)
+    assert period / base - 1 == pytest.approx(-0.213, abs=0.003)
+    grounded = Oscillator(1.2, 0.6, 0.4735 * 21.3 / 24.3).period(1e6, 24.3e-12, 0.0)
+    assert grounded > base
+    # none: the same oscillator
+    same, ctot = model.sensor_capacitance(oscillator, 21.3e-12, 0.0)
+    assert (same.k, ctot) == (oscillator.k, 21.3e-12)
+
+
+def test_sensor_capacitance_out_of_range_fails():
+    oscillator = Oscillator(1.2, 0.6, 0.4735)
+    with pytest.raises(ModelError):
+        model.sensor_capacitance(oscillator, 21.3e-12, -1e-12)
+    # more than C2: the kick turns round
+    with pytest.raises(ModelError):
+        model.sensor_capacitance(oscillator, 21.3e-12, 11e-12)
+
+
+def test_model_period_with_sensor_capacitance():
+    p = params(0.0)
+    base = model.model_period(p, 1e6)
+    # 6.3 % for the first pF, 7 % a pF on average to 3 pF: k falls faster than Ctot rises
+    assert model.model_period(p, 1e6, cs=1e-12) / base - 1 == pytest.approx(-0.063, abs=0.003)
+    assert model.model_period(p, 1e6, cs=3e-12) / base - 1 == pytest.approx(-0.21, abs=0.01)
+    assert model.model_period(p, 1e6, cs=3e-12) < model.model_period(p, 1e6, cs=1e-12) < base
+
+
+# the one slice's range
+
+def test_ratio_error_known():
+    # equal oscillators without delay or interface current: the period ratio is the resistance's
+    p = dict(params(0.0), td_0=0.0, g=0.0, td_0_one=0.0, g_one=0.0, rise=[0.0] * 131, fall=[0.0] * 131,
+             ctot_ref=21.3e-12)
+    assert model.ratio_error_pct(p, 10e3) == pytest.approx(0.0, abs=1e-9)
+    assert model.ratio_error_pct(p, 1e6) == pytest.approx(0.0, abs=1e-9)
+    # a delay costs the fast end most, and one slice more than four
+    p = params(0.0)
+    assert model.ratio_error_pct(p, 10e3, slices=1) > model.ratio_error_pct(p, 10e3) > model.ratio_error_pct(p, 1e6)
+
+
+def test_linear_from_known():
+    # 3.4 % at 10 kOhm, falling as 1/R: within 3 % from 11.33 kOhm
+    error = lambda r: 3.4 * 10e3 / r
+    assert model.linear_from(error, 10e3, 10e6, 3) == pytest.approx(11.333e3, rel=1e-3)
+    # a figure below zero counts as much
+    assert model.linear_from(lambda r: -error(r), 10e3, 10e6, 3) == pytest.approx(11.333e3, rel=1e-3)
+    # within the limit everywhere: the whole range
+    assert model.linear_from(lambda r: 1.0, 10e3, 10e6, 3) == 10e3
+    # a miss in the middle counts, not only at the low end
+    bump = lambda r: 4.0 if 300e3 < r < 400e3 else 1.0
+    assert 380e3 < model.linear_from(bump, 10e3, 10e6, 3) < 420e3
+    # a miss at the top leaves no range
+    with pytest.raises(ModelError):
+        model.linear_from(lambda r: r / 1e6, 10e3, 10e6, 3)
 
 
 # conversion figures
@@ -376,8 +553,9 @@ def params(rise_slope):
     volts = [-0.05 + 0.01 * i for i in range(131)]
     rise = [0.2e-9 + rise_slope * (v - 0.6) for v in volts]
     fall = [-0.1e-9 + 0.5e-9 * (v - 0.6) for v in volts]
-    return dict(vdd=1.2, vth=0.56, k=0.474, ctot=21.3e-12, td_0=5e-9, td_0_one=6e-9, g=6e-16,
-                ctot_ref=21.5e-12, r_ref=85e3, v_first=-0.05, v_step=0.01, rise=rise, fall=fall)
+    return dict(vdd=1.2, vth=0.56, k=0.474, ctot=21.3e-12, td_0=5e-9, td_0_one=8e-9, g=6e-16,
+                g_one=1.2e-15, ctot_ref=21.5e-12, r_ref=85e3, v_first=-0.05, v_step=0.01, rise=rise,
+                fall=fall)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
@@ -464,3 +642,45 @@ def test_overflow_in_the_monotonic_sweep_is_not_monotonic():
     out = model.figures(*model.parse_icarus("\n".join(text) + "\n"), 85e3, 28.484e-6, 324.46e-9)
     assert out["monotonic"] == 0
     assert out["monotonic_ovf_points"] == 1
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.parametrize("sl, cs", [(0b000, 0.0), (0b001, 0.0), (0b011, 0.0), (0b111, 3e-12), (0b000, 1e-12)])
+def test_systemverilog_slices_and_sensor_capacitance_match_python(tmp_path, sl, cs):
+    p = params(2e-9)
+    (tmp_path / model.PARAMS).write_text(model.params_text(p, "test"))
+    cases = "".join(f"period {r:.6e}\n" for r in (10e3, 1e6))
+    periods, _, _ = model.parse_icarus(model.run_icarus(tmp_path, tmp_path, cases, sl=sl, cs=cs))
+    slices = 1 + bin(sl).count("1")
+    for r in (10e3, 1e6):
+        expected = model.model_period(p, r, slices, cs)
+        assert periods[r] * 1e-9 == pytest.approx(expected, rel=2e-6, abs=2e-12)
+    # one slice is slower than four at 10 kOhm, by three of its extra delays a period or so
+    if sl == 0 and cs == 0:
+        excess = periods[10e3] * 1e-9 - model.model_period(p, 10e3)
+        extra = model.mean_delay(p, 10e3, slices=1) - model.mean_delay(p, 10e3)
+        assert 2.5 * extra < excess < 3.5 * extra
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_single_conversion_with_one_slice_and_sensor_capacitance(tmp_path, capsys):
+    p = params(0.0)
+    (tmp_path / model.PARAMS).write_text(model.params_text(p, "test"))
+    model.single(1e6, str(tmp_path), 4, sl=0b000, cs=3e-12)
+    out = capsys.readouterr().out
+    assert "SL = 000, Cs = 3 pF" in out
+    period = float(out.split("t_meas_us = ")[1].split()[0]) * 1e-6
+    assert period == pytest.approx(model.model_period(p, 1e6, 1, 3e-12), rel=1e-5)
+    # the code falls with the period
+    code = int(out.split("code = ")[1].split()[0])
+    assert code == pytest.approx(16 * period / model.reference_period(p), abs=1)
+
+
+def test_bad_slices_fail(tmp_path):
+    p = params(0.0)
+    (tmp_path / model.PARAMS).write_text(model.params_text(p, "test"))
+    with pytest.raises(ModelError):
+        model.run_icarus(tmp_path, tmp_path, "period 1e6\n", sl=8)
+    result = subprocess.run([sys.executable, "-m", "benzol.model", "--rsens", "1e6", "--sl", "012"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
