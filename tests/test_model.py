@@ -65,7 +65,8 @@ CASES = ROOT / "tests" / "cases" / "model"
 
 
 def recorded_typical():
-    """The block runs' output of the model bench at typ (signoff sim, commit of the one-slice law)."""
+    """The block runs' output of the model bench at typ (signoff sim signoff/benzol.toml model
+    --corner typ of commit 1513262), the last lines of its logs and its two sweeps."""
     periods = model.read_figures((CASES / "periods_typ.log").read_text(), model.PERIOD_KEYS, "deck")
     interface = model.read_figures((CASES / "interface_typ.log").read_text(), model.INTERFACE_KEYS,
                                    "deck")

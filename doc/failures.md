@@ -549,3 +549,35 @@ where the model again finds no crossing. With the sensor at exactly 1e12 Ohm the
 edge after 0.48 s and a clean restart. Fix in the bench: the stop comes while CKM is high, where X
 falls and the leakage holds it above the threshold, and the bench checks that CKM gives no edge in
 the stop. The model is not changed by this.
+
+## Model: the fit found a second root in which the delay makes up the period
+When the model's fits moved from a hand-written Newton iteration to scipy's hybrid Powell method
+(scipy.optimize.root), the test that doubles the 20 kOhm period, as a slip in the deck's divisor
+would, stopped failing. The new method found a fit with a chain delay of 230 ns at 20 kOhm, a third
+of the half period. Newton's method from a fixed delay had never reached that root and had failed.
+Cause: the three periods have a second solution in which the delay, not the capacitor, makes up the
+20 kOhm period. Fix: a fit fails when a fitted run's delay is over a tenth of its half period. The
+largest real one, one slice at 10 kOhm at slow, is 5 % (8.4 ns against 169 ns). On the block runs
+of the model bench at typ (`signoff sim signoff/benzol.toml model --corner typ`) both methods gave
+every printed four-slice and reference figure to its printed digit, and the one-slice td_0 with the
+four-slice g came out 5.133 ns from both.
+
+## Model bench: one slice misses the linearity row at 10 kOhm at typ and slow
+The one-slice delay law now comes from its own block runs at 10 kOhm and 20 kOhm with the
+four-slice fit's Ctot (td_0 = 5.41, 12.08 and 3.95 ns, g = 0.42, 1.57 and 0.23 ns per V/us at typ,
+slow and fast, against 2.57, 6.05 and 1.72 ns and 0.23, 0.82 and 0.12 ns per V/us for four slices).
+With SL = 000 the model bench's codes are then 3.15 % (typ) and 6.39 % (slow) above the ideal ratio
+at 10 kOhm, N = 13, against 3 %, and 2.11 % at fast (`signoff sim signoff/benzol.toml model --corner
+CORNER` of the model of commit 1513262, schematic slices, chain and drivers with the drawn array).
+The borrowed four-slice g had put the typical figure at 3.35 %. Cause: the circuit's. One slice
+charges the joined node Z alone, so its delay at the 10 kOhm slope is 8.4 ns at slow against 4.1 ns
+with four, and the transistors' own period ratio error at 10 kOhm,
+(T_one(10 kOhm)/T_ref)/(10 kOhm/R_ref) - 1, is 3.13 % at typ. The model is right to within its
+fit. In one-off block runs outside the bench (the periods deck's oscillator at 100 kOhm and 1 MOhm)
+the one-slice model period is 0.13 % (typ) and 0.32 % (slow) short at 100 kOhm and 0.03 % and
+0.09 % short at 1 MOhm, against 0.06 % and 0.26 % at 100 kOhm for the four-slice law, whose linear
+slope term is the limit in mid-range. Fix: none in the model. From the model's period ratio, the
+one-slice mode meets 3 % from 10.4 kOhm (typ), 21.4 kOhm (slow) and over the whole range at fast,
+up to 10 MOhm. The codes at those two ends (`python3 -m benzol.model --rsens R --n 13 --sl 000` with
+each run's parameters) are 2.97 % and 3.00 % high. The lever is one slice's delay, in the circuit,
+after the core is drawn.
