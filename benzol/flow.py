@@ -89,6 +89,29 @@ def constraint_warnings(text):
     return [match.group(0) for match in SETUP_WARNING.finditer(text) if not COUNTED_WARNING.search(match.group(0))]
 
 
+# Sequential cells of the kit's Verilog models; their outputs get a clock-to-Q delay
+SEQUENTIAL_CELL = re.compile(r"^module (sg13g2_(?:dfrbp|dfrbpq|sdfbbp|sdfrbp|sdfrbpq|dlh|dll|lgcp|slgcp)\w*) \(.*?^endmodule",
+                             re.M | re.S)
+OUTPUT_BUFFER = re.compile(r"^(\s*)buf \((Q|Q_N|GCLK), ", re.M)
+CLOCK_TO_Q_NS = 0.1
+
+
+def with_clock_to_q(library):
+    """The kit's cell models with 0.1 ns from clock to output on every flip-flop, latch and clock gate.
+
+    With zero delay everywhere, a flip-flop on CKR's own tree can change its output before the clock
+    of a flip-flop behind a clock gate arrives, a few zero-delay events later, which then takes the
+    new value: a race of the simulation that the routed block does not have (its hold is timed).
+    """
+    def delayed(match):
+        return OUTPUT_BUFFER.sub(rf"\1buf #{CLOCK_TO_Q_NS} (\2, ", match.group(0))
+
+    text, cells = SEQUENTIAL_CELL.subn(delayed, library)
+    if cells == 0 or len(re.findall(rf"buf #{CLOCK_TO_Q_NS} \(", text)) < cells:
+        raise FlowError("cell models: no flip-flop output to delay")
+    return text
+
+
 def route_figures(route):
     drc = int(route["detailedroute__route__drc_errors"])
     antenna = int(route["detailedroute__antenna__violating__nets"]) + int(
@@ -133,8 +156,10 @@ def main(argv=None):
         finish = metrics(logs / "6_report.json", FINISH_KEYS)
 
         # The logic bench's cases on the routed netlist, zero delay
-        netlist_sources = [results / "6_final.v", Path(flow_home) / "platforms" / "ihp-sg13g2" / "verilog" /
-                           "sg13g2_stdcell.v"]
+        cells = folder / "sg13g2_stdcell_clock_to_q.v"
+        cells.write_text(with_clock_to_q((Path(flow_home) / "platforms" / "ihp-sg13g2" / "verilog" /
+                                          "sg13g2_stdcell.v").read_text()))
+        netlist_sources = [results / "6_final.v", cells]
         try:
             netlist = parse_bench(simulate("netlist", [ROOT / LOGIC_BENCH, MODEL / "benzol_osc.sv", *netlist_sources],
                                            [MODEL], folder))

@@ -94,3 +94,33 @@ def test_no_flow_home_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert flow.main([]) == 1
+
+
+# Clock-to-Q delay in the cell models of the gate-level runs
+
+LIBRARY = """`timescale 1ns/10ps
+module sg13g2_dfrbpq_1 (Q, D, RESET_B, CLK);
+\tihp_dff_r (int_fwire_IQ, notifier, delayed_CLK, delayed_D, int_fwire_r, xcr_0);
+\tbuf (Q, int_fwire_IQ);
+endmodule
+module sg13g2_buf_1 (X, A);
+\tbuf (X, A);
+endmodule
+module sg13g2_dfrbp_1 (Q, Q_N, D, RESET_B, CLK);
+\tbuf (Q, int_fwire_IQ);
+\tbuf (Q_N, int_fwire_IQN);
+endmodule
+"""
+
+
+def test_clock_to_q_on_flip_flops_only():
+    text = flow.with_clock_to_q(LIBRARY)
+    assert text.count("buf #0.1 (Q, int_fwire_IQ);") == 2
+    assert "buf #0.1 (Q_N, int_fwire_IQN);" in text
+    assert "\tbuf (X, A);" in text
+
+
+def test_clock_to_q_without_flip_flops_fails():
+    with pytest.raises(flow.FlowError):
+        flow.with_clock_to_q(LIBRARY.split("module sg13g2_buf_1")[0].replace("dfrbpq_1", "nand2_1")
+                             + "module sg13g2_buf_1 (X, A);\nendmodule\n")
