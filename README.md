@@ -238,4 +238,4 @@ The model bench (`python3 -m benzol.model`, a command bench) first runs the bloc
 
 The logic bench (`python3 -m benzol.logic`) runs a self-checking testbench around the model at its committed typical figures and the RTL: windows at 10 kOhm, 1 MOhm and 50 MOhm, N = 0 at 10 kOhm, START low in mid-window, N changed at a window start and right after DONE, TM and SL changed between windows, CKM stopped for 10 ms and past the watchdog, and saturation and recovery at 50 MOhm with N = 11. The testbench times both clocks itself and checks each count against 2^N·T_meas/T_ref within one count. The reset test counts the outputs left unknown after RST_N with either clock starting first, both or neither.
 
-The jitter deck takes T, the current and the slope at each crossing from a transient of the measurement oscillator at 1 MOhm, and the threshold and interface noise from .noise on replicas of the slices and of X with the loop through the kick opened. The replicas run from a constant supply and the oscillator from one of its own, 0 V for the DC, AC and noise analyses and ramped for the transient, so that every operating point converges at full supply; the threshold is found in the transient, where the replica's X ramps through it, and the deck prints X of the noise operating point and gives no noise figure when it is more than 10 mV off the threshold (failure notes, "Jitter at slow computed with the supply at 0 V").
+The jitter deck takes T, the current and the slope at each crossing from a transient of the measurement oscillator at 1 MOhm, and the threshold and interface noise from .noise on replicas of the slices and of X with the loop through the kick opened. The replicas run from a constant supply and the oscillator from one of its own, 0 V for the DC, AC and noise analyses and ramped for the transient, so that every operating point converges at full supply (by gmin stepping, with an iteration limit of 500 that the transient's operating point at slow needs); the threshold is found in the transient, where the replica's X ramps through it, and the deck prints X of the noise operating point and gives no noise figure when it is more than 10 mV off the threshold (failure notes, "Jitter at slow computed with the supply at 0 V").

@@ -429,8 +429,9 @@ jitter deck, whose replicas start from a constant supply, and the slice bench lo
 point at slow: gmin and source stepping and the transient fallback failed. The chain alone at slow
 with Z at 0 V showed the same, and converged with either the MOS capacitors or the two devices that
 drive q1 left out (build/work, not committed). Fix: the loads are cap_cmim units of 37 and 24 fF,
-which set the hold to 10.8 to 17.8 ns over the corners; the jitter deck's operating points then
-converge at every corner.
+which set the hold to 10.8 to 17.8 ns over the corners; the jitter deck then runs at every corner,
+though its transient's own operating point at slow still came only from the transient fallback
+until the deck's iteration limit was raised ("Jitter at slow computed with the supply at 0 V").
 
 ## Hold as a one-shot doubled the converter decks' CPU time
 The first hold was a one-shot for each edge: a slow inverter, two squaring inverters and a NAND
