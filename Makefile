@@ -49,10 +49,12 @@ testmode: rtl
 
 # One conversion of the real-number model at RSENS, beside the ideal ratio: the committed typical
 # parameters, or a model bench run folder's (MODEL_DIR=build/signoff/.../model/fast); MODEL_N sets
-# the window, by default the largest N whose code fits 20 bits
+# the window, by default the largest N whose code fits 20 bits; SL=000 for one slice, CS for a
+# capacitance across the sensor in farads
 .PHONY: model
 model:
-	$(PYTHON) -m benzol.model --rsens $(RSENS) $(if $(MODEL_DIR),--folder $(MODEL_DIR)) $(if $(MODEL_N),--n $(MODEL_N))
+	$(PYTHON) -m benzol.model --rsens $(RSENS) $(if $(MODEL_DIR),--folder $(MODEL_DIR)) $(if $(MODEL_N),--n $(MODEL_N)) \
+	  $(if $(SL),--sl $(SL)) $(if $(CS),--cs $(CS))
 
 # Logic bench around the model and the reset test, in Icarus
 .PHONY: logic

@@ -148,6 +148,9 @@ module benzol_osc #(
     real ctot = meas ? CTOT_MEAS : CTOT_REF, k = meas ? K_MEAS : K_REF;
     longint rise_delay_ps, fall_delay_ps, start_ps;
     logic [3:0] setting;
+    // the sensor when the wait began: the resistor r is clamped at R_OPEN and is R_TEST in test mode,
+    // so r_sens == r would wake every stale alarm of an open sensor or in test mode
+    real sensor;
     bit crossed, refresh = 1'b1;
     // the last half period each way, kept: the same start, resistor and delay give the same result
     real rise_v0, rise_r, rise_td, rise_t = -1.0, rise_v_next;
@@ -169,8 +172,9 @@ module benzol_osc #(
     task automatic wait_for_alarm();
       if (meas) begin
         setting = {tm, sl};
+        sensor = r_sens;
         do @(alarm or negedge en or r_sens or tm or sl);
-        while (alarm != number && en && r_sens == r && {tm, sl} == setting);
+        while (alarm != number && en && r_sens == sensor && {tm, sl} == setting);
       end else
         do @(alarm or negedge en);
         while (alarm != number && en);
@@ -281,8 +285,9 @@ module benzol_osc #(
           else alarm <= #(rise_delay) number;
           if (meas) begin
             setting = {tm, sl};
+            sensor = r_sens;
             do @(alarm or negedge en or r_sens or tm or sl);
-            while (alarm != number && en && r_sens == r && {tm, sl} == setting);
+            while (alarm != number && en && r_sens == sensor && {tm, sl} == setting);
           end else
             do @(alarm or negedge en);
             while (alarm != number && en);

@@ -549,7 +549,9 @@ reach it. The relaxation that followed carried X to 0.65 V, above the threshold 
 where the model again finds no crossing. With the sensor at exactly 1e12 Ohm the same stop gave one
 edge after 0.48 s and a clean restart. Fix in the bench: the stop comes while CKM is high, where X
 falls and the leakage holds it above the threshold, and the bench checks that CKM gives no edge in
-the stop. The model is not changed by this.
+the stop. Fix in the model: the wait compares r_sens with its value when the wait began, not with
+the clamped resistor, so a stale alarm of an open sensor or in test mode no longer wakes it (the
+logic bench's 32 cases and the model's tests give the same verdicts with it).
 
 ## Model: the fit found a second root in which the delay makes up the period
 When the model's fits moved from a hand-written Newton iteration to scipy's hybrid Powell method
@@ -582,3 +584,41 @@ one-slice mode meets 3 % from 10.4 kOhm (typ), 21.4 kOhm (slow) and over the who
 up to 10 MOhm. The codes at those two ends (`python3 -m benzol.model --rsens R --n 13 --sl 000` with
 each run's parameters) are 2.97 % and 3.00 % high. The lever is one slice's delay, in the circuit,
 after the core is drawn.
+
+## Logic: the routed netlist locked its handshake in a zero-delay gate-level run
+With the counter's upper stages, the alive samplers and the window events moved onto clocks gated
+from CKR, the logic bench passed its 32 cases on the RTL but failed five of them on the routed
+netlist of the stock flow, each at 10 kOhm or 21 kOhm after a TM or SL change: no further result
+came (Icarus with the kit's cell models, zero delay, build/work, not committed). Cause: the
+simulation's, not the block's. With every cell at zero delay, a flip-flop on CKR's own tree takes its
+new value a few zero-delay events before the clock of a flip-flop behind a clock gate and its own
+tree buffers arrives, and that flip-flop then samples the new value, a hold race that the routed
+block does not have (its hold is timed by the flow with the gates' latency, worst 0.097 ns at fast).
+Fix: the flow bench's gate-level runs use a copy of the kit's cell models, made in the run folder,
+with 0.1 ns from clock to output on every flip-flop, latch and clock gate; all 32 cases then pass
+on the same netlist.
+
+## Logic current over its budget: three attempts
+The first routed logic drew 3.18 uW at 1 MOhm and typical (2.65 uA), mostly the clock pins of 92
+flip-flops on CKR at 408 kHz, about 24 nW each, and their clock tree. Each attempt below is the
+stock flow on rtl/benzol_ctrl.sv with OpenROAD's report_power at typical and the activity of the
+gate-level run of back-to-back N = 6 conversions at the 1 MOhm rates (benches/logic/benzol_power_tb.sv;
+plain runs of the flow in build/work, not committed):
+- the result registers and the window events on a clock gated from CKR that ticks a few times a
+  window, and the counter's upper sixteen bits on one that ticks on its first stage's carry (RTL of
+  commit d839e72): 1.43 uW (1.19 uA), with 23 flip-flops still on every CKR edge and six delay
+  buffers that the clock-tree synthesis added to balance the gated trees' latency, also at 408 kHz;
+- the alive toggles sampled on the count clock every 16 reference periods, with a third toggle
+  (every 1, 16 and 512 periods, so that every T_meas in range changes one of them at most every
+  128 reference periods and none is shorter than the 16-period grid), READY on the count clock and
+  the mode's sticky bit on the event clock, which leaves 14 flip-flops on every CKR edge: 1.15 uW
+  (0.96 uA);
+- the clock-tree synthesis with -no_insertion_delay and without dummy loads, and buf_1 and buf_2 in
+  its buffer list (-delay_buffer_derate 0 still inserted the six delay buffers): 0.98 uW (0.82 uA),
+  63 % in flip-flops, 17 % in the clock tree, 21 % leakage of about 1,000 cells.
+The IP then draws the core's 19.07 uA and the logic's 0.82 uA, 19.89 uA against 20. The logic's
+own budget of 0.5 uA is not met: the 14 flip-flops on CKR (the two reset stages, two each for start,
+end and the mode mismatch, four for the counter's first stage, two clock-gate enables) take about
+0.36 uW and the leakage 0.21 uW. A ripple counter's first stages would save about 0.06 uW; the rest
+would take fewer synchronisers than the window's handshake needs.
+
