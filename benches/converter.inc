@@ -7,7 +7,7 @@
 * with a sensor of rblk, part = 2 the reference oscillator alone; each has the converter's pin and wire
 * loads, and EN rises when the logic would raise it
 .param t_up=1u
-.param part=0 rblk=1e6
+.param part=0 rblk=1e6 sl_step_at=1
 .csparam t_en={t_up + t_start + 1n}
 .include $ROOT/spice/benzol_oscm.sp
 .include $ROOT/spice/benzol_oscr.sp
@@ -77,7 +77,8 @@ rn0 n0_src n0 1k
 .if (part != 2)
 vtm tm_src 0 pwl(0 0 {t_up} {vdd * tm_level})
 rtm tm_src tm 1k
-vsl sl_src 0 pwl(0 0 {t_up} {vdd * sl_level})
+* sl_step_at: SL flips at that time after t_up (the host deck); by default long after every run's end
+vsl sl_src 0 pwl(0 0 {t_up} {vdd * sl_level} {t_up + sl_step_at} {vdd * sl_level} {t_up + sl_step_at + 1n} {vdd * (1 - sl_level)})
 rsl0 sl_src sl0 1k
 rsl1 sl_src sl1 1k
 rsl2 sl_src sl2 1k

@@ -3,12 +3,14 @@ Design review
 
 The plan of benzol-count went through two review rounds before any circuit was drawn, and the first
 cut on transistors went through a third (RV1 to RV7), the drawn array added RV9, and a fourth round
-on the drawn array and the joined slices found RV10. The table keeps every finding with its
+on the drawn array and the joined slices found RV10. A fifth round on the hold, the model, the logic
+and the flow found RV11 to RV15, and a reading of the plan's repairs against the requirements found
+P1 to P4 before they were built. The table keeps every finding with its
 failing case, the fix now in the design, and the bench, row or recorded run that shows it, or says
 plainly that nothing shows it yet and why. Figures are from the schematic (transistors with estimated wire loads) unless a row
 says otherwise. "Not shown yet" names the part that will show it. The logic bench's cases named
-below also pass on the routed netlist of the stock OpenROAD flow (flow bench, sign-off run of
-commit 0e8aa1a).
+below also pass on the routed netlist of the stock OpenROAD flow (flow bench), in a gate-level
+run with 0.1 ns from clock to output on the sequential cells.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +274,100 @@ commit 0e8aa1a).
        every corner, four slices and one, sensor slopes of 10 to 100 MOhm; planted fault
        chain_no_hold (2 and 4 extra clock crossings at fast). Sign-off run of commit 1b572ed: no extra
        crossing, margin 18.0 typ, 12.2 slow, 23.4 fast (extracted array).
+   * - RV11
+     - The IP drew 21.7 uA at 1 MOhm and typical: 19.07 uA in the core and 2.65 uA in the routed
+       logic (3.18 uW), whose 92 flip-flops all ran on CKR at 408 kHz; the current row read met
+       because its bench leaves the logic out.
+     - serious
+     - Architecture revision 6: only 14 flip-flops see every CKR edge (reset stages, the start, end
+       and mode synchronisers, the counter's first four bits, two enables); the counter's upper
+       bits, READY and the alive samplers run on a clock gated from CKR that ticks every 16
+       periods, the window events and results on one that ticks a few times a window, each AND
+       gate's enable changing on the falling edge. The clock tree has no latency balancing.
+     - flow bench: logic_current row (0.5 uA, the architecture's budget, not met: best 0.82 uA,
+       three attempts in the failure notes, "Logic current over its budget: three attempts") and
+       the goal ip_current_ua, the core's current row and the logic's together, at most 20 uA.
+       Plain flow runs of commit 73e9db8: 0.98 uW, 0.82 uA, 19.89 uA with the core.
+   * - RV12
+     - TM raised in mid-window at 1 MOhm, N = 4, typical, with conversions back to back: COUNT
+       123 between the clean 186 (TM low) and 63 (TM high), with DVALID high.
+     - serious
+     - A change of TM or SL inside a window voids it. The CKM side ends the window with an end
+       marked void once its agreed settings differ from the window's; the CKR side compares the
+       live pins with the window's settings through two flip-flops and keeps a sticky mismatch
+       from the window's start. A void window is acknowledged with no store and no DONE.
+     - logic bench: settings_1m_n0/n2/n4, settings_10k_n0/n2/n4 (TM and SL changed in mid-window
+       and 0.5 to 3.5 periods before the last edge), sl_at_window_start_10k and _21k; RTL and
+       model in Icarus: the same case gives 186, 186, then 63 with DVALID low and 63 with DVALID
+       high.
+   * - RV13
+     - SL = 000 at 10 kOhm, N = 13, typical: code 3.35 % above the ideal ratio, with the one-slice
+       delay law borrowing the four-slice slope coefficient; the model bench hard-wired SL = 111.
+     - serious
+     - The one-slice law is fitted to its own block runs at 10 kOhm and 20 kOhm at each corner,
+       and two and three slices take shares of 1/3 and 1/9 of it. The model bench prints the
+       one-slice monotonicity, linearity, 50 MOhm error and step beside the four-slice ones.
+       The one-slice delay itself (8.4 ns at slow at the 10 kOhm slope) is not repaired.
+     - model bench rows model_monotonic_one, model_linearity_one, model_50m_one and
+       model_step_one at every corner. model_linearity_one is not met at typ (3.15 %) and slow
+       (6.39 %), on the pending list; the datasheet states the range in which one slice meets 3 %
+       (from 10.4 kOhm at typ, 21.4 kOhm at slow, to 10 MOhm).
+   * - RV14
+     - The sensor open for 1 s in mid-window at 1 MOhm, N = 10, typical: COUNT 419,662 with OVF low
+       and DVALID high (read as about 35 MOhm), since 2^(N+10) reaches the counter's end from
+       N = 10 and a shorter stall passes at every N.
+     - serious
+     - A stalled period sets OVF at every N: three alive toggles from CKM, sampled every 16
+       reference periods, and a stall when none has changed between two changes of the counter's
+       bit 11, about 2,048 to 4,096 reference periods, over twice the 943 of 50 MOhm at fast.
+     - logic bench: stall_mid_window_n10 and _n15, stall_last_period_n9 and _n10 (OVF set), and
+       the steady cases steady_meas_943_ref_n10, steady_10k_n15 and the exact ratios of P4 (OVF
+       never set). RTL and model in Icarus: the review's case gives COUNT 419,661 with OVF high and
+       DVALID low.
+   * - RV15
+     - 3 pF from SD to SX at typical: the period falls by 21.4 % at 1 MOhm and 20.6 % at 10 kOhm,
+       since A's edge couples through it against the kick.
+     - moderate
+     - None in the circuit: the gain error is nearly constant over the range and the baseline
+       ratio cancels it. The model takes Cs (k' = (k·Ctot - Cs)/(Ctot + Cs), Ctot' = Ctot + Cs)
+       and the datasheet gives the sensitivity and the condition.
+     - sensor_cap bench at typ (recorded, `signoff sim signoff/benzol.toml sensor_cap --corner
+       typ` of commit 1513262): 290.604, 272.846 and 230.925 ns at 10 kOhm and 28.486, 26.670
+       and 22.389 us at 1 MOhm for 0, 1 and 3 pF, -6.9 and -7.1 % per pF over 3 pF; the model
+       gives the same within 0.09 % and 0.16 %.
+   * - P1
+     - 1 MOhm, N = 2, typical, TM raised 1.5 periods after the window opens: the CKM side's agreed
+       value comes after the window's end, so COUNT is about 27 against 46 clean, with DVALID high.
+     - serious
+     - The CKR side's sampled and sticky mismatch of the live TM and SL (RV12), read on the same
+       edges as the end toggle.
+     - logic bench: settings_1m_n0/n2 and settings_10k_n0/n2/n4; the planted fault
+       logic_mode_sticky_dropped, which drops the CKR side's check, fails the logic_bench row
+       (six settings cases fail with it).
+   * - P2
+     - A restart sent as a second start toggle is missed when no reference edge falls between the
+       two (10 kOhm, N = 8); sent as a plain end, the CKR side stores the stub.
+     - serious
+     - An end marked void: the void level is set a CKM period before the end toggle and held until
+       the acknowledge, and a void end is acknowledged with no store and no DONE.
+     - logic bench: settings_10k_n0/n2/n4 and sl_at_window_start_10k (every stored result a clean
+       count of one setting, no lock-up).
+   * - P3
+     - A ripple counter loaded during its ripple, or cleared before its load, tears PREV; the
+       ripple stage's clock and capture flip-flops were unclocked and unconstrained in OpenSTA.
+     - serious
+     - The counter stays synchronous: its upper stages run on CKR through a clock gate, so every
+       capture and clear is an ordinary CKR path. Every clock is declared, and the flow bench
+       counts unclocked and unconstrained endpoints at slow and fast.
+     - flow bench: rows flow_unclocked and flow_unconstrained (0 in plain flow runs of commit
+       73e9db8), flow_setup_slack and flow_hold_slack at slow and fast; the logic bench's cases on
+       the routed netlist.
+   * - P4
+     - A per-period alive toggle flips four times between CKR samples at T_meas = T_ref/4 (21.3
+       kOhm, typical), so N = 14 reads a steady sensor as stalled.
+     - moderate
+     - Three alive toggles (every 1, 16 and 512 periods), each level at least 16 reference periods
+       long for some toggle over the whole range, sampled every 16.
+     - logic bench: steady_ref_4_meas_n14/_n15, steady_ref_2_meas_n14/_n15, steady_meas_4_ref_n14
+       and steady_meas_2_ref_n14, each at its exact ratio (within 0.2 ppm), OVF never set; a copy
+       of the logic with the per-period toggle alone failed two of them.

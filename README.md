@@ -154,8 +154,8 @@ The planted fault's ratio run at slow stops early, since with the A driver unsiz
 | benzol_oscm | spice/benzol_oscm.sp | Measurement oscillator: four slices, chain, the test string's driver |
 | benzol_oscr | spice/benzol_oscr.sp | Reference oscillator: four slices always on, chain, one driver of four units (each device at m = 4) on R_ref |
 | benzol_core | spice/benzol_core.sp | Both oscillators on their array |
-| benzol_ctrl | rtl/benzol_ctrl.sv | Window control, counter, watchdog and result registers (SystemVerilog) |
-| benzol_osc | model/benzol_osc.sv | Real-number model of both oscillators for Icarus, figures from the model bench |
+| benzol_ctrl | rtl/benzol_ctrl.sv | Window control with void windows, counter on CKR and a gated clock, stall detection, watchdog, result registers on a gated clock (SystemVerilog) |
+| benzol_osc | model/benzol_osc.sv | Real-number model of both oscillators for Icarus, figures from the model bench; one slice and a capacitance across the sensor |
 | flow | flow/config.mk, flow/benzol_ctrl.sdc, flow/report.tcl | benzol_ctrl through the stock OpenROAD flow: settings, constraints, and the timing and power report of the routed block |
 
 ## Layout
@@ -174,9 +174,17 @@ The slices, chains, driver units and the core's assembly are not drawn yet (sign
 
 ## Conversion logic
 
-rtl/benzol_ctrl.sv goes through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2) by `flow/config.mk`; the flow bench (`python3 -m benzol.flow`, a command bench, `make flow`) runs it on one thread, then times the routed block in one OpenROAD session for each corner and reads its power. The constraints (flow/benzol_ctrl.sdc) take both clocks faster than they ever run: CKM at 200 ns, against 261 ns at 10 kOhm and fast, and CKR at 1 us, against 1.389 us at fast (the model bench's block runs, sign-off run of commit 1b572ed). The two clocks are unrelated, and every crossing passes a toggle synchroniser or a settings word that stays still through a window, so each keeps a bound of one CKM period and no hold check; the asynchronous control inputs are bounded the same way. Every path carries a 5 % derate, early and late, on cells and nets. The flow repairs the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and fast_1p32V_m40C), with a hold margin of 0.1 ns, tracks on the cells' grid and clock-tree settings that keep every buffer within the Liberty's fanout of 8 (failure notes, "Flow: clock-tree root over the kit's fanout limit").
+rtl/benzol_ctrl.sv has two clock domains, CKM and CKR. The CKM side opens each window when the reference is ready and two successive samples of N, TM and SL agree, counts 2^N measurement periods and sends the window's start and end to the CKR side as two toggles; the CKR side counts the reference edges between them, stores COUNT, PREV, NC, OVF and DVALID, toggles DONE and sends an acknowledge back, which lets the next window open. Conversions run back to back while START is high.
 
-The bench prints the detailed router's DRC count, antenna violations and the slew, capacitance and fanout violations at either corner as violations, and the worst setup and hold slack of the two corners, each taken with that corner's Liberty alone on the flow's extracted parasitics. It fails when check_setup finds an unconstrained path. It then runs the logic bench's twelve cases on the routed netlist with the kit's cell models (zero delay), and takes the power at typical with both clocks at their 1 MOhm rates (T_meas 28.49 us, T_ref 2.452 us) from the switching activity of a zero-delay gate-level run of back-to-back N = 6 conversions (benches/logic/benzol_power_tb.sv). Most of that power is the flip-flops' clock pins at the reference's rate; DIFF is therefore logic on COUNT and PREV instead of a register, which saved 21 flip-flops. In the power run's own waveform (zero delay, read on its raw time points), DONE toggles on a rising CKR edge every 790 reference periods, COUNT settles at 743 for N = 6 (64·T_meas/T_ref = 743.5) and PREV and DIFF change on the same edges as COUNT, with no step between them. The logic bench normally runs at the model's committed typical figures. Run at the slow and fast figures of the model bench (sign-off run of commit 1b572ed) on the routed netlist, it passes eleven cases at slow and all twelve at fast; at slow, saturation_50m_n11 is no saturation, since 50 MOhm against R_ref = 123.6 kOhm at N = 11 counts 814,878, under 2^20, and the RTL gives the same count and the same verdict. Gating the clock of the result registers, which change once a window, could save much of the rest; it is not done, since the platform lists its clock-gate cells as not to be used.
+A window never mixes two settings. When the CKM side's agreed TM or SL differs from the window's own, it ends the window with an end marked void (the void level is set a CKM period before the end toggle and held until the acknowledge). That comes three or four periods after the change, too late for a change in a window's last periods, so the CKR side also compares the live TM and SL with the window's settings through two flip-flops and keeps a sticky mismatch from the window's start, read on the same edges as the end toggle. A void or mismatched window is acknowledged with no store and no DONE, and the next window opens with the new settings; its result has DVALID low, since COUNT and PREV then differ in TM or SL. A change of N inside a window does not void it: N is taken at the window's start and travels to NC.
+
+OVF marks a count that cannot be trusted. It is set when the count saturates at 2^20 - 1, when it is above 2^(N+10) (the largest count in range is 2^N·943, 50 MOhm at fast), and when a measurement period stalls, at every N: CKM sends three alive toggles, which change every 1, 16 and 512 periods of a window, the CKR side samples them every 16 reference periods, and a window in which none of them changed between two changes of the counter's bit 11 (about 2,048 to 4,096 reference periods, over twice the 943 of 50 MOhm at fast) is stalled. Each toggle is seen over part of the range (the per-period one from 16 reference periods a period up, the slowest one down to 1/32), and together they cover 10 kOhm at slow (T_meas/T_ref = 0.085) to 50 MOhm at fast; a per-period toggle alone would alias where T_meas is T_ref/2 or T_ref/4. So a sensor contact that opens for a second at N = 10 gives COUNT 419,661 with OVF high and DVALID low (logic bench, stall cases), where the logic before gave OVF low and DVALID high. The watchdog stays for a clock that never returns: if the CKR side waits 2^20 reference periods for a window event, it stores a saturated count with OVF, toggles DONE and drops the late window end. When a stall and the watchdog hit one window there is one DONE.
+
+The logic's current counts against the interface's 20 uA, so only what must see every reference edge runs on CKR: the reset synchroniser, the start, end and mode synchronisers, the counter's first four bits and two clock-gate enables, 14 flip-flops. The counter's upper sixteen bits, READY and the alive samplers run on a clock that ticks on the first stage's carry (every 16 periods) and on a clear; the window's events and the results run on one that ticks a few times a window. Each gated clock is CKR through an AND gate whose enable changes on the falling CKR edge, while CKR is low, so it has no glitch; the counter stays synchronous, and every capture and clear is an ordinary CKR path that the flow times. At 1 MOhm and typical the routed logic draws 0.98 uW, 0.82 uA, against 3.18 uW before (flow bench, `signoff sim signoff/benzol.toml flow` of commit f3d0979), so the IP draws the core's 19.07 uA and 0.82 uA, 19.89 uA in all. The architecture's budget for the logic, 0.5 uA, is not met (pending list, three attempts in the failure notes, "Logic current over its budget: three attempts"): the 14 flip-flops on CKR take about 0.36 uW and the leakage of about 1,000 cells 0.21 uW.
+
+The logic goes through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2) by `flow/config.mk`; the flow bench (`python3 -m benzol.flow`, a command bench, `make flow`) runs it on one thread, then times the routed block in one OpenROAD session for each corner and reads its power. The constraints (flow/benzol_ctrl.sdc) take both clocks faster than they ever run: CKM at 200 ns, against 261 ns at 10 kOhm and fast, and CKR at 1 us, against 1.389 us at fast (the model bench's block runs). The gated clocks are CKR itself, through their AND gates, so the gates' clock-gating checks and the half-period paths to the enable flip-flops are timed with the rest. The two clocks are unrelated, and every crossing passes a toggle synchroniser or a settings word that stays still through a window, so each keeps a bound of one CKM period and no hold check; the asynchronous control inputs are bounded the same way. Every path carries a 5 % derate, early and late, on cells and nets. The flow repairs the slow and fast Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and fast_1p32V_m40C), with a hold margin of 0.1 ns, tracks on the cells' grid and clock-tree settings that keep every buffer within the Liberty's fanout of 8 (failure notes, "Flow: clock-tree root over the kit's fanout limit"). The clock tree uses buf_1 and buf_2 and balances no latency between CKR's own tree and the gated ones, since the delay buffers of that balancing would run at the reference's rate; the hold repair pads the few data paths instead.
+
+The bench prints the detailed router's DRC count, antenna violations and the slew, capacitance and fanout violations at either corner as violations, the worst setup and hold slack of the two corners, each taken with that corner's Liberty alone on the flow's extracted parasitics, and the register pins without a clock and the endpoints without a constraint (rows flow_unclocked and flow_unconstrained, at most 0). It fails when check_setup finds anything else, such as a port without a delay. It then runs the logic bench's 32 cases on the routed netlist with the kit's cell models, and takes the power at typical with both clocks at their 1 MOhm rates (T_meas 28.49 us, T_ref 2.452 us) from the switching activity of a gate-level run of back-to-back N = 6 conversions (benches/logic/benzol_power_tb.sv). Both gate-level runs use a copy of the cell models, made in the run folder, with 0.1 ns from clock to output on the sequential cells: with zero delay everywhere, a flip-flop on CKR's own tree changes before the clock of one behind a clock gate arrives, a race of the simulation that locked the handshake in five cases (failure notes, "Logic: the routed netlist locked its handshake in a zero-delay gate-level run"). DIFF is logic on COUNT and PREV instead of a register.
 
 ## Ports
 
@@ -185,8 +193,8 @@ The bench prints the detailed router's DRC count, antenna violations and the sle
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | SX | analog | Sensor node X; 1 pF pin load assumed |
 | SD | analog | Sensor drive A |
-| TM | in | Test mode, static during a conversion |
-| SL[2:0] | in | Slices 1 to 3 of the measurement threshold, static during a conversion |
+| TM | in | Test mode; a change inside a window voids that window |
+| SL[2:0] | in | Slices 1 to 3 of the measurement threshold; a change inside a window voids that window |
 | RST_N | in | Asynchronous reset, low active; clears every register |
 | START | in | High runs back-to-back conversions; low stops both oscillators and aborts the window |
 | N[3:0] | in | Window of 2^N measurement periods, taken at each window start |
@@ -194,8 +202,8 @@ The bench prints the detailed router's DRC count, antenna violations and the sle
 | PREV[19:0] | out | Count of the window before |
 | DIFF[20:0] | out | COUNT minus PREV, two's complement |
 | NC[3:0] | out | N with which COUNT was taken |
-| DONE | out | Toggles when COUNT, NC and DIFF are updated |
-| OVF | out | COUNT saturated or above 2^(N+10) |
+| DONE | out | Toggles when COUNT, NC and DIFF are updated; a void window gives none |
+| OVF | out | COUNT saturated, above 2^(N+10), or taken over a stalled measurement period |
 | DVALID | out | DIFF valid: same run, same N, TM and SL, neither count with OVF |
 
 The test-mode code moves by 1.28 % per pF at SX (testmode bench at typ with 0.5 and 1.5 pF at SX, `signoff sim ... testmode --at cpin_sx=...` of commit 25f30ed: 32·T_meas/T_ref 126.87 and 128.50 against 127.70 at 1 pF), so SX stays uncontacted in test mode. If the measurement clock stays quiet for 2^20 reference periods (2.6 s at typical), for example with an open sensor, the logic stores COUNT = 2^20 - 1 with OVF and toggles DONE. The late end of that window is then dropped, so the converter recovers by itself once the clock returns, without a START toggle.
@@ -214,6 +222,7 @@ The test-mode code moves by 1.28 % per pF at SX (testmode bench at typ with 0.5 
     make testmode CORNER=ff             # TM high, N = 5
     make tables                         # device and inverter tables, then every size with its reason
     make model RSENS=50e6               # the model at one resistance with the committed typical figures: code and ideal ratio
+    make model RSENS=1e4 SL=000 CS=3e-12  # the same with one slice and 3 pF across the sensor
     make logic                          # the logic bench and the reset test in Icarus
     make flow                           # the logic through the stock OpenROAD flow: violations, slacks, power
     make datasheet                      # doc/datasheet.rst and its plots from build/signoff/benzol (RUN=COMMIT without build/signoff/run.txt)
@@ -224,7 +233,7 @@ The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, OpenROAD wit
 
 The project needs the `signoff` command, installed on the machine. CI runs `make check` and `make layout`, then `signoff run` on each configuration in `signoff/`: signoff/benzol.toml holds the specification's rows and simulates the extracted array in every bench, and signoff/benzol_array.toml judges the drawn array alone. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list, `signoff/pending`, which CI prints. CI writes the commit it runs into build/signoff/run.txt before the sign-off and builds the datasheet from the run after it.
 
-Five faults are planted, each a deliberate test bug that signoff applies to a copy. `tests/faults/x_thin_oxide_switch.patch` puts a thin-oxide NMOS switch, held off, from X to ground, whose off current at fast loads a 50 MOhm sensor, and the model_50m row must fail. `tests/faults/logic_late_end_stored.patch` stores the late window end after a time-out as a result, and the logic_bench row must fail. `tests/faults/a_driver_unsized.patch` leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um, and the period_ratio row must fail. `tests/faults/chain_no_hold.patch` leaves out the four devices that hold q1 after each edge, and the runt_edges row must fail. `tests/faults/array_arc_slip.patch` types the string's innermost resistor arc to unit 5 instead of unit 4, which joins the string's node s2 to R_ref's node m2, and the array's time_constant row must fail.
+Six faults are planted, each a deliberate test bug that signoff applies to a copy. `tests/faults/x_thin_oxide_switch.patch` puts a thin-oxide NMOS switch, held off, from X to ground, whose off current at fast loads a 50 MOhm sensor, and the model_50m row must fail. `tests/faults/logic_late_end_stored.patch` stores the late window end after a time-out as a result, and the logic_bench row must fail. `tests/faults/logic_mode_sticky_dropped.patch` drops the CKR side's own check of TM and SL, so a change in a window's last periods is stored as a mixed count, and the logic_bench row must fail. `tests/faults/a_driver_unsized.patch` leaves the A driver's NMOS unsized, 0.3 um wide instead of 24 um, and the period_ratio row must fail. `tests/faults/chain_no_hold.patch` leaves out the four devices that hold q1 after each edge, and the runt_edges row must fail. `tests/faults/array_arc_slip.patch` types the string's innermost resistor arc to unit 5 instead of unit 4, which joins the string's node s2 to R_ref's node m2, and the array's time_constant row must fail.
 
 ## Benches
 
@@ -234,8 +243,8 @@ Every run uses the sign-off options (reltol=1e-4, Gear integration, a charge tol
 
 The runt deck checks that every crossing of the threshold gives exactly one clock edge at the slow slopes of a high-ohmic sensor, which the window rows at 1 MOhm and 10 kOhm cannot see. Its sensor is 200 kOhm except within 10 mV of the threshold, where it takes the value under test, so each crossing is approached at the slope of that resistance and the run stays short; a counter of CKM edges in the bench steps the value from crossing to crossing through 10, 20, 35, 50 and 100 MOhm, each with a falling and a rising crossing, with four slices and with one. The threshold comes from a first run with the plain 200 kOhm sensor. `python3 -m benzol.runt` then reads the raw time points: it counts the clock's crossings of VDD/2 against X's passes of a level VDD/5 above the threshold, one for each crossing, and for each clock edge it takes how long Z stays back across the level at which the chain had turned, against how long the hold lasts (until the chain's slow copy d of Y crosses VDD/2, which is shorter than the time the hold devices conduct). Rows of the project's own: runt_edges (extra or missing clock crossings) at most 0 and runt_margin (hold over kick-back time) at least 2.
 
-The model bench (`python3 -m benzol.model`, a command bench) first runs the blocks at the corner through the sign-off's header and netlist: the measurement oscillator at 10 kOhm, 20 kOhm, 1 MOhm and 2 MOhm with four slices and at 20 kOhm with one, the reference oscillator, and a DC sweep of the current into X against V(X) with the chain held in each half. It fits Ctot and the chain delay to the 10 kOhm, 20 kOhm and 2 MOhm periods, with the delay an empirical law td = td_0 - g·|dV/dt| at the threshold, since the chain is faster when X crosses steeply; the 1 MOhm period is only compared. The model (model/benzol_osc.sv) integrates dV/dt = ((V_A - V)/R + I_x(V))/Ctot from the kicked level to the threshold for each half period, adds the delay, and drives rtl/benzol_ctrl.sv in Icarus, which gives the codes for monotonicity (N = 10, 200 points from 10 kOhm to 50 MOhm), linearity against 2^N·R_sens/R_ref up to 10 MOhm at the largest N whose code fits 20 bits, the 50 MOhm error and the N = 6 step from 1 MOhm to 1.1 MOhm.
+The model bench (`python3 -m benzol.model`, a command bench) first runs the blocks at the corner through the sign-off's header and netlist: the measurement oscillator at 10 kOhm, 20 kOhm, 1 MOhm and 2 MOhm with four slices and at 10 kOhm and 20 kOhm with one, the reference oscillator, and a DC sweep of the current into X against V(X) with the chain held in each half. It fits Ctot and the chain delay to the 10 kOhm, 20 kOhm and 2 MOhm periods, with the delay an empirical law td = td_0 - g·|dV/dt| at the threshold, since the chain is faster when X crosses steeply; the 1 MOhm period is only compared. The model (model/benzol_osc.sv) integrates dV/dt = ((V_A - V)/R + I_x(V))/Ctot from the kicked level to the threshold for each half period, adds the delay, and drives rtl/benzol_ctrl.sv in Icarus, which gives the codes for monotonicity (N = 10, 200 points from 10 kOhm to 50 MOhm), linearity against 2^N·R_sens/R_ref up to 10 MOhm at the largest N whose code fits 20 bits, the 50 MOhm error and the N = 6 step from 1 MOhm to 1.1 MOhm. One slice (SL = 000) has a delay law of its own, fitted to its 10 kOhm and 20 kOhm runs with the four slices' Ctot, and two and three slices take shares of 1/3 and 1/9 of it, since n slices charge Z with n times one slice's current; the bench runs the codes again with SL = 000 and prints the one-slice monotonicity, linearity, 50 MOhm error and step (rows of the project's own, model_*_one) and the lowest resistance from which one slice meets 3 % up to 10 MOhm. The model also takes a capacitance Cs across the sensor (zero in every row): A's edge couples through it against the kick, so Ctot grows by Cs and k falls to (k·Ctot - Cs)/(Ctot + Cs).
 
-The logic bench (`python3 -m benzol.logic`) runs a self-checking testbench around the model at its committed typical figures and the RTL: windows at 10 kOhm, 1 MOhm and 50 MOhm, N = 0 at 10 kOhm, START low in mid-window, N changed at a window start and right after DONE, TM and SL changed between windows, CKM stopped for 10 ms and past the watchdog, and saturation and recovery at 50 MOhm with N = 11. The testbench times both clocks itself and checks each count against 2^N·T_meas/T_ref within one count. The reset test counts the outputs left unknown after RST_N with either clock starting first, both or neither.
+The logic bench (`python3 -m benzol.logic`) runs a self-checking testbench around the model at its committed typical figures and the RTL: windows at 10 kOhm, 1 MOhm and 50 MOhm, N = 0 at 10 kOhm, START low in mid-window, N changed at a window start and right after DONE, TM and SL changed between windows, CKM stopped for 10 ms and past the watchdog, and saturation and recovery at 50 MOhm with N = 11. Twenty more cases come from what a host and a sensor do: TM and SL changed in mid-window and 0.5, 1.5, 2.5 and 3.5 periods before a window's last edge at N = 0, 2 and 4 at 1 MOhm and 10 kOhm, SL changed in each of the ten periods around a window start at 10 kOhm and 21 kOhm, CKM stopped for 1 s in mid-window at N = 10 and 15 and in the last period at N = 9 and 10, and steady sensors that must not read as stalled: T_meas at exactly T_ref/4 and T_ref/2 at N = 14 and 15, at 4 and 2 reference periods at N = 14, 10 kOhm at N = 15 and T_meas = 943·T_ref (50 MOhm at fast) at N = 10. The bench sees only the ports, so where it cannot place a change to a quarter period (10 kOhm, where a reference period is about eight measurement periods) it sweeps the change time in quarter periods over a span that holds those positions. The testbench times both clocks itself and checks each count against 2^N·T_meas/T_ref within one count, and every stored result without OVF against the clean count of one setting. The reset test counts the outputs and registers left unknown after RST_N with either clock starting first, both or neither.
 
 The jitter deck takes T, the current and the slope at each crossing from a transient of the measurement oscillator at 1 MOhm, and the threshold and interface noise from .noise on replicas of the slices and of X with the loop through the kick opened. The replicas run from a constant supply and the oscillator from one of its own, 0 V for the DC, AC and noise analyses and ramped for the transient, so that every operating point converges at full supply (by gmin stepping, with an iteration limit of 500 that the transient's operating point at slow needs); the threshold is found in the transient, where the replica's X ramps through it, and the deck prints X of the noise operating point and gives no noise figure when it is more than 10 mV off the threshold (failure notes, "Jitter at slow computed with the supply at 0 V").
