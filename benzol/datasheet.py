@@ -1,7 +1,14 @@
-"""The datasheet, doc/datasheet.rst, and its plots from the last whole sign-off run."""
+"""The datasheet, doc/datasheet.rst, and its plots from the last whole sign-off run.
+
+From the run folder it reads report.json (verdict, goals), spec/values.csv and spec/table.md, the
+model bench's command.log, periods.log, icarus.log and icarus_one.log at each corner, the test-mode
+runs' run.log, and the flow and logic benches' command.log; doc/datasheet_recorded.toml holds the
+figures that no sign-off bench makes. A missing or garbled input fails the command.
+"""
 import argparse
 import csv
 import fnmatch
+import json
 import math
 import os
 import re
@@ -20,17 +27,29 @@ GENERATOR = "python3 -m benzol.datasheet"
 # Views of the rows whose bench is no transistor deck
 BENCH_VIEWS = {"model": "model", "logic": "RTL in Icarus", "flow": "stock OpenROAD flow, routed"}
 ROW_VIEWS = {"model_period": "model against transistor block runs",
-             "logic_bench": "RTL and model in Icarus"}
+             "logic_bench": "RTL and model in Icarus",
+             "logic_current": "stock OpenROAD flow, routed, with the activity of a gate-level run"}
 RECORDED_VIEWS = ("schematic", "extracted", "model", "estimate", "RTL", "layout")
 STATUSES = ("met", "missed", "not measured", "measured")
 
 MODEL_KEYS = ("r_ref_kohm", "lin_n", "lin_err_pct", "n_50m", "err_50m_pct", "t_meas_1m_us",
-              "t_model_1m_us", "ctot_meas_pf")
+              "t_model_1m_us", "ctot_meas_pf", "td_10k_ns", "td_10k_one_ns", "lin_err_one_pct",
+              "lin_worst_one_kohm", "lin_low_one_kohm", "n_50m_one", "err_50m_one_pct")
 PERIOD_KEYS = ("t_10k", "t_20k", "t_1m", "t_2m", "t_ref", "x_min_2m", "x_max_2m")
 PERIOD_POINTS = (("t_10k", 10e3), ("t_20k", 20e3), ("t_1m", 1e6), ("t_2m", 2e6))
 FLOW_KEYS = ("violations", "drc_errors", "antenna_violations", "setup_slack_ns", "hold_slack_ns",
              "setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns",
+             "unclocked_endpoints", "unconstrained_endpoints", "netlist_cases", "netlist_failures",
              "cells", "area_um2", "logic_power_uw", "logic_current_ua", "cpu_seconds")
+LOGIC_KEYS = ("cases", "failures", "reset_unknowns")
+# signoff's statuses of a goal's item in report.json
+GOAL_STATUSES = {"pass": "met", "fail": "missed"}
+# report.json and values.csv print a figure to a few digits; two printings of one figure agree to this
+SAME_FIGURE = 1e-3
+GATE_LEVEL = ("a gate-level run at the 1 MOhm clock rates, on the kit's cell models with 0.1 ns from "
+              "clock to output on the sequential cells")
+# the recorded runs of the period against the sensor's own capacitance
+CAPACITANCE_KEYS = ("view", "run", "cs_pf", "period_10k_ns", "period_1m_us")
 # the model bench prints its errors to four digits
 AGREEMENT_PCT = 0.01
 CORE_CURRENT_ROW = "current_all_slices"
@@ -71,20 +90,31 @@ class Row:
         return self.figure.split(".")[0]
 
     def limit_text(self):
-        unit = f" {self.unit}" if self.unit else ""
-        if self.low is not None and self.high is not None:
-            return f"{number(self.low, 7)} to {number(self.high, 7)}{unit}"
-        if self.low is not None:
-            return f"at least {number(self.low, 7)}{unit}"
-        if self.high is not None:
-            return f"at most {number(self.high, 7)}{unit}"
-        return "no limit"
+        return limit_text(self.low, self.high, self.unit)
 
     def nominal(self):
         return [(where, value) for where, value in self.values if " sample " not in where]
 
     def sampled(self):
         return [(where, value) for where, value in self.values if " sample " in where]
+
+
+@dataclass
+class Goal:
+    """A [[goal]] of the configuration: a figure of the run or a formula of figures, and its bounds."""
+    figure: str
+    formula: str | None
+    low: float | None
+    high: float | None
+    value: float | None = None
+    status: str = ""
+    pending: bool = False
+
+    def terms(self):
+        """The row names of a formula that is a plain sum of spec.ROW figures, else None."""
+        if not self.formula or not re.fullmatch(r"\s*spec\.\w+(\s*\+\s*spec\.\w+)*\s*", self.formula):
+            return None
+        return re.findall(r"spec\.(\w+)", self.formula)
 
 
 @dataclass
@@ -95,6 +125,7 @@ class Config:
     own: list
     drawn: list
     corner_entries: list
+    goals: list = field(default_factory=list)
 
     def rows(self):
         return self.locked + self.own
@@ -108,6 +139,22 @@ def number(value, digits=4):
     if float(value).is_integer() and abs(value) < 1e7:
         return str(int(value))
     return f"{value:.{digits}g}"
+
+
+def limit_text(low, high, unit=""):
+    unit = f" {unit}" if unit else ""
+    if low is not None and high is not None:
+        return f"{number(low, 7)} to {number(high, 7)}{unit}"
+    if low is not None:
+        return f"at least {number(low, 7)}{unit}"
+    if high is not None:
+        return f"at most {number(high, 7)}{unit}"
+    return "no limit"
+
+
+def same_figure(a, b):
+    """Two printings of one figure: equal to the digits that signoff and the benches print."""
+    return abs(a - b) <= SAME_FIGURE * max(abs(a), abs(b), 1e-9)
 
 
 def capital(sentence):
@@ -200,7 +247,18 @@ def read_config(path):
     names = [row.name for row in locked + own]
     if len(set(names)) != len(names):
         raise DatasheetError(f"{path}: a row name twice")
-    return Config(str(data.get("name", path.stem)), corners, locked, own, drawn, corner_entries)
+    goals = []
+    for entry in (g for part in included + [data] for g in part.get("goal", [])):
+        if "figure" not in entry:
+            raise DatasheetError(f"{path}: a [[goal]] without figure")
+        goals.append(Goal(entry["figure"], entry.get("value"), entry.get("min"), entry.get("max")))
+    for goal in goals:
+        for name in goal.terms() or []:
+            if name not in names:
+                raise DatasheetError(f"{path}: goal {goal.figure} sums spec.{name}, which is no row")
+    if len({goal.figure for goal in goals}) != len(goals):
+        raise DatasheetError(f"{path}: a goal twice")
+    return Config(str(data.get("name", path.stem)), corners, locked, own, drawn, corner_entries, goals)
 
 
 def read_values(path, config):
@@ -278,9 +336,70 @@ def read_pending(path):
 
 
 def mark_pending(config, pending):
+    def listed(key):
+        return any(":" in pattern and fnmatch.fnmatchcase(key, pattern) for pattern, _ in pending)
     for row in config.rows():
-        key = f"{config.name}:spec:{row.name}"
-        row.pending = any(":" in pattern and fnmatch.fnmatchcase(key, pattern) for pattern, _ in pending)
+        row.pending = listed(f"{config.name}:spec:{row.name}")
+    for goal in config.goals:
+        goal.pending = listed(f"{config.name}:goals:{goal.figure}")
+
+
+def read_report(path, config):
+    """signoff's verdict, and each goal's figure and status from report.json; a goal that sums rows
+    must give the sum of their figures."""
+    text_ = read_text(path, "the run has no report.json; run signoff first")
+    try:
+        data = json.loads(text_)
+    except ValueError as error:
+        raise DatasheetError(f"{path} cannot be read: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("figures"), dict) \
+            or not isinstance(data.get("checks"), dict) or not isinstance(data.get("verdict"), str):
+        raise DatasheetError(f"{path}: expected a verdict, figures and checks")
+    if data.get("name") != config.name:
+        raise DatasheetError(f"{path} is the report of {data.get('name')!r}, not of {config.name}")
+    figures = data["figures"]
+    if not config.goals:
+        return data["verdict"]
+    check = data["checks"].get("goals")
+    if not isinstance(check, dict) or not isinstance(check.get("items"), list):
+        raise DatasheetError(f"{path}: no goals check with its items, and the configuration has goals")
+    items = {}
+    for item in check["items"]:
+        if not isinstance(item, dict) or "name" not in item or "status" not in item:
+            raise DatasheetError(f"{path}: a goals item without name or status: {item!r}")
+        items[item["name"]] = item
+    for goal in config.goals:
+        if goal.figure not in items:
+            raise DatasheetError(f"{path}: the goals check has no item for {goal.figure}")
+        status = items[goal.figure]["status"]
+        if status not in GOAL_STATUSES:
+            raise DatasheetError(f"{path}: goal {goal.figure} has the status {status!r}")
+        goal.status = GOAL_STATUSES[status]
+        value = figures.get(goal.figure)
+        if value is None:
+            if goal.status == "met":
+                raise DatasheetError(f"{path}: goal {goal.figure} is met but has no figure")
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DatasheetError(f"{path}: goal {goal.figure} = {value!r} is not a number")
+        goal.value = float(value)
+        terms = goal.terms()
+        if terms is None:
+            continue
+        parts = []
+        for name in terms:
+            row = next(row for row in config.rows() if row.name == name)
+            found = worst(row.values, row.low, row.high)
+            if found is None:
+                raise DatasheetError(f"goal {goal.figure} = {goal.value:g} sums spec.{name}, which has no "
+                                     "figure in values.csv")
+            reported = figures.get(f"spec.{name}")
+            if reported is not None and not same_figure(float(reported), found[1]):
+                raise DatasheetError(f"{path}: spec.{name} = {reported}, values.csv has {found[1]:g}")
+            parts.append(found[1])
+        if not same_figure(sum(parts), goal.value):
+            raise DatasheetError(f"{path}: goal {goal.figure} = {goal.value:g}, its rows sum to {sum(parts):g}")
+    return data["verdict"]
 
 
 def read_named(path, keys, what):
@@ -313,60 +432,131 @@ def read_run_name(run_dir, name):
 
 
 @dataclass
+class Codes:
+    """One set of the model bench's codes: the linearity points, 50 MOhm and the sweep."""
+    linearity: list
+    fifty: tuple
+    sweep: list
+
+
+@dataclass
 class ModelCorner:
     corner: str
     figures: dict
     periods: dict
-    linearity: list
-    fifty: tuple
-    sweep: list
+    four: Codes
+    one: Codes
 
     @property
     def r_ref(self):
         return self.figures["r_ref_kohm"] * 1e3
 
+    # the four-slice codes under their old names
+    @property
+    def linearity(self):
+        return self.four.linearity
+
+    @property
+    def fifty(self):
+        return self.four.fifty
+
+    @property
+    def sweep(self):
+        return self.four.sweep
+
     def error(self, point):
         r, n, code, _ = point
         return model.code_error_pct(code, r, self.r_ref, n)
 
-    def linearity_worst(self):
-        return max(self.linearity, key=lambda point: abs(self.error(point)))
+    def linearity_worst(self, codes=None):
+        return max((codes or self.four).linearity, key=lambda point: abs(self.error(point)))
+
+    @property
+    def linear_from(self):
+        """The lowest R from which the one-slice mode meets the linearity row up to 10 MOhm."""
+        return self.figures["lin_low_one_kohm"] * 1e3
 
 
-def read_model(run_dir, corner):
-    """The model bench at a corner: its figures, its block periods and its codes."""
-    folder = Path(run_dir) / "spec" / "model" / corner
-    figures = read_named(folder / "command.log", MODEL_KEYS, f"the model bench at {corner}")
-    periods = read_named(folder / "periods.log", PERIOD_KEYS, f"the model's block runs at {corner}")
+def parse_codes(log, what):
     try:
-        _, codes, _ = model.parse_icarus(read_text(folder / "icarus.log", f"the model's codes at {corner}"))
+        _, codes, _ = model.parse_icarus(read_text(log, what))
     except ModelError as error:
-        raise DatasheetError(f"{folder / 'icarus.log'}: {error}") from None
+        raise DatasheetError(f"{log}: {error}") from None
+    return codes
+
+
+def read_codes(folder, name, lin_n, n_50m, what):
+    """NAME.log's codes; a retry at a lower N, NAME_retry.log, replaces the linearity points or
+    the 50 MOhm point, which the model bench then took from it."""
+    log = folder / f"{name}.log"
+    codes = parse_codes(log, what)
     count = len(model.LINEARITY_POINTS)
-    log = folder / "icarus.log"
-    # a retry of the linearity points at a lower N rewrites the log without the sweep
     if len(codes) < count + 3:
         raise DatasheetError(f"{log}: {len(codes)} codes, expected the linearity points, 50 MOhm and "
                              "the sweep")
     linearity, fifty, sweep = codes[:count], codes[count], codes[count + 1:]
-    if ([r for r, *_ in linearity] != list(model.LINEARITY_POINTS)
-            or {n for _, n, *_ in linearity} != {figures["lin_n"]}):
-        raise DatasheetError(f"{log}: linearity points out of order or not at N = {figures['lin_n']:g}")
-    if fifty[0] != model.FIFTY_MEGA or fifty[1] != figures["n_50m"]:
-        raise DatasheetError(f"{log}: no 50 MOhm code at N = {figures['n_50m']:g} after the linearity points")
+    retry = folder / f"{name}_retry.log"
+    if retry.is_file():
+        again = parse_codes(retry, f"the retry of {what}")
+        if [r for r, *_ in again] == list(model.LINEARITY_POINTS):
+            linearity = again
+        elif len(again) == 1 and again[0][0] == model.FIFTY_MEGA:
+            fifty = again[0]
+        else:
+            raise DatasheetError(f"{retry}: neither the linearity points nor the 50 MOhm point")
+    if ([r for r, *_ in linearity] != list(model.LINEARITY_POINTS) or {n for _, n, *_ in linearity} != {lin_n}):
+        raise DatasheetError(f"{log}: linearity points out of order or not at N = {lin_n:g}")
+    if fifty[0] != model.FIFTY_MEGA or fifty[1] != n_50m:
+        raise DatasheetError(f"{log}: no 50 MOhm code at N = {n_50m:g} after the linearity points")
     if any(n != model.MONOTONIC_N for _, n, *_ in sweep) or any(b[0] <= a[0] for a, b in zip(sweep, sweep[1:])):
         raise DatasheetError(f"{log}: the sweep is not at N = {model.MONOTONIC_N} in rising R")
-    return ModelCorner(corner, figures, periods, linearity, fifty, sweep)
+    return Codes(linearity, fifty, sweep)
+
+
+def read_model(run_dir, corner):
+    """The model bench at a corner: its figures, its block periods and its codes with four slices
+    (icarus.log) and one (icarus_one.log)."""
+    folder = Path(run_dir) / "spec" / "model" / corner
+    figures = read_named(folder / "command.log", MODEL_KEYS, f"the model bench at {corner}")
+    periods = read_named(folder / "periods.log", PERIOD_KEYS, f"the model's block runs at {corner}")
+    four = read_codes(folder, "icarus", figures["lin_n"], figures["n_50m"], f"the model's codes at {corner}")
+    # one slice: the same cases and N as four slices
+    one = read_codes(folder, "icarus_one", figures["lin_n"], figures["n_50m_one"],
+                     f"the model's one-slice codes at {corner}")
+    low = figures["lin_low_one_kohm"] * 1e3
+    if not model.LINEARITY_POINTS[0] * (1 - SAME_FIGURE) <= low <= model.LINEARITY_POINTS[-1]:
+        raise DatasheetError(f"{folder / 'command.log'}: lin_low_one_kohm = {low / 1e3:g}, outside "
+                             "the linearity points")
+    return ModelCorner(corner, figures, periods, four, one)
+
+
+# figure of a model row: the codes' error that gives it, and which set of codes
+MODEL_ERRORS = {"model.lin_err_pct": ("four", "linearity"), "model.err_50m_pct": ("four", "fifty"),
+                "model.lin_err_one_pct": ("one", "linearity"), "model.err_50m_one_pct": ("one", "fifty")}
 
 
 def check_model(models, rows):
-    """The plotted errors must give the model rows' figures."""
+    """The plotted errors must give the model rows' figures, and the bench's own printings."""
+    for corner in models.values():
+        for figure, (slices, kind) in MODEL_ERRORS.items():
+            codes = getattr(corner, slices)
+            point = corner.linearity_worst(codes) if kind == "linearity" else codes.fifty
+            printed = corner.figures[figure.removeprefix("model.")]
+            if abs(abs(corner.error(point)) - printed) > AGREEMENT_PCT:
+                raise DatasheetError(f"model at {corner.corner}: the codes give {abs(corner.error(point)):.4g} % "
+                                     f"against R_ref, the bench printed {figure} = {printed:g} %")
+        if not same_figure(corner.linearity_worst(corner.one)[0], corner.figures["lin_worst_one_kohm"] * 1e3):
+            raise DatasheetError(f"model at {corner.corner}: the one-slice codes are worst at "
+                                 f"{resistance(corner.linearity_worst(corner.one)[0])}, the bench printed "
+                                 f"lin_worst_one_kohm = {corner.figures['lin_worst_one_kohm']:g}")
     for row in rows:
-        if row.figure not in ("model.lin_err_pct", "model.err_50m_pct"):
+        if row.figure not in MODEL_ERRORS:
             continue
+        slices, kind = MODEL_ERRORS[row.figure]
         for where, value in row.nominal():
             corner = models[where]
-            point = corner.linearity_worst() if row.figure == "model.lin_err_pct" else corner.fifty
+            codes = getattr(corner, slices)
+            point = corner.linearity_worst(codes) if kind == "linearity" else codes.fifty
             ours = abs(corner.error(point))
             if abs(ours - value) > AGREEMENT_PCT:
                 raise DatasheetError(f"model at {where}: the codes give {ours:.4g} % against R_ref, "
@@ -422,6 +612,33 @@ def read_flow(run_dir):
     return values
 
 
+def read_logic(run_dir):
+    """The logic bench's cases, failures and unknowns after reset, or None when it was not run."""
+    folder = Path(run_dir) / "spec" / "logic"
+    logs = sorted(folder.glob("*/command.log"))
+    if not logs:
+        return None
+    if len(logs) > 1:
+        raise DatasheetError(f"{folder}: more than one command.log")
+    return read_named(logs[0], LOGIC_KEYS, "the logic bench")
+
+
+def check_bench_rows(rows, bench, figures, where):
+    """Rows of a command bench must be its log's figures; a row's figure without its log fails."""
+    for row in rows:
+        if row.bench != bench or not row.values:
+            continue
+        key = row.figure.split(".", 1)[1]
+        if figures is None:
+            raise DatasheetError(f"values.csv has row {row.name}, but {where} is missing")
+        if key not in figures:
+            continue
+        for corner, value in row.values:
+            if not same_figure(value, figures[key]):
+                raise DatasheetError(f"row {row.name} at {corner} is {value:g}, {where} has {key} = "
+                                     f"{figures[key]:g}")
+
+
 def read_recorded(path):
     data = read_toml(path)
     needs = {"pin": ("name", "direction", "levels"), "internal": ("name", "levels"),
@@ -437,7 +654,49 @@ def read_recorded(path):
                                  + ", ".join(RECORDED_VIEWS))
     if not data.get("pin"):
         raise DatasheetError(f"{path}: no [[pin]]")
+    check_capacitance(data.get("capacitance", []), path)
     return data
+
+
+def check_capacitance(entries, path):
+    """[[capacitance]]: the period at 10 kOhm and 1 MOhm against Cs, from 0 pF up, one entry a view."""
+    for entry in entries:
+        if set(entry) != set(CAPACITANCE_KEYS):
+            raise DatasheetError(f"{path}: a [[capacitance]] entry needs exactly {', '.join(CAPACITANCE_KEYS)}: "
+                                 f"{entry}")
+        if entry["view"] not in RECORDED_VIEWS:
+            raise DatasheetError(f"{path}: [[capacitance]]: view {entry['view']!r} is not one of "
+                                 + ", ".join(RECORDED_VIEWS))
+        cs = entry["cs_pf"]
+        lists = [cs, entry["period_10k_ns"], entry["period_1m_us"]]
+        if any(not isinstance(values, list) or len(values) != len(cs)
+               or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in values) for values in lists):
+            raise DatasheetError(f"{path}: [[capacitance]] {entry['view']}: cs_pf, period_10k_ns and "
+                                 "period_1m_us must be lists of numbers of one length")
+        if len(cs) < 2 or cs[0] != 0 or any(b <= a for a, b in zip(cs, cs[1:])):
+            raise DatasheetError(f"{path}: [[capacitance]] {entry['view']}: cs_pf must rise from 0, got {cs}")
+        if any(v <= 0 for v in entry["period_10k_ns"] + entry["period_1m_us"]):
+            raise DatasheetError(f"{path}: [[capacitance]] {entry['view']}: a period that is not positive")
+    views = [entry["view"] for entry in entries]
+    if len(set(views)) != len(views):
+        raise DatasheetError(f"{path}: two [[capacitance]] entries of one view")
+    if len({tuple(entry["cs_pf"]) for entry in entries}) > 1:
+        raise DatasheetError(f"{path}: the [[capacitance]] entries differ in cs_pf")
+
+
+def capacitance_figures(entry):
+    """Shifts of the period in % against Cs = 0: per pF over the whole step, the first pF's, and
+    that of T(1 MOhm)/T(10 kOhm) at the largest Cs."""
+    cs, fast, slow = entry["cs_pf"], entry["period_10k_ns"], entry["period_1m_us"]
+    out = {"cs_max": cs[-1],
+           "per_pf_10k": 100 * (fast[-1] / fast[0] - 1) / cs[-1],
+           "per_pf_1m": 100 * (slow[-1] / slow[0] - 1) / cs[-1],
+           "ratio_pct": 100 * ((slow[-1] / fast[-1]) / (slow[0] / fast[0]) - 1)}
+    if 1 in cs:
+        one = cs.index(1)
+        out["first_10k"] = 100 * (fast[one] / fast[0] - 1)
+        out["first_1m"] = 100 * (slow[one] / slow[0] - 1)
+    return out
 
 
 def ports(rtl, subcircuit):
@@ -489,6 +748,8 @@ class Sheet:
     models: dict
     testmode: list
     flow: dict | None
+    logic: dict | None = None
+    verdict: str = ""
 
     @property
     def run_text(self):
@@ -504,6 +765,7 @@ def collect(run_dir, run=None, config=ROOT / "signoff" / "benzol.toml",
     main = read_config(config)
     read_values(run_dir / "spec" / "values.csv", main)
     read_statuses(run_dir / "spec" / "table.md", main)
+    verdict = read_report(run_dir / "report.json", main)
     pending_entries = read_pending(pending)
     mark_pending(main, pending_entries)
 
@@ -522,8 +784,17 @@ def collect(run_dir, run=None, config=ROOT / "signoff" / "benzol.toml",
     model_corners = list(dict.fromkeys(c for row in main.rows() if row.bench == "model" for c in row.corners))
     models = {corner: read_model(run_dir, corner) for corner in model_corners}
     check_model(models, main.rows())
+    linearity = row_figure(main, "model.lin_err_pct")
+    if models and (linearity is None or linearity.high != model.LINEARITY_LIMIT_PCT):
+        raise DatasheetError(f"the model bench finds the one-slice range against {model.LINEARITY_LIMIT_PCT} %, "
+                             "the linearity row (model.lin_err_pct) has "
+                             + (linearity.limit_text() if linearity else "no row"))
+    flow = read_flow(run_dir)
+    check_bench_rows(main.rows(), "flow", flow, "the flow bench's command.log")
+    logic_figures = read_logic(run_dir)
+    check_bench_rows(main.rows(), "logic", logic_figures, "the logic bench's command.log")
     return Sheet(name, details, main, array, pending_entries, recorded_data, models,
-                 read_testmode(run_dir, main.rows()), read_flow(run_dir))
+                 read_testmode(run_dir, main.rows()), flow, logic_figures, verdict)
 
 
 # reStructuredText
@@ -579,6 +850,10 @@ def row_named(config, name):
     return next((row for row in config.rows() if row.name == name), None)
 
 
+def row_figure(config, figure):
+    return next((row for row in config.rows() if row.figure == figure), None)
+
+
 def recorded_entry(sheet, name):
     return next((entry for entry in sheet.recorded.get("figure", []) if entry["name"] == name), None)
 
@@ -620,6 +895,20 @@ def row_cells(row, corners, with_samples, run, drawn):
     return cells
 
 
+def goal_unit(goal, config):
+    units = {row_named(config, name).unit for name in goal.terms() or []}
+    return units.pop() if len(units) == 1 else ""
+
+
+def goal_cells(goal, config, run):
+    unit = goal_unit(goal, config)
+    views = list(dict.fromkeys(view(row_named(config, name), config.drawn) for name in goal.terms() or []))
+    value = f"{number(round(goal.value, 6))} {unit}".strip() if goal.value is not None else "not measured"
+    return [literal(goal.figure), literal(goal.formula) if goal.formula else "figure of the run", value,
+            text(limit_text(goal.low, goal.high, unit)), goal.status + (", pending" if goal.pending else ""),
+            "; ".join(views) or "signoff", text(run)]
+
+
 def rows_table(rows, config, run):
     with_samples = any(row.samples for row in rows)
     header = ["Row"] + config.corners + ["Mismatch samples"] * with_samples + ["Limit", "Worst", "Status",
@@ -652,11 +941,26 @@ def introduction(sheet):
                  f"\"{block_view(config.drawn)}\". " if config.drawn else "")
     lines += [
         f"Every figure names its run. The {text(run)} is ``signoff run signoff/{config.name}.toml``"
-        f"{made}. {extracted}The model's figures come from block runs at each corner of the same run. "
+        f"{made}{verdict_text(sheet)}. {extracted}The model's figures come from block runs at each corner of the same run. "
         "Figures that no sign-off bench makes are kept in doc/datasheet_recorded.toml with the run "
         "that gave each.", ""]
     lines += heading("Block diagram", "-")
     return lines + ["::", ""] + [f"  {line}" for line in DIAGRAM.strip("\n").splitlines()] + [""]
+
+
+def verdict_text(sheet):
+    return f", whose verdict was SIGNOFF {text(sheet.verdict)}" if sheet.verdict else ""
+
+
+def kohm(ohms):
+    return f"{number(round(ohms / 1e3, 1))} kOhm"
+
+
+def one_slice_range(m):
+    """Where the one-slice mode meets the linearity row: plain words for a corner."""
+    if m.linear_from <= model.LINEARITY_POINTS[0] * (1 + SAME_FIGURE):
+        return f"{resistance(model.LINEARITY_POINTS[0])} to {resistance(model.LINEARITY_POINTS[-1])}, the whole range"
+    return f"{kohm(m.linear_from)} to {resistance(model.LINEARITY_POINTS[-1])}"
 
 
 def pins(sheet):
@@ -677,11 +981,22 @@ def pins(sheet):
 
 
 def conditions(sheet):
-    config = sheet.config
+    config, run = sheet.config, text(sheet.run_text)
     lines = heading("Operating conditions", "-")
-    lines += table(["Condition", "Value", "Source"],
-                   [[text(c["name"]), text(f"{c['value']} {c['unit']}".strip()), text(c["source"])]
-                    for c in sheet.recorded.get("condition", [])])
+    rows = [[text(c["name"]), text(f"{c['value']} {c['unit']}".strip()), text(c["source"])]
+            for c in sheet.recorded.get("condition", [])]
+    linearity = row_figure(config, "model.lin_err_pct")
+    if sheet.models:
+        lowest = max(sheet.models.values(), key=lambda m: m.linear_from)
+        rows.append([f"Sensor resistance with one slice (SL = 000), for {number(linearity.high)} % linearity",
+                     f"{kohm(lowest.linear_from)} to {resistance(model.LINEARITY_POINTS[-1])} over the corners ("
+                     + ", ".join(f"{kohm(m.linear_from)} {c}" for c, m in sheet.models.items()) + ")",
+                     f"model bench, {run}; below it use four slices (Code against resistance)"])
+    if sheet.recorded.get("capacitance"):
+        rows.append(["Sensor's own capacitance, SD to SX",
+                     f"the code {capacitance_words(sheet)} per pF",
+                     "recorded runs (Sensor capacitance)"])
+    lines += table(["Condition", "Value", "Source"], rows)
     lines += ["The sign-off corners are these:", ""]
     lines += table(["Corner", "Process", "VDD (V)", "Temperature (C)"],
                    [[c["name"], c.get("process", ""), number(c.get("vdd", "")), number(c.get("temp", ""))]
@@ -706,7 +1021,8 @@ def transfer(sheet, out, plotted):
         lines += figure(out / PLOTS["code"],
                         f"Model code at N = {model.MONOTONIC_N} against R_sens and its error against "
                         "2^N·R_sens/R_ref, at each corner. The dots are the linearity points at "
-                        "the largest N that fits 20 bits, and the squares the 50 MOhm points. The "
+                        "the largest N that fits 20 bits, the open circles the same points with one "
+                        "slice (SL = 000), and the squares the 50 MOhm points. The "
                         f"line is the N = {model.MONOTONIC_N} sweep, whose error at low resistance "
                         f"is mostly the count's own step. Model, from the {run}.", out)
     rows = []
@@ -717,6 +1033,7 @@ def transfer(sheet, out, plotted):
                      f"{m.error(m.fifty):+.3f} % (N = {m.fifty[1]})", "model", run])
     lines += table(["Corner", "R_ref (kOhm)", "N", "Worst error, 10 kOhm to 10 MOhm",
                     "Error at 50 MOhm", "View", "Run"], rows)
+    lines += one_slice(sheet)
 
     lines += heading("Measurement period", "-")
     if "period" in plotted:
@@ -730,6 +1047,93 @@ def transfer(sheet, out, plotted):
             for corner, m in models.items()]
     return lines + table(["Corner", "10 kOhm (us)", "20 kOhm (us)", "1 MOhm (us)", "2 MOhm (us)",
                           "T_ref (us)", "View", "Run"], rows)
+
+
+def one_slice(sheet):
+    """The one-slice mode (SL = 000): where it meets the linearity row at each corner, and why not below."""
+    run, models = text(sheet.run_text), sheet.models
+    limit = number(row_figure(sheet.config, "model.lin_err_pct").high)
+    lines = heading("One slice", "~")
+    short = [c for c, m in models.items() if m.linear_from > model.LINEARITY_POINTS[0] * (1 + SAME_FIGURE)]
+    delays = ", ".join(f"{number(m.figures['td_10k_one_ns'])} ns {c}" for c, m in models.items())
+    fours = ", ".join(f"{number(m.figures['td_10k_ns'])} ns {c}" for c, m in models.items())
+    sentence = (f"With SL = 000 slice 0 alone charges the joined node Z, so the chain decides later: its "
+                f"delay at the 10 kOhm slope is {delays}, against {fours} with four slices (model "
+                f"bench, {run}). That delay weighs most where the period is shortest, at the low end of "
+                "the range.")
+    if short:
+        ranges = " and ".join(f"from {kohm(m.linear_from)} at {c}" for c, m in models.items())
+        sentence += (f" So the one-slice mode meets the linearity row's {limit} % {ranges}, up "
+                     f"to {resistance(model.LINEARITY_POINTS[-1])}, and misses it at "
+                     f"{resistance(model.LINEARITY_POINTS[0])} at {' and '.join(short)}. For a sensor "
+                     f"below {kohm(max(m.linear_from for m in models.values()))}, use four slices (SL = 111).")
+    else:
+        sentence += (f" The one-slice mode still meets the {limit} % of the linearity row from "
+                     f"{resistance(model.LINEARITY_POINTS[0])} to {resistance(model.LINEARITY_POINTS[-1])} at "
+                     "every corner.")
+    lines += [sentence, ""]
+    rows = []
+    for corner, m in models.items():
+        worst_point = m.linearity_worst(m.one)
+        rows.append([corner, number(worst_point[1]),
+                     f"{m.error(worst_point):+.3f} % at {resistance(worst_point[0])}",
+                     one_slice_range(m), f"{m.error(m.one.fifty):+.3f} % (N = {m.one.fifty[1]})", "model", run])
+    lines += table(["Corner", "N", "Worst error, 10 kOhm to 10 MOhm", f"Within {limit} %",
+                    "Error at 50 MOhm", "View", "Run"], rows)
+    return lines + [f"The range within {limit} % is the model's period ratio against the ideal, without the "
+                    "count's rounding, from the lowest resistance at which it stays within the limit up "
+                    f"to {resistance(model.LINEARITY_POINTS[-1])}; the worst error is that of the codes.", ""]
+
+
+def sensor_capacitance(sheet):
+    """The period against the sensor's own capacitance, transistors and model side by side."""
+    entries = sheet.recorded.get("capacitance", [])
+    lines = heading("Sensor capacitance", "-")
+    if not entries:
+        return lines + ["No run of the period against the sensor's own capacitance is recorded.", ""]
+    figures = [capacitance_figures(entry) for entry in entries]
+    cs = entries[0]["cs_pf"]
+    top = number(cs[-1])
+    views = [entry["view"] for entry in entries]
+    per_pf = " and ".join(
+        f"{f['per_pf_10k']:+.2f} %/pF at 10 kOhm and {f['per_pf_1m']:+.2f} %/pF at 1 MOhm "
+        f"({capacitance_label(entry['view']).lower()})"
+        for entry, f in zip(entries, figures))
+    ratios = " and ".join(f"{f['ratio_pct']:+.2f} % ({capacitance_label(entry['view']).lower()})"
+                          for entry, f in zip(entries, figures))
+    lines += [f"A sensor with a few pF of its own, Cs from SD to SX, moves the measurement period. Between "
+              "the edges Cs is one more capacitor on X, and at each edge SD steps against the kick node B, "
+              f"so the kick on X is smaller and the period shorter: over 0 to {top} pF it moves by "
+              f"{per_pf}, at typ. The code scales with the period, so it "
+              f"{capacitance_words(sheet)} per pF. The shift is nearly the same at 10 kOhm and 1 MOhm, "
+              "so it acts on the code as a gain error. A host that divides by a baseline code of the same "
+              "sensor cancels the common part; what is left is the change of T(1 MOhm)/T(10 kOhm), "
+              f"{ratios} at {top} pF. Test mode cannot see Cs, since SD and SX are open then.", ""]
+    cs_text = " / ".join(number(c) for c in cs)
+    rows = [[f"Period at 10 kOhm, Cs = {cs_text} pF (ns)"]
+            + [" / ".join(number(v, 6) for v in entry["period_10k_ns"]) for entry in entries],
+            [f"Period at 1 MOhm, Cs = {cs_text} pF (us)"]
+            + [" / ".join(number(v, 6) for v in entry["period_1m_us"]) for entry in entries],
+            [f"Period shift per pF over 0 to {top} pF, 10 kOhm"] + [f"{f['per_pf_10k']:+.2f} %" for f in figures],
+            [f"Period shift per pF over 0 to {top} pF, 1 MOhm"] + [f"{f['per_pf_1m']:+.2f} %" for f in figures]]
+    if all("first_10k" in f for f in figures) and cs[-1] != 1:
+        rows += [["Period shift of the first pF, 10 kOhm"] + [f"{f['first_10k']:+.2f} %" for f in figures],
+                 ["Period shift of the first pF, 1 MOhm"] + [f"{f['first_1m']:+.2f} %" for f in figures]]
+    rows.append([f"Change of T(1 MOhm)/T(10 kOhm) at {top} pF"] + [f"{f['ratio_pct']:+.2f} %" for f in figures])
+    lines += table(["Figure"] + [capacitance_label(v) for v in views], rows)
+    return lines + table(["View", "Run"], [[entry["view"], text(entry["run"])] for entry in entries])
+
+
+def capacitance_label(view_name):
+    return "Model" if view_name == "model" else f"Transistors, {view_name}"
+
+
+def capacitance_words(sheet):
+    """'falls by about 7 %': the period's shift per pF over both resistances and every recorded view,
+    to the nearest per cent."""
+    shift = statistics.mean(f[key] for f in map(capacitance_figures, sheet.recorded["capacitance"])
+                            for key in ("per_pf_10k", "per_pf_1m"))
+    return f"{'falls' if shift < 0 else 'rises'} by about {number(round(abs(shift)))} %"
 
 
 def results(sheet):
@@ -752,6 +1156,12 @@ def results(sheet):
     lines += rows_table(stretch, config, run) if stretch else ["There are no stretch rows.", ""]
     lines += heading("The project's own rows", "~")
     lines += rows_table(own, config, run) if own else ["There are none.", ""]
+    if config.goals:
+        lines += heading("Goals", "~")
+        lines += ["A goal bounds a figure of the run or a formula of figures; signoff judges it in its "
+                  "goals check.", ""]
+        lines += table(["Goal", "Formula", "Value", "Limit", "Status", "View", "Run"],
+                       [goal_cells(goal, config, run) for goal in config.goals])
     lines += heading("Drawn array", "~")
     if not sheet.array:
         return lines + ["The array's own sign-off, signoff/benzol_array.toml, was not run in this run.", ""]
@@ -796,30 +1206,45 @@ def test_mode(sheet, out, plotted):
 
 
 def supply(sheet):
-    run, drawn = text(sheet.run_text), sheet.config.drawn
+    run, drawn, config = text(sheet.run_text), sheet.config.drawn, sheet.config
     lines = heading("Supply current and decoupling", "-")
-    core = row_named(sheet.config, CORE_CURRENT_ROW)
+    core = row_named(config, CORE_CURRENT_ROW)
     core_value = dict(core.nominal()).get("typ") if core else None
     rows = [["Core, both oscillators, all slices on",
              f"{number(core_value)} uA" if core_value is not None else "not measured",
              f"current bench on transistors ({block_view(drawn)}), sensor current excluded", run]]
+    logic_row = row_figure(config, "flow.logic_current_ua")
+    goal = next((g for g in config.goals if CORE_CURRENT_ROW in (g.terms() or [])
+                 and logic_row and logic_row.name in g.terms()), None)
     if sheet.flow:
         logic = sheet.flow["logic_current_ua"]
-        total = core_value + logic if core_value is not None else None
         rows += [["Logic, benzol_ctrl", f"{number(logic)} uA",
                   "OpenROAD's report_power on the routed block at typical "
-                  f"({number(sheet.flow['logic_power_uw'])} uW), with the activity of a zero-delay "
-                  "gate-level run at the 1 MOhm clock rates", run],
-                 ["Sum", f"{number(round(total, 3))} uA" if total is not None else "not measured",
-                  "core and logic together", run]]
+                  f"({number(sheet.flow['logic_power_uw'])} uW), with the activity of {GATE_LEVEL}", run]]
+    if goal:
+        rows += [["IP, core and logic", f"{number(round(goal.value, 6))} uA" if goal.value is not None
+                  else "not measured", f"the goal {literal(goal.figure)}, {literal(goal.formula)}", run]]
     lines += table(["Part", "Current at 1 MOhm, typ", "How", "Run"], rows)
     if not sheet.flow:
         lines += ["The logic's flow was not run in this run, so its power is not given and the core's "
                   "current stands alone.", ""]
-    elif total is not None and core.high is not None:
+    sentences = []
+    if sheet.flow and logic_row and logic_row.high is not None:
+        side = "within" if sheet.flow["logic_current_ua"] <= logic_row.high else "over"
+        sentences.append(f"The logic's current is {side} its own budget of {number(logic_row.high)} uA "
+                         f"(row {literal(logic_row.name)}, {logic_row.status}"
+                         + (", pending" if logic_row.pending else "") + ").")
+    if goal and goal.value is not None and goal.high is not None:
+        side = "within" if goal.value <= goal.high else "over"
+        sentences.append(f"The IP's current, core and logic together, is {side} the {number(goal.high)} uA "
+                         f"of its goal (goals check: {goal.status}" + (", pending" if goal.pending else "") + ").")
+    elif core_value is not None and core and core.high is not None and sheet.flow:
+        total = core_value + sheet.flow["logic_current_ua"]
         side = "within" if total <= core.high else "above"
-        lines += [f"The sum is {side} the {number(core.high)} uA that the specification sets for the "
-                  "interface current.", ""]
+        sentences.append(f"The sum, {number(round(total, 6))} uA, is {side} the {number(core.high)} uA that "
+                         "the specification sets for the interface current.")
+    if sentences:
+        lines += [" ".join(sentences), ""]
     lines += ["Each rising clock edge charges the kick node B from VDD within a nanosecond, and the "
               "drive edge adds a smaller charge. The two oscillators run freely, so both kick edges can "
               "land together, and the on-chip decoupling is set by that charge, not by the edge rate.", ""]
@@ -829,6 +1254,13 @@ def supply(sheet):
 def logic(sheet):
     run = text(sheet.run_text)
     lines = heading("Conversion logic", "-")
+    lines += ["A window in which TM or SL changes is void: the logic stores nothing and DONE does not "
+              "toggle, and the next window takes the new mode.", ""]
+    stall = recorded_entry(sheet, "Stalled measurement period that sets OVF")
+    if stall:
+        lines += [f"A measurement period that stalls, with no CKM edge for {number(stall['value'])} "
+                  f"{stall['unit']} ({stall['view']}), sets OVF on that window's result at every N, so the "
+                  "result is flagged even where its count stays in range.", ""]
     watchdog = recorded_entry(sheet, "Watchdog time-out, CKM quiet")
     if watchdog and sheet.models:
         periods = watchdog["value"]
@@ -839,7 +1271,15 @@ def logic(sheet):
                   "sensor, the logic stores COUNT = 2^20 - 1 with OVF and toggles DONE. With T_ref of the "
                   f"model bench's block runs that is {times} ({run}). The late end of that window is then "
                   "dropped, so the converter recovers by itself once the clock returns.", ""]
+    if sheet.logic:
+        figures = sheet.logic
+        lines += [f"The self-checking logic bench runs {number(figures['cases'])} cases around the model "
+                  f"(RTL and model in Icarus, {run}), with {number(figures['failures'])} failures; the reset "
+                  f"test leaves {number(figures['reset_unknowns'])} outputs unknown in its four clock orders.", ""]
     lines += recorded_table(sheet, "logic")
+    lines += ["The counter's first stage and the synchronisers see every CKR edge; the counter's upper "
+              "stages and the window events run on clocks gated from CKR, which keeps the logic's "
+              "current low.", ""]
     if not sheet.flow:
         return lines + ["The stock OpenROAD flow of the logic was not run in this run, so its area, timing "
                         "and power are not given.", ""]
@@ -852,12 +1292,18 @@ def logic(sheet):
          f"{number(flow['setup_slack_slow_ns'])} / {number(flow['setup_slack_fast_ns'])} ns"),
         ("Hold slack, slow / fast, 5 % derate",
          f"{number(flow['hold_slack_slow_ns'])} / {number(flow['hold_slack_fast_ns'])} ns"),
+        ("Register and latch pins without a clock", number(flow["unclocked_endpoints"])),
+        ("Timing endpoints without a constraint", number(flow["unconstrained_endpoints"])),
+        ("Logic bench on the routed netlist, failures",
+         f"{number(flow['netlist_failures'])} of {number(flow['netlist_cases'])} cases"),
         ("Cells", number(flow["cells"])),
         ("Area", f"{number(flow['area_um2'])} um^2"),
         ("Power at the 1 MOhm clock rates", f"{number(flow['logic_power_uw'])} uW"),
         ("CPU time of the flow", f"{number(flow['cpu_seconds'])} s"))
-    return lines + table(["Figure", "Value", "View", "Run"],
-                         [[name, text(value), BENCH_VIEWS["flow"], run] for name, value in figures])
+    lines += table(["Figure", "Value", "View", "Run"],
+                   [[name, text(value), BENCH_VIEWS["flow"], run] for name, value in figures])
+    return lines + ["The logic bench on the routed netlist and the power run use the kit's cell models with "
+                    "0.1 ns from clock to output on the sequential cells, not zero delay.", ""]
 
 
 def layout(sheet, out):
@@ -890,6 +1336,7 @@ def render(sheet, out, plotted):
     lines += pins(sheet)
     lines += conditions(sheet)
     lines += transfer(sheet, out, plotted)
+    lines += sensor_capacitance(sheet)
     lines += results(sheet)
     lines += test_mode(sheet, out, plotted)
     lines += supply(sheet)
@@ -912,6 +1359,8 @@ def plot_code(sheet, path):
         bottom.plot([point[0] for point in m.linearity], [m.error(point) for point in m.linearity], "o",
                     color=colour, markersize=3.5)
         bottom.plot([m.fifty[0]], [m.error(m.fifty)], "s", color=colour, markersize=4)
+        bottom.plot([point[0] for point in m.one.linearity], [m.error(point) for point in m.one.linearity],
+                    "o", color=colour, markersize=4, markerfacecolor="none", markeredgewidth=0.8)
     for row in sheet.config.rows():
         if row.figure == "model.lin_err_pct" and row.high is not None:
             bottom.hlines([-row.high, row.high], 10e3, 10e6, colors="grey", linestyles="dashed", linewidth=0.8)

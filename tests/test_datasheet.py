@@ -1,4 +1,5 @@
 import io
+import json
 import shutil
 import struct
 import subprocess
@@ -221,6 +222,139 @@ def test_missing_model_log_fails(run_copy):
         collect(run_copy)
 
 
+# One slice (SL = 000)
+
+def test_one_slice_range_per_corner():
+    sheet = collect()
+    assert sheet.models["typ"].linear_from == 10e3
+    assert sheet.models["slow"].linear_from == pytest.approx(21.4e3)
+    # 85 at 10 kOhm against 1024 * 10 kOhm / 125 kOhm = 81.92
+    slow = sheet.models["slow"]
+    assert slow.error(slow.linearity_worst(slow.one)) == pytest.approx(100 * (85 / 81.92 - 1))
+    text = sheet_text()
+    typ = row_of(text, "typ", "Within 3 %")
+    assert typ["Within 3 %"] == "10 kOhm to 10 MOhm, the whole range"
+    assert typ["Worst error, 10 kOhm to 10 MOhm"] == "+2.539 % at 10 kOhm"
+    assert row_of(text, "slow", "Within 3 %")["Within 3 %"] == "21.4 kOhm to 10 MOhm"
+    assert "misses it at 10 kOhm at slow" in text
+    assert "below 21.4 kOhm, use four slices (SL = 111)" in text
+    assert "4.2 ns typ, 8.4 ns slow, against 1.9 ns typ, 4.1 ns slow with four slices" in text
+    own = text.split("The project's own rows\n")[1].split("Goals\n")[0]
+    assert row_of(own, "Worst code error against the ideal ratio, 10 kOhm to 10 MOhm, one slice")["Worst"] == "3.76 at slow"
+    assert row_of(own, "Code error against the ideal ratio at 50 MOhm, one slice")["Worst"] == "1.5 at slow"
+
+
+@pytest.mark.parametrize("typ_low, slow_low, worst", [(10, 21.4, "21.4 kOhm"), (30, 21.4, "30 kOhm")])
+def test_one_slice_condition_takes_the_highest_start(run_copy, typ_low, slow_low, worst):
+    # both orders: the highest start of the range at either corner
+    for corner, low in (("typ", typ_low), ("slow", slow_low)):
+        log = run_copy / "spec" / "model" / corner / "command.log"
+        text = log.read_text()
+        log.write_text(text.replace(f"lin_low_one_kohm = {10 if corner == 'typ' else 21.4}",
+                                    f"lin_low_one_kohm = {low}"))
+    row = row_of(sheet_text(run_copy), "Sensor resistance with one slice")
+    assert row["Value"].startswith(f"{worst} to 10 MOhm over the corners")
+    assert row["Value"].endswith(f"({number_k(typ_low)} typ, {number_k(slow_low)} slow)")
+
+
+def number_k(value):
+    return f"{value:g} kOhm"
+
+
+def test_all_corners_meet_with_one_slice(run_copy):
+    edit(run_copy / "spec" / "model" / "slow" / "command.log", ("lin_low_one_kohm = 21.4", "lin_low_one_kohm = 10"))
+    text = sheet_text(run_copy)
+    assert "still meets the 3 % of the linearity row from 10 kOhm to 10 MOhm at every corner" in text
+
+
+def test_one_slice_row_unlike_its_codes_fails(run_copy):
+    edit(run_copy / "spec" / "values.csv", ("model_linearity_one,slow,3.76", "model_linearity_one,slow,3.5"))
+    with pytest.raises(DatasheetError, match="row model_linearity_one has 3.5"):
+        collect(run_copy)
+
+
+def test_one_slice_printed_figure_unlike_its_codes_fails(run_copy):
+    edit(run_copy / "spec" / "model" / "typ" / "command.log", ("lin_worst_one_kohm = 10", "lin_worst_one_kohm = 20"))
+    with pytest.raises(DatasheetError, match="worst at 10 kOhm"):
+        collect(run_copy)
+
+
+def test_one_slice_range_outside_the_points_fails(run_copy):
+    edit(run_copy / "spec" / "model" / "typ" / "command.log", ("lin_low_one_kohm = 10", "lin_low_one_kohm = 10400"))
+    with pytest.raises(DatasheetError, match="lin_low_one_kohm = 10400"):
+        collect(run_copy)
+
+
+def test_missing_one_slice_codes_fail(run_copy):
+    (run_copy / "spec" / "model" / "slow" / "icarus_one.log").unlink()
+    with pytest.raises(DatasheetError, match="icarus_one.log is missing"):
+        collect(run_copy)
+
+
+def test_model_log_without_one_slice_figures_fails(run_copy):
+    edit(run_copy / "spec" / "model" / "slow" / "command.log", ("n_50m_one = 10\n", ""))
+    with pytest.raises(DatasheetError, match="n_50m_one missing"):
+        collect(run_copy)
+
+
+def test_retry_log_replaces_the_fifty_mega_point(run_copy):
+    folder = run_copy / "spec" / "model" / "typ"
+    edit(folder / "icarus.log", ("code 5.000000e+07 10 506880 0\nstep", "code 5.000000e+07 11 1048575 1\nstep"))
+    (folder / "icarus_retry.log").write_text("code 5.000000e+07 10 506880 0\nend\n")
+    assert collect(run_copy).models["typ"].fifty == (50e6, 10, 506880, 0)
+
+
+def test_linearity_limit_unlike_the_model_fails(tmp_path):
+    config = tmp_path / "benzol.toml"
+    limits = tmp_path / "limits.toml"
+    limits.write_text((CASE / "config" / "limits.toml").read_text().replace(
+        'figure = "model.lin_err_pct"\nmax = 3', 'figure = "model.lin_err_pct"\nmax = 2.5'))
+    config.write_text(CONFIG.read_text().replace('include = "tests/cases/datasheet/config/limits.toml"',
+                                                 f'include = "{limits}"'))
+    with pytest.raises(DatasheetError, match="one-slice range against 3 %"):
+        collect(config=config)
+
+
+# Sensor capacitance
+
+def test_capacitance_shifts_from_the_recorded_periods():
+    recorded = datasheet.read_recorded(ROOT / "doc" / "datasheet_recorded.toml")
+    schematic, model = recorded["capacitance"]
+    figures = datasheet.capacitance_figures(schematic)
+    # the sensor_cap deck printed -6.8454, -7.13447 and -1.09136 from the same periods
+    assert figures["per_pf_10k"] == pytest.approx(-6.8454, abs=1e-3)
+    assert figures["per_pf_1m"] == pytest.approx(-7.13447, abs=1e-3)
+    assert figures["ratio_pct"] == pytest.approx(-1.09136, abs=1e-3)
+    assert figures["first_10k"] == pytest.approx(-6.11064, abs=1e-3)
+    figures = datasheet.capacitance_figures(model)
+    assert (round(figures["per_pf_10k"], 2), round(figures["per_pf_1m"], 2), round(figures["ratio_pct"], 2)) \
+        == (-6.87, -7.09, -0.84)
+    text = sheet_text()
+    row = row_of(text, "Period shift per pF over 0 to 3 pF, 1 MOhm")
+    assert (row["Transistors, schematic"], row["Model"]) == ("-7.13 %", "-7.09 %")
+    assert row_of(text, "Period at 10 kOhm, Cs")["Transistors, schematic"] == "290.604 / 272.846 / 230.925"
+    assert "falls by about 7 % per pF" in text
+    assert row_of(text, "Sensor's own capacitance")["Value"] == "the code falls by about 7 % per pF"
+    assert row_of(text, "model", "Run")["Run"].startswith("python3 -m benzol.model --rsens R --cs C")
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("cs_pf = [0, 1, 3]", "cs_pf = [1, 2, 3]", "must rise from 0"),
+    ("period_1m_us = [28.4858, 26.6697, 22.3888]", "period_1m_us = [28.4858, 26.6697]", "one length"),
+    ('period_10k_ns = [290.604, 272.846, 230.925]', 'period_10k_ns = ["290.604", 272.846, 230.925]', "numbers"),
+    ('view = "model"\nrun', 'view = "schematic"\nrun', "two \\[\\[capacitance\\]\\] entries of one view"),
+    ('view = "model"\nrun', 'view = "spice"\nrun', "spice"),
+    ("cs_pf = [0, 1, 3]\nperiod_10k_ns = [290.604, 272.811", "period_10k_ns = [290.604, 272.811", "needs exactly"),
+])
+def test_garbled_capacitance_entry_fails(tmp_path, old, new, says):
+    path = tmp_path / "recorded.toml"
+    text = (ROOT / "doc" / "datasheet_recorded.toml").read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new, 1) if "model" not in old else text.replace(old, new))
+    with pytest.raises(DatasheetError, match=says):
+        datasheet.read_recorded(path)
+
+
 # Test mode
 
 def test_testmode_code_and_analog_figure():
@@ -246,44 +380,169 @@ def test_testmode_analog_in_one_log_only_fails(run_copy):
 
 # Flow and the logic's current
 
-def test_flow_absent_is_said():
-    text = sheet_text()
+def edit(path, *pairs):
+    text = path.read_text()
+    for old, new in pairs:
+        assert old in text, old
+        text = text.replace(old, new)
+    path.write_text(text)
+
+
+def edit_report(run_dir, change):
+    path = run_dir / "report.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def drop_goal_figure(data):
+    for key in ("spec.logic_current", "ip_current_ua"):
+        data["figures"].pop(key)
+    data["checks"]["goals"]["items"][0].update(status="fail", text="spec.logic_current is missing")
+
+
+def test_flow_absent_is_said(run_copy):
+    shutil.rmtree(run_copy / "spec" / "flow")
+    values = run_copy / "spec" / "values.csv"
+    values.write_text("".join(line + "\n" for line in values.read_text().splitlines()
+                              if not line.startswith(("logic_current,", "flow_unclocked,"))))
+    edit_report(run_copy, drop_goal_figure)
+    text = sheet_text(run_copy)
     assert "flow was not run in this run" in text
     assert "OpenROAD flow of the logic was not run in this run" in text
     assert row_of(text, "Core, both oscillators")["Current at 1 MOhm, typ"] == "19 uA"
+    assert row_of(text, "IP, core and logic")["Current at 1 MOhm, typ"] == "not measured"
+    goal = row_of(text, "``ip_current_ua``")
+    assert (goal["Value"], goal["Status"]) == ("not measured", "missed")
 
 
-def test_flow_present_puts_the_logic_beside_the_core(run_copy):
-    (run_copy / "spec" / "flow" / "typ").mkdir(parents=True)
-    shutil.copy(CASE / "flow" / "command.log", run_copy / "spec" / "flow" / "typ" / "command.log")
-    text = sheet_text(run_copy)
+def test_flow_puts_the_logic_beside_the_core():
+    text = sheet_text()
     logic = row_of(text, "Logic, benzol_ctrl")
     assert logic["Current at 1 MOhm, typ"] == "0.3 uA"
     assert "OpenROAD's report_power on the routed block at typical" in logic["How"]
+    assert "0.1 ns from clock to output" in logic["How"]
+    assert "zero-delay" not in text and "zero delay gate" not in text
     assert row_of(text, "Core, both oscillators")["How"].startswith("current bench on transistors")
-    assert row_of(text, "Sum")["Current at 1 MOhm, typ"] == "19.3 uA"
-    assert "within the 20 uA" in text
+    assert row_of(text, "IP, core and logic")["Current at 1 MOhm, typ"] == "19.3 uA"
+    assert "within its own budget of 0.5 uA" in text
+    assert "within the 20 uA of its goal (goals check: met)" in text
     assert row_of(text, "Setup slack, slow / fast")["Value"] == "12.5 / 20.1 ns"
+    assert row_of(text, "Register and latch pins without a clock", "Value")["Value"] == "0"
+    assert row_of(text, "Logic bench on the routed netlist")["Value"] == "0 of 32 cases"
     assert "not run in this run" not in text
 
 
+def test_goal_is_the_sum_of_core_and_logic():
+    sheet = collect()
+    (goal,) = sheet.config.goals
+    assert goal.terms() == ["current_all_slices", "logic_current"]
+    assert goal.value == pytest.approx(19.0 + 0.3)
+    assert goal.status == "met" and not goal.pending
+    row = row_of(sheet_text(), "``ip_current_ua``")
+    assert row["Value"] == "19.3 uA"
+    assert row["Limit"] == "at most 20 uA"
+    assert row["Formula"] == "``spec.current_all_slices + spec.logic_current``"
+    assert row["View"] == "schematic, array extracted; stock OpenROAD flow, routed, with the activity of a gate-level run"
+
+
 def test_flow_negative_slack_and_current_above_the_limit(run_copy):
-    (run_copy / "spec" / "flow" / "typ").mkdir(parents=True)
-    text = (CASE / "flow" / "command.log").read_text()
-    text = text.replace("hold_slack_fast_ns = 0.08", "hold_slack_fast_ns = -1").replace(
-        "logic_current_ua = 0.3", "logic_current_ua = 1.5")
-    (run_copy / "spec" / "flow" / "typ" / "command.log").write_text(text)
+    edit(run_copy / "spec" / "flow" / "typ" / "command.log", ("hold_slack_fast_ns = 0.08", "hold_slack_fast_ns = -1"),
+         ("logic_current_ua = 0.3", "logic_current_ua = 1.5"))
+    edit(run_copy / "spec" / "values.csv", ("logic_current,typ,0.3", "logic_current,typ,1.5"))
+
+    def over(data):
+        data["figures"].update({"spec.logic_current": 1.5, "ip_current_ua": 20.5})
+        data["checks"]["goals"]["items"][0].update(status="fail", text="20.5 (at most 20)")
+    edit_report(run_copy, over)
     text = sheet_text(run_copy)
     assert row_of(text, "Hold slack, slow / fast")["Value"] == "0.2 / -1 ns"
-    assert row_of(text, "Sum")["Current at 1 MOhm, typ"] == "20.5 uA"
-    assert "above the 20 uA" in text
+    assert row_of(text, "IP, core and logic")["Current at 1 MOhm, typ"] == "20.5 uA"
+    assert "over its own budget of 0.5 uA" in text
+    assert "over the 20 uA of its goal (goals check: missed)" in text
+    assert row_of(text, "``ip_current_ua``")["Status"] == "missed"
 
 
 def test_garbled_flow_log_fails(run_copy):
-    (run_copy / "spec" / "flow" / "typ").mkdir(parents=True)
-    text = (CASE / "flow" / "command.log").read_text().replace("logic_current_ua = 0.3", "logic_current_ua = abc")
-    (run_copy / "spec" / "flow" / "typ" / "command.log").write_text(text)
+    edit(run_copy / "spec" / "flow" / "typ" / "command.log", ("logic_current_ua = 0.3", "logic_current_ua = abc"))
     with pytest.raises(DatasheetError, match="logic_current_ua"):
+        collect(run_copy)
+
+
+def test_flow_log_without_new_figure_fails(run_copy):
+    edit(run_copy / "spec" / "flow" / "typ" / "command.log", ("unclocked_endpoints = 0\n", ""))
+    with pytest.raises(DatasheetError, match="unclocked_endpoints missing"):
+        collect(run_copy)
+
+
+def test_flow_row_against_its_log_fails(run_copy):
+    edit(run_copy / "spec" / "values.csv", ("logic_current,typ,0.3", "logic_current,typ,0.4"))
+    edit_report(run_copy, lambda data: data["figures"].update({"spec.logic_current": 0.4, "ip_current_ua": 19.4}))
+    with pytest.raises(DatasheetError, match="row logic_current at typ is 0.4"):
+        collect(run_copy)
+
+
+def test_flow_rows_without_the_flow_log_fail(run_copy):
+    shutil.rmtree(run_copy / "spec" / "flow")
+    with pytest.raises(DatasheetError, match="flow bench's command.log is missing"):
+        collect(run_copy)
+
+
+# report.json and the goals
+
+def test_goal_unlike_its_rows_fails(run_copy):
+    edit_report(run_copy, lambda data: data["figures"].update({"ip_current_ua": 19.9}))
+    with pytest.raises(DatasheetError, match="its rows sum to 19.3"):
+        collect(run_copy)
+
+
+def test_report_figure_unlike_values_fails(run_copy):
+    edit_report(run_copy, lambda data: data["figures"].update({"spec.current_all_slices": 18.5}))
+    with pytest.raises(DatasheetError, match="spec.current_all_slices = 18.5"):
+        collect(run_copy)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda data: data["checks"].pop("goals"), "no goals check"),
+    (lambda data: data["checks"]["goals"].update(items=[]), "no item for ip_current_ua"),
+    (lambda data: data["checks"]["goals"]["items"][0].update(status="maybe"), "status 'maybe'"),
+    (lambda data: data["figures"].pop("ip_current_ua"), "met but has no figure"),
+    (lambda data: data["figures"].update({"ip_current_ua": "19.3"}), "is not a number"),
+    (lambda data: data.update(name="benzol_array"), "report of 'benzol_array'"),
+    (lambda data: data.pop("verdict"), "expected a verdict"),
+])
+def test_garbled_report_fails(run_copy, change, says):
+    edit_report(run_copy, change)
+    with pytest.raises(DatasheetError, match=says):
+        collect(run_copy)
+
+
+def test_report_missing_or_unreadable_fails(run_copy):
+    (run_copy / "report.json").write_text("{\"name\": \"benzol\",")
+    with pytest.raises(DatasheetError, match="report.json cannot be read"):
+        collect(run_copy)
+    (run_copy / "report.json").unlink()
+    with pytest.raises(DatasheetError, match="report.json is missing"):
+        collect(run_copy)
+
+
+def test_verdict_named():
+    assert "whose verdict was SIGNOFF OPEN" in sheet_text()
+
+
+# The logic bench
+
+def test_logic_cases_from_its_log():
+    sheet = collect()
+    assert sheet.logic == {"cases": 32, "failures": 0, "reset_unknowns": 0}
+    text = sheet_text()
+    assert "runs 32 cases around the model" in text
+    assert "2,048 to 4,096 reference periods (RTL)" in text
+
+
+def test_logic_row_against_its_log_fails(run_copy):
+    edit(run_copy / "spec" / "logic" / "typ" / "command.log", ("failures = 0", "failures = 2"))
+    with pytest.raises(DatasheetError, match="row logic_bench at typ is 0"):
         collect(run_copy)
 
 
@@ -360,6 +619,14 @@ def test_real_configuration_and_recorded_file():
     assert len(config.locked) == 24
     assert {row.name for row in config.locked if row.stretch} == {"current_one_slice", "jitter_stretch"}
     assert config.drawn == ["benzol_array"]
+    assert [(goal.figure, goal.terms(), goal.high) for goal in config.goals] == \
+        [("ip_current_ua", ["current_all_slices", "logic_current"], 20)]
+    own = {row.name: row for row in config.own}
+    assert {"model_linearity_one", "model_50m_one", "logic_current", "flow_unclocked"} <= set(own)
+    # every figure the datasheet reads of the model and flow benches is one that they print
+    assert {row.figure.split(".")[1] for row in config.rows() if row.bench == "model"} <= \
+        set(datasheet.MODEL_KEYS) | {"period_err_pct", "monotonic", "step_diff", "monotonic_one", "step_diff_one"}
+    assert {row.figure.split(".")[1] for row in config.rows() if row.bench == "flow"} <= set(datasheet.FLOW_KEYS)
     recorded = datasheet.read_recorded(ROOT / "doc" / "datasheet_recorded.toml")
     datasheet.check_pins(recorded, (ROOT / "rtl" / "benzol_ctrl.sv").read_text(),
                          (ROOT / "spice" / "benzol_core.sp").read_text())

@@ -67,3 +67,10 @@ figure = "flow.violations"
 max = 0
 corners = ["typ"]
 about = "Routing violations of the stock OpenROAD flow"
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+corners = ["typ"]
+about = "Self-checking logic bench around the model, failures"

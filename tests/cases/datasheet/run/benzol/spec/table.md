@@ -8,3 +8,8 @@
 | Code error against the ideal ratio at 50 MOhm | at most 5 | 1.5 | % | slow | 1 | 1.5 | met on the schematic |
 | Routing violations of the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Period ratio T(2 MOhm)/T(20 kOhm) with one slice (SL = 000), transistors | at least 97, at most 103 | 95.4 |  | typ | 95.4 | 97.5 | missed on the schematic |
+| Self-checking logic bench around the model, failures | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Worst code error against the ideal ratio, 10 kOhm to 10 MOhm, one slice (SL = 000) | at most 3 | 3.76 | % | slow | 2.539 | 3.76 | missed on the schematic |
+| Code error against the ideal ratio at 50 MOhm, one slice (SL = 000) | at most 5 | 1.5 | % | slow | 1 | 1.5 | met on the schematic |
+| Register and latch pins without a clock, slow and fast corners | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Conversion logic's current at 1 MOhm, routed, typical | at most 0.5 | 0.3 | uA | typ | 0.3 | 0.3 | met |
