@@ -299,7 +299,12 @@ run with 0.1 ns from clock to output on the sequential cells.
      - logic bench: settings_1m_n0/n2/n4, settings_10k_n0/n2/n4 (TM and SL changed in mid-window
        and 0.5 to 3.5 periods before the last edge), sl_at_window_start_10k and _21k; RTL and
        model in Icarus: the same case gives 186, 186, then 63 with DVALID low and 63 with DVALID
-       high.
+       high. On transistors, host bench (`signoff sim signoff/benzol.toml host --corner typ` of
+       commit b4a0938, schematic blocks with the array extracted, read on DONE's raw time points):
+       10 kOhm, N = 4, SL flipped from 111 to 000 at 75.63 us while conversions ran back to back;
+       results came every 12.26 us before, the window holding the flip gave none, the next came
+       22.07 us after the last with DVALID low and the rest every 12.26 us with DVALID high, COUNT 2
+       throughout (16·T_meas/T_ref = 1.9).
    * - RV13
      - SL = 000 at 10 kOhm, N = 13, typical: code 3.35 % above the ideal ratio, with the one-slice
        delay law borrowing the four-slice slope coefficient; the model bench hard-wired SL = 111.
