@@ -17,7 +17,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the opera
 
 ## Results
 
-Worst figure of each row of the specification over its corners, from the sign-off run of commit 0e8aa1a (`.ci/run` on a clean clone with an empty HOME, 65 minutes on 8 cores with nothing else running, rc 0). The run ended SIGNOFF OPEN for benzol, whose one failure, the project's own one-slice ratio at slow, is on the pending list, and SIGNOFF PASS for benzol_array; all five planted faults were caught. Transistor rows simulate the schematic blocks with the drawn array extracted; the model rows run the real-number model fitted to block runs of the same run; the flow rows come from the stock OpenROAD flow on the routed logic.
+Worst figure of each row of the specification over its corners, from the sign-off run of commit b4a0938 (`.ci/run` on a clean clone with an empty HOME, rc 0, 85 minutes on 8 cores, 40 of them beside a one-core design run). The run ended SIGNOFF OPEN for benzol, whose three failures are on the pending list (the one-slice ratio at slow, the one-slice model linearity at typ and slow, and the logic's own current budget), and SIGNOFF PASS for benzol_array; all six planted faults were caught. Transistor rows simulate the schematic blocks with the drawn array extracted; the model rows run the real-number model fitted to block runs of the same run; the flow rows come from the stock OpenROAD flow on the routed logic.
 
 | Row | Worst (corner) | Limit | View | Status |
 |---|---|---|---|---|
@@ -30,7 +30,9 @@ Worst figure of each row of the specification over its corners, from the sign-of
 | N=5 test-mode code, within 2% of 128 | 127 (slow) | at least 125.44, at most 130.56 | schematic, array extracted | met |
 | N=5 test-mode code over 20 fixed-seed mismatch samples | 127 (typ sample 1) | at least 125.44, at most 130.56 | schematic, array extracted | met |
 | Interface current at 1 MOhm, all slices on, sensor current excluded | 19.068 uA (typ) | at most 20 | schematic, array extracted | met |
+| Interface current at 1 MOhm, one slice on (stretch) | 16.137 uA (typ) | at most 8 | schematic, array extracted | missed (stretch) |
 | Period jitter at 1 MOhm from interface noise, .noise estimate | 0.03365 % (typ) | at most 0.1 | schematic, array extracted | met |
+| Period jitter at 1 MOhm (stretch) | 0.03365 % (typ) | at most 0.05 | schematic, array extracted | met (stretch) |
 | Measurement oscillator: worst error of period 5 onwards, 10 kOhm and 1 MOhm | 0.00055477 % (slow) | at most 1 | schematic, array extracted | met |
 | Reference oscillator: worst error of period 5 onwards | 0.00047992 % (fast) | at most 1 | schematic, array extracted | met |
 | Model against transistors, measurement period at 1 MOhm | 0.04873 % (slow) | at most 2 | model | met |
@@ -41,14 +43,32 @@ Worst figure of each row of the specification over its corners, from the sign-of
 | Self-checking logic bench around the model, failures | 0 | at most 0 | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | 0 | at most 0 | RTL in Icarus | met |
 | Routing violations of the stock OpenROAD flow | 0 | at most 0 | flow, routed | met |
-| Worst setup slack, slow and fast corners, 5% derate | 196.52 ns (slow) | at least 0 | flow, routed | met |
-| Worst hold slack, slow and fast corners, 5% derate | 0.1011 ns (fast) | at least 0 | flow, routed | met |
+| Worst setup slack, slow and fast corners, 5% derate | 196.47 ns (slow) | at least 0 | flow, routed | met |
+| Worst hold slack, slow and fast corners, 5% derate | 0.0973 ns (fast) | at least 0 | flow, routed | met |
 
-The current row covers the analog interface. The logic adds 2.65 uA at the same clock rates: 3.18 uW from OpenROAD's report_power on the routed block at typical, with the switching activity of a zero-delay gate-level run (flow bench of the same run). So the IP draws about 21.7 uA at 1 MOhm in all.
+The current row covers the analog interface. The logic adds 0.82 uA at the same clock rates: 0.983 uW from OpenROAD's report_power on the routed block at typical, with the switching activity of a gate-level run (flow bench of the same run). The IP therefore draws 19.07 + 0.82 = 19.89 uA at 1 MOhm and typical, which the configuration holds to 20 uA as its goal ip_current_ua (met in the same run). Before the logic's revision it drew 21.7 uA.
+
+Rows of the project's own in the same run:
+
+| Row | Worst (corner) | Limit | View | Status |
+|---|---|---|---|---|
+| Period ratio T(2 MOhm)/T(20 kOhm) with one slice (SL = 000), transistors | 95.35 (slow) | at least 97, at most 103 | schematic, array extracted | missed |
+| Highest X above VDD when EN rises with the sensor open | -2e-06 V (slow) | at most 0.1 | schematic, array extracted | met |
+| Clock crossings beyond one per threshold crossing, sensor slopes of 10 to 100 MOhm, four slices and one | 0 | at most 0 | schematic, array extracted | met |
+| Hold of the chain's decision over the time its kick-back lasts at Z, four slices and one | 12.18 (slow) | at least 2 | schematic, array extracted | met |
+| Code monotonic from 10 kOhm to 50 MOhm, one slice (SL = 000) (1 = yes) | 1 (typ) | at least 1 | model | met |
+| Worst code error against the ideal ratio, 10 kOhm to 10 MOhm, one slice (SL = 000) | 6.386 % (slow) | at most 3 | model | missed |
+| Code error against the ideal ratio at 50 MOhm, one slice (SL = 000) | 1.92 % (fast) | at most 5 | model | met |
+| Cancelled difference over baseline, 1 MOhm to 1.1 MOhm at N = 6, one slice (SL = 000) | 0.10094 (typ) | at least 0.095, at most 0.105 | model | met |
+| Register and latch pins without a clock, slow and fast corners | 0 | at most 0 | flow, routed | met |
+| Timing endpoints without a constraint, slow and fast corners | 0 | at most 0 | flow, routed | met |
+| Conversion logic's current at 1 MOhm, routed, typical | 0.8192 uA (typ) | at most 0.5 | flow, routed | missed |
+
+With one slice (SL = 000) the model meets the linearity row's 3 % from 10.4 kOhm at typ, from 21.4 kOhm at slow and from 10 kOhm at fast, up to 10 MOhm; below that the chain's slower one-slice decision puts the code high (3.15 % at 10 kOhm at typ, 6.39 % at slow). Its monotonicity, 50 MOhm error (1.92 % at fast) and step (0.0996 to 0.1009) are met at every corner (model bench of the same run).
 
 ## Status
 
-This is the first cut on transistors after its review, with the core's matched array drawn, the chain's decision held against its own kick-back (review row RV10) and the conversion logic placed and routed by the stock OpenROAD flow. Every block is a hand-written SPICE subcircuit on the kit's devices, and the conversion logic runs beside them in ngspice through d_cosim and Icarus. benzol_array, the capacitors and resistors of both oscillators, is drawn, DRC clean and matched by LVS, and every bench simulates its extraction; the other blocks are still schematic. A self-checking logic bench and a reset test run the logic around the real-number model of both oscillators, whose figures come from block runs at each corner in the same sign-off run. The flow bench routes the logic with no violation, times it at the slow and fast corners with a 5 % derate, runs the logic bench again on the routed netlist and takes the logic's power. The project's own one-slice ratio misses at slow (pending, three attempts recorded) and the stretch row of the one-slice current is not reached. `signoff/pending` lists every row that is not met, with its state, and every part not built yet: the slices, chains, drivers and assembly of the drawn core, and a whole run that is still over its CPU target.
+This is the first cut on transistors after its review, with the core's matched array drawn, the chain's decision held against its own kick-back (review row RV10), and the conversion logic revised after the fifth review (RV11 to RV15): a settings change voids its window, a stalled period sets OVF at every N, and the logic runs mostly on clocks gated from CKR, so that the IP with its logic stays within 20 uA. Every block is a hand-written SPICE subcircuit on the kit's devices, and the conversion logic runs beside them in ngspice through d_cosim and Icarus. benzol_array, the capacitors and resistors of both oscillators, is drawn, DRC clean and matched by LVS, and every bench simulates its extraction; the other blocks are still schematic. A self-checking logic bench of 32 cases and a reset test run the logic around the real-number model of both oscillators, whose figures (with one slice and with a capacitance across the sensor) come from block runs at each corner in the same sign-off run. The flow bench routes the logic with no violation, times it at the slow and fast corners with a 5 % derate, holds its unclocked and unconstrained endpoints at zero, runs the logic bench again on the routed netlist and takes the logic's power. `signoff/pending` lists every row that is not met, with its state: the one-slice ratio at slow and the one-slice model linearity at typ and slow (the one-slice delay), the logic's own budget of 0.5 uA (0.82 uA), each with three attempts recorded; and every part not built yet: the slices, chains, drivers and assembly of the drawn core, and a whole run that is still over its CPU target.
 
 ## Design figures
 
@@ -95,8 +115,14 @@ Figures marked 1b572ed come from the sign-off run of that commit (`.ci/run` on a
 | Model code error at 50 MOhm | 1.36 % typ (N = 10), 1.63 % slow (N = 11), 1.92 % fast (N = 10) | model, 1b572ed, model | at most 5 % |
 | Model step 1 MOhm to 1.1 MOhm, N = 6, DIFF/PREV | 0.0981 typ, 0.1022 slow, 0.0996 fast | model, 1b572ed, model | 0.095 to 0.105 |
 | Model figures: Ctot, chain delay at 10 kOhm / 2 MOhm, R_ref | 21.32 pF, 1.93 / 2.57 ns, 85.0 kOhm typ; 23.31 pF, 4.14 / 6.04 ns, 123.6 kOhm slow; 19.32 pF, 1.33 / 1.72 ns, 53.1 kOhm fast | model, 1b572ed, block runs | |
-| Logic bench failures, 12 cases | 0 | logic, 1b572ed, RTL and model in Icarus | 0 |
-| Outputs unknown after reset, four clock orders | 0 | logic, 1b572ed, RTL in Icarus | 0 |
+| One-slice delay law: td_0, g, delay at the 10 kOhm slope | 5.41 ns, 0.42 ns per V/us, 4.22 ns typ; 12.08 ns, 1.57, 8.44 ns slow; 3.95 ns, 0.23, 3.16 ns fast (four slices 1.93, 4.14, 1.33 ns at 10 kOhm) | model, b4a0938, block runs | |
+| Model with one slice: worst code error 10 kOhm to 10 MOhm, range within 3 % | 3.15 % typ, 6.39 % slow (at 10 kOhm), 2.11 % fast; within 3 % from 10.4 kOhm typ, 21.4 kOhm slow, 10 kOhm fast | model, b4a0938, model | at most 3 % (own row, not met) |
+| Period against a capacitance Cs from SD to SX, typ: 0, 1, 3 pF | 10 kOhm 290.60, 272.85, 230.93 ns; 1 MOhm 28.486, 26.670, 22.389 us; -6.9 and -7.1 % per pF over 3 pF; the model within 0.09 % and 0.16 % | `signoff sim signoff/benzol.toml sensor_cap --corner typ` of commit 1513262, extracted array; model with the committed typical figures | |
+| Logic bench failures, 32 cases | 0 | logic, b4a0938, RTL and model in Icarus; 0 of 32 also on the routed netlist (flow) | 0 |
+| Outputs and registers unknown after reset, four clock orders | 0 (8 outputs, 34 registers) | logic, b4a0938, RTL in Icarus | 0 |
+| Logic's current at 1 MOhm, typ, and the IP's | 0.82 uA (0.983 uW); 19.89 uA with the core | flow and current, b4a0938, routed and extracted | 0.5 uA (own row, not met); 20 uA |
+| SL flipped inside a window of back-to-back conversions, 10 kOhm, N = 4, typ | no DONE for that window; next result 22.07 us after the last (12.26 us before) with DVALID low, then DVALID high; COUNT 2 (16·T_meas/T_ref = 1.9) | `signoff sim signoff/benzol.toml host --corner typ` of commit b4a0938, extracted array, DONE on raw time points | |
+| Converter at the ends of the range on transistors: 10 kOhm, N = 4, slow (-40 C) and fast (105 C) | code 1 against 1.32 (slow) and 3 against 3.01 (fast), OVF low | `signoff sim signoff/benzol.toml sim --corner slow` and `fast` with `--at rsens=1e4 --at n_window=4`, commit 6beb310's logic, extracted array | within 1 |
 | Reference oscillator at the ends of the range: slow at 105 C, fast at -40 C | one CKR edge each way per period on raw points, periods 2.826 and 1.925 us, constant to 0.00001 % from the fifth | plain ngspice of the reference on the extracted array (build/work, model bench decks), commit 4e66cc8 | |
 
 The current bench leaves the logic out; the flow bench gives the logic's share (Conversion logic). Each slice draws about 1.0 uA at 1 MOhm (all slices against one).
@@ -111,31 +137,32 @@ Each rising clock edge charges the kick node (5.2 pF through C2) from VDD, about
 
 ## CPU time
 
-Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit 0e8aa1a (`.ci/run` on a clean clone with an empty HOME, 65 minutes on 8 cores with nothing else running; `python3 -m benzol.cputable build/signoff/benzol`); each deck and command bench prints its own CPU time at its end.
+Simulation cost is a design figure here. The table gives the CPU seconds of each bench and corner in the sign-off run of commit b4a0938 (`.ci/run` on a clean clone with an empty HOME, 85 minutes on 8 cores, its first 40 minutes beside a one-core design run; `python3 -m benzol.cputable build/signoff/benzol`); each deck and command bench prints its own CPU time at its end.
 
 | Bench | typ | slow | fast | typ samples | Total |
 |---|---|---|---|---|---|
-| current | 620 |  |  |  | 620 |
-| flow | 319 |  |  |  | 319 |
-| jitter | 82 | 93 |  |  | 175 |
-| logic | 30 |  |  |  | 30 |
-| model | 226 | 211 | 265 |  | 702 |
-| ratio | 267 | 280 | 266 |  | 813 |
-| runt | 114 | 132 | 107 |  | 353 |
-| settle | 174 | 167 | 208 |  | 549 |
-| testmode | 733 | 898 | 623 | 15,836 (20) | 18,090 |
-| whole | 1,069 | 914 | 1,500 |  | 3,483 |
-| whole10k | 1,113 |  |  |  | 1,113 |
-| ratio (faults/a_driver_unsized) | 265 | 50 | 256 |  | 571 |
-| runt (faults/chain_no_hold) | 96 | 114 | 64 |  | 274 |
-| logic (faults/logic_late_end_stored) | 27 |  |  |  | 27 |
-| model (faults/x_thin_oxide_switch) | 200 | 189 | 224 |  | 613 |
-| Total | 5,335 | 3,048 | 3,513 | 15,836 (20) | 27,732 |
+| current | 602 |  |  |  | 602 |
+| flow | 390 |  |  |  | 390 |
+| jitter | 88 | 83 |  |  | 171 |
+| logic | 96 |  |  |  | 96 |
+| model | 302 | 254 | 403 |  | 959 |
+| ratio | 291 | 325 | 291 |  | 907 |
+| runt | 100 | 124 | 100 |  | 324 |
+| settle | 181 | 172 | 193 |  | 546 |
+| testmode | 825 | 950 | 670 | 16,471 (20) | 18,916 |
+| whole | 1,149 | 1,003 | 1,492 |  | 3,644 |
+| whole10k | 1,200 |  |  |  | 1,200 |
+| ratio (faults/a_driver_unsized) | 321 | 52 | 261 |  | 634 |
+| runt (faults/chain_no_hold) | 118 | 125 | 87 |  | 330 |
+| logic (faults/logic_late_end_stored) | 109 |  |  |  | 109 |
+| logic (faults/logic_mode_sticky_dropped) | 115 |  |  |  | 115 |
+| model (faults/x_thin_oxide_switch) | 358 | 259 | 428 |  | 1,045 |
+| Total | 6,245 | 3,347 | 3,925 | 16,471 (20) | 29,988 |
 
-CPU seconds of 54 runs; (N): mismatch samples summed.
-Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 3,435, rebuilt 0, goals 0, faults 418.
+CPU seconds of 55 runs; (N): mismatch samples summed.
+Wall seconds by check (report.json): lock 0, logic 0, liberty 0, arcs 0, reference 0, spec 3,911, rebuilt 0, goals 0, faults 1,053.
 
-The flow bench adds 319 CPU seconds: the stock flow on one thread, the logic bench on the routed netlist (about 120 s in Icarus), and the report sessions. Its circuits unchanged, the run of commit 0e8aa1a took 27,732 CPU seconds against 29,818 for commit 1b572ed on the same machine a day earlier, and every transistor and model figure came out the same to the printed digit.
+Against the run of commit 0e8aa1a (27,732 CPU seconds, 65 minutes with nothing else running) this run took 29,988. What the revised logic and model added: the model bench 959 against 702 and its fault 1,045 against 613, since the one-slice codes run Icarus a second time at every corner (about 11 s of it is the one-slice 10 kOhm block run); the logic bench 96 against 30, for its 32 cases, and its two faults 224 against 27; the flow bench 390 against 319, since it runs the 32 cases on the routed netlist. The converter decks, whose circuits did not change, took 1 % to 9 % more beside the design run (testmode samples 16,471 against 15,836), and gave every figure to the printed digit. The faults' wall time grew from 418 to 1,053 s, mostly the model fault at its three corners.
 
 In the sign-off run of commit 1b572ed the model bench took 711 CPU seconds (about 160 s of block runs and 50 to 100 s of Icarus a corner) and its fault 692, the logic bench and its fault 58, and the runt bench and its fault 628.
 
