@@ -155,7 +155,7 @@ def main(argv=None):
         figures = route_figures(metrics(logs / "5_2_route.json", ROUTE_KEYS))
         finish = metrics(logs / "6_report.json", FINISH_KEYS)
 
-        # The logic bench's cases on the routed netlist, zero delay
+        # The logic bench's cases on the routed netlist, 0.1 ns from clock to output, every other cell at zero delay
         cells = folder / "sg13g2_stdcell_clock_to_q.v"
         cells.write_text(with_clock_to_q((Path(flow_home) / "platforms" / "ihp-sg13g2" / "verilog" /
                                           "sg13g2_stdcell.v").read_text()))
@@ -168,7 +168,7 @@ def main(argv=None):
         if netlist["failures"]:
             raise FlowError(f"logic bench on the routed netlist fails {' '.join(netlist['failed'])}")
 
-        # Gate-level activity at the 1 MOhm clock rates, zero delay
+        # Gate-level activity at the 1 MOhm clock rates, on the same cell models
         try:
             text = simulate("power", [POWER_BENCH, *netlist_sources], [], folder)
         except (OSError, RuntimeError) as error:

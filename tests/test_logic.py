@@ -147,3 +147,9 @@ def test_reset_registers_are_known_names():
     listed = {order: "none" for order in logic.ORDERS}
     listed["both"] = "mode_sticky count_high"
     assert logic.parse_reset(reset_log(listed, 2))["orders"]["both"] == {"mode_sticky", "count_high"}
+
+
+def test_reset_names_are_the_benchs_own():
+    names = re.findall(r'^\s+(?:\d+|default): return "(\w+)";', (ROOT / logic.RESET_BENCH).read_text(), re.M)
+    order_names = ("ckm_first", "ckr_first", "both", "neither")
+    assert [name for name in names if name not in order_names] == list(logic.OUTPUTS + logic.REGISTERS)
